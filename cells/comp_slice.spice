@@ -1,0 +1,1 @@
+* comp_slice: not drawn yet (placeholder until the block lands)

@@ -1,0 +1,1 @@
+* dac: not drawn yet (placeholder until the block lands)

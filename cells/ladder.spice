@@ -1,0 +1,1 @@
+* ladder: not drawn yet (placeholder until the block lands)

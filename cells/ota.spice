@@ -1,0 +1,1 @@
+* ota: not drawn yet (placeholder until the block lands)
