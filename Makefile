@@ -1,0 +1,56 @@
+# PAUDEM: build, simulate and check.
+#
+#   make main                              the modulator at typical: codes and tracking error
+#   make sim BENCH=ota_loop CORNER=slow_cold  one bench at one corner
+#   make check                             what CI runs: the project's tests, then signoff whole
+#   make pilot                             the timed 32-clock modulator pilot at slow_cold
+#   make rtl                               the Icarus model of the DEM generator
+#   make sweeps                            the design review's runs outside CI (long)
+
+SHELL := /bin/bash
+CONFIG := signoff/paudem.toml
+BENCHES := comparator_delay comparator_threshold ota_loop ota_cmfb ota_startup modulator
+CORNERS := typical slow_cold fast_hot
+BENCH ?= modulator
+CORNER ?= typical
+PYTHON ?= python3
+
+.PHONY: main sim check test signoff rtl pilot sweeps clean
+
+main: rtl
+	signoff sim $(CONFIG) modulator --corner typical
+
+sim: rtl
+	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) \
+	  echo "make sim: no bench '$(BENCH)'; the benches are: $(BENCHES)" >&2; exit 2;; esac
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) \
+	  echo "make sim: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+# The DEM generator as Icarus compiles it for ngspice's d_cosim (simulation="ivlng").
+rtl: build/rtl/dem_gen.vvp
+
+build/rtl/dem_gen.vvp: rtl/dem_gen.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# A 32-clock run of the modulator at slow_cold, timed; its figures are not judged (too short for
+# the tracking measurement). The deck is the bench's own with the clock count changed.
+pilot: rtl
+	@mkdir -p build/pilot
+	sed "s/^\.csparam clocks=.*/.csparam clocks=32/" benches/modulator.sp > build/pilot/modulator_pilot.sp
+	printf 'include = "signoff/paudem.limits.toml"\n[library]\ncells = ["ota", "dac", "comp_slice", "ladder"]\nschematic = "cells/{cell}.spice"\n[spice]\noptions = "method=gear reltol=1e-4"\n[[bench]]\nname = "pilot"\ndeck = "build/pilot/modulator_pilot.sp"\nminutes = 60\n' > build/pilot/pilot.toml
+	@start=$$(date +%s); signoff sim build/pilot/pilot.toml pilot --corner slow_cold; \
+	  end=$$(date +%s); echo "pilot: 32 clocks at slow_cold took $$((end - start)) s;" \
+	  "288 clocks extrapolate to $$(( (end - start) * 288 / 32 )) s"
+
+clean:
+	rm -rf build

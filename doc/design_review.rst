@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it, each hunting one
+kind of failure (ordinary operation; limits, errors and mode changes; the budgets) by reading and
+hand calculation with small ideal-loop runs. A second reading of the plan and the specification
+found two more cases (S1, S2 below); nothing was simulated for those readings. The table keeps
+each failing case, its severity, the fix and the test or run that covers it. "Not built yet" means
+the covering bench or run stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R1
+     - Slice 8 at its threshold with the pairing y2p + tap(9-k) against y2n + tap(k): each pair sees
+       350 mV, the two DEM states hand the decision to different devices and the residual is the
+       sum of four offsets (sigma about 22 mV against 3 mV).
+     - blocks threshold_residual
+     - Pair A compares y2p with tap k, pair B tap 9-k with y2n, each balanced at its own
+       threshold; a crossover inside each pair (``cells/comp_slice.spice``).
+     - ``comparator_threshold``: slice 8 (the rows) and slice 4 (printed), residual against raw
+       offset, 30 fixed-seed samples at typical in CI.
+   * - R2
+     - Minimum-size comparator inputs give a raw offset sigma of 22 to 80 mV; DEM whitens the
+       offsets but keeps their power, which adds to the quantization error before shaping
+       (3.5 dB loss at 3 sigma).
+     - blocks dem_offset_drop
+     - Input devices sized for a raw sigma of 6 mV or less (L of at least 0.25 um).
+     - Row comparator_offset (``comparator_threshold``); row dem_offset_drop and the sweep of the
+       loss against raw sigma come with the model (not built yet).
+   * - R3
+     - At slow_cold the inner slices (4, 5) trip with every gate near threshold: 3 to 35 ns
+       before regeneration, while a bench timing only slice 8 would pass.
+     - blocks comparator_delay
+     - Comparator common mode VCMQ = 0.7 V; input L of at least 0.25 um; the delay bench steps
+       y2 through every threshold +-10 mV in both DEM states and prints the worst with its slice.
+     - ``comparator_delay`` at every corner in CI; ``make crossing`` runs it at fast_hot with
+       1.08 V (outside CI).
+   * - R4
+     - A plain-mirror OTA with CMFB on the second stage only: at slow_cold a 10 % tail-to-load
+       mismatch drives the first stage to the rail and no operating point exists.
+     - blocks ota_dc_gain, ota_startup
+     - VCMI = 0.25 V; both stages' common mode defined (``cells/ota.spice``).
+     - ``ota_loop`` prints each stage's common mode and the smallest saturation margin at every
+       corner; ``make sweeps`` runs it with IBIAS at -10 % and +10 % at slow_cold and fast_hot.
+   * - R5
+     - A ladder fed from REFP and REFN drops on-die REFP - REFN by 2.5 to 3.1 % through the 50 ohm
+       sources, which the model would not see (0.88 % of full scale in the agreement row).
+     - blocks model_agreement
+     - Separate ladder references REFLP and REFLN; the model takes on-die REFP - REFN from the
+       loaded top.
+     - The modulator bench prints ``ref_span_v`` (on-die REFP - REFN); ``agreement`` at 0.2 V
+       DC is not built yet.
+   * - R6
+     - The outer slices' thresholds follow y2's common-mode error (about twice the error); +50 mV
+       at slow_cold takes the quantizer gain past the loop's stable bound.
+     - costs margin; blocks beyond 45 mV
+     - OTA2's CMFB target is the ladder's centre tap; the modulator measures after 32 start-up
+       clocks.
+     - ``comparator_threshold`` prints ``cm_shift_mv`` (threshold shift with y2's common mode
+       25 mV off); ``make sweeps`` runs ``modulator`` with VCM 25 mV off.
+   * - R7
+     - With g1 = 1/2 the first integrator clips above -4 dBFS at slow_cold, and an unclipped model
+       diverges after overload where the transistors recover.
+     - costs margin; blocks full scale
+     - g1 = 1/4 (Ci1 = 4 pF), g2 = 2 (Ci2 = 0.5 pF), DAC2 of 62.5 fF units.
+     - ``make sweeps`` runs ``modulator`` at -3 and 0 dBFS at slow_cold; the model's clipping and
+       overload recovery come with the model (not built yet).
+   * - R8
+     - The 288-clock transistor run was estimated at 10 to 98 minutes; four of them and the
+       agreement command overrun the 30-minute CI aim.
+     - blocks the CI aim
+     - Phases from one master clock through kit cells; a timed 32-clock pilot sets each long
+       bench's minutes; long runs start first.
+     - ``make pilot``; its time and extrapolation are in the README with the run that made them.
+   * - S1
+     - The DEM bits have 2.0 ns from p2's fall to the next decision window, but the flow is only
+       asked for 16 MHz: r arriving 5 ns late at the slow corner would still show tens of ns of
+       setup slack, while every slice whose bit changed sends an inverted decision to the DACs.
+     - wrong codes at the slow corner
+     - The DEM flow must hold p2's fall to r and rb at the slices within 2.0 ns at the slow
+       corner, with real load and derate, counted in setup slack; co-simulation then uses the
+       routed delay.
+     - Not built yet: ``dem_flow`` (its pending row carries the constraint).
+   * - S2
+     - One 10 uA bias port feeding two OTAs each designed for 10 uA gives each about 5 uA: OTA2
+       settles for 2.1 time constants instead of 4.2, and OTA benches fed 10 uA each would not
+       show it.
+     - SNDR of a different circuit
+     - The top has two bias ports, ``ibias1`` and ``ibias2``, each 10 uA for one OTA; the OTA
+       benches and the modulator bench feed each OTA its own 10 uA.
+     - ``ota_loop``, ``ota_cmfb``, ``ota_startup`` and ``modulator`` each sink 10 uA from each
+       OTA's own bias pin.
+
+Also recorded, not serious: the plan's leakage formula g/A0 understates the integrators' leakage,
+still under 0.1 dB of SQNR; the first integrator's hold phase has less phase margin than its
+integrating phase, so ``ota_loop`` takes the phase margin at the worse of the two.

@@ -1,0 +1,222 @@
+"""Tests of the modulator bench's tracking measurement (benches/tracking.py).
+
+Known answers are computed here by hand from the definitions; waveforms are made here, and the
+two garbled tables are in tests/cases/.
+"""
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import tracking  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+FS, F_IN, AMPLITUDE = 16e6, 125e3, 0.4   # the bench's clock and -6 dBFS sine
+PERIOD = 1 / FS
+VDD = 1.2
+
+
+def sine(n):
+    return AMPLITUDE * math.sin(2 * math.pi * F_IN * n / FS)
+
+
+def boxcar_gain(average=8):
+    """Amplitude of an 8-sample mean of the sine, relative to the sine."""
+    x = math.pi * F_IN / FS
+    return math.sin(average * x) / (average * math.sin(x))
+
+
+# ---- the averaging and the worst pick, on clock samples ----
+
+def test_exact_delayed_copy_tracks_perfectly():
+    u = [sine(n) for n in range(300)]
+    v = [0.0, 0.0] + u[:-2]
+    assert tracking.tracking_error_pct(u, v, 41) < 1e-9
+
+
+def test_factor_of_two_is_caught_with_its_known_size():
+    u = [sine(n) for n in range(300)]
+    v = [0.0, 0.0] + [2 * x for x in u[:-2]]
+    # the error is the averaged sine itself: 0.4 V x boxcar gain of 0.8 V full scale
+    expected = 100 * AMPLITUDE * boxcar_gain() / 0.8
+    assert tracking.tracking_error_pct(u, v, 41) == pytest.approx(expected, rel=2e-3)
+    assert expected > 45
+
+
+def test_swapped_sign_is_caught_with_its_known_size():
+    u = [sine(n) for n in range(300)]
+    v = [0.0, 0.0] + [-x for x in u[:-2]]
+    expected = 200 * AMPLITUDE * boxcar_gain() / 0.8
+    assert tracking.tracking_error_pct(u, v, 41) == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("shift", [1, 3])
+def test_one_clock_shift_is_caught_with_its_known_size(shift):
+    u = [sine(n) for n in range(300)]
+    v = [0.0] * shift + u[:-shift]
+    # mean of a sine minus the mean one clock later: 2 sin(pi f / fs) of the averaged amplitude
+    expected = 100 * AMPLITUDE * boxcar_gain() * 2 * math.sin(math.pi * F_IN / FS) / 0.8
+    assert tracking.tracking_error_pct(u, v, 41) == pytest.approx(expected, rel=2e-2)
+    assert expected > 2  # far above the exact copy's zero
+
+
+@pytest.mark.parametrize("early, late", [(0.2, 0.1), (0.1, 0.2)])
+def test_worst_is_found_whichever_comes_first(early, late):
+    u = [0.0] * 200
+    v = [0.0] * 200
+    v[60] = early * 8   # one clock off by this much moves the 8-sample mean by `early`
+    v[150] = late * 8
+    assert tracking.tracking_error_pct(u, v, 41) == pytest.approx(100 * max(early, late) / 0.8)
+
+
+def test_too_few_clocks_fail():
+    with pytest.raises(tracking.MeasureError):
+        tracking.tracking_error_pct([0.0] * 5, [0.0] * 5, 9)
+
+
+def test_codes_seen_counts_only_codes_1_to_7():
+    assert tracking.codes_seen([0, 8, 8, 0]) == 0
+    assert tracking.codes_seen([1, 2, 3, 4, 5, 6, 7, 7, 0, 8]) == 7
+    assert tracking.codes_seen([3, 4, 4, 5]) == 3
+
+
+def test_levels_are_0_2_volt_a_code_about_code_4():
+    assert tracking.levels([0, 4, 8, 5]) == pytest.approx([-0.8, 0.0, 0.8, 0.2])
+
+
+# ---- from waveforms: edges, sampling instants, decoding ----
+
+STEP = 0.5e-9
+
+
+def waveform_table(path, codes, inputs, clocks, vdd=VDD, garbage_input=0.35):
+    """A table as the deck writes it: p1e high 0..29.5 ns, p2 high 31.3..61 ns in each clock.
+
+    Clock n's input is inputs[n] only from 20 to 40 ns (around p1e's falling edge) and
+    garbage_input elsewhere; clock n's code is on d1..d8 only while p2 is high, all zeros
+    otherwise: a measurement on the wrong edge reads the wrong values.
+    """
+    rows = ["time p1e p2 d1 d2 d3 d4 d5 d6 d7 d8 inp inn"]
+    points = int(round(clocks * PERIOD / STEP))
+    for i in range(-10, points + 1):
+        t = i * STEP
+        n, phase = divmod(t, PERIOD)
+        n = int(n)
+        if n < 0:  # the table starts 5 ns before the first clock, as the deck's does
+            rows.append(" ".join(f"{x:.6g}" for x in [t + 5e-9] + [0.0] * 10 + [0.6, 0.6]))
+            continue
+        t += 5e-9
+        p1e = vdd if phase < 29.5e-9 else 0.0
+        p2 = vdd if 31.3e-9 <= phase < 61e-9 else 0.0
+        code = codes[n] if (p2 and n < len(codes)) else 0
+        bits = [vdd if k <= code else 0.0 for k in range(1, 9)]
+        u = inputs[n] if (20e-9 <= phase < 40e-9 and n < len(inputs)) else garbage_input
+        rows.append(" ".join(f"{x:.6g}" for x in [t, p1e, p2, *bits, 0.6 + u / 2, 0.6 - u / 2]))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_clock_samples_take_the_right_edges(tmp_path):
+    codes = [n % 9 for n in range(12)]
+    inputs = [0.01 * n - 0.05 for n in range(12)]
+    table = tmp_path / "t.txt"
+    waveform_table(table, codes, inputs, 12)
+    u, m = tracking.clock_samples(tracking.read_table(table), VDD)
+    assert m == codes[:len(m)] and len(m) >= 11
+    assert u == pytest.approx(inputs[:len(u)], abs=1e-6)
+
+
+def test_levels_that_follow_the_input_two_clocks_late_give_zero(tmp_path):
+    clocks = 300
+    codes = [abs((n // 8) % 16 - 8) for n in range(clocks)]  # 8, 7, .. 0, 1, .. 8, each 8 clocks
+    inputs = [(codes[n + 2] - 4) * 0.2 if n + 2 < clocks else 0.0 for n in range(clocks)]
+    table = tmp_path / "t.txt"
+    waveform_table(table, codes, inputs, clocks)
+    error, seen = tracking.figures(tracking.read_table(table), VDD)
+    assert error == pytest.approx(0.0, abs=1e-4)
+    assert seen == 7
+    # the same input one clock later: the 8-sample mean moves by (u[k] - u[k-8]) / 8, one code
+    # (0.2 V) over 8 here,
+    # 3.125 % FS
+    late = [0.0] + inputs[:-1]
+    waveform_table(table, codes, late, clocks)
+    error, _ = tracking.figures(tracking.read_table(table), VDD)
+    assert error == pytest.approx(100 * 0.2 / 8 / 0.8, rel=1e-3)
+
+
+def ideal_loop(clocks):
+    """The plan's ideal loop (section 1): g1 = 1/4, g2 = 2, f = 1/2, 9 levels, thresholds +-50..350 mV."""
+    y1 = y2 = 0.0
+    u_all, codes = [], []
+    for n in range(clocks):
+        u = sine(n)
+        m = sum(y2 > (2 * k - 9) * 0.05 for k in range(1, 9))
+        v = (m - 4) * 0.2
+        y1, y2 = y1 + 0.25 * (u - v), y2 + 2 * (y1 - 0.5 * v)
+        u_all.append(u)
+        codes.append(m)
+    return u_all, codes
+
+
+def test_ideal_loop_meets_the_row_and_shows_codes_1_to_7(tmp_path):
+    u, codes = ideal_loop(300)
+    table = tmp_path / "t.txt"
+    waveform_table(table, codes, u, 300)
+    error, seen = tracking.figures(tracking.read_table(table), VDD)
+    assert 1 < error < 10  # quantization noise, shaped, through an 8-sample mean: a few % FS
+    assert seen == 7
+    # and the same loop read with the wrong sign fails the row by far
+    waveform_table(table, [8 - c for c in codes], u, 300)
+    error, _ = tracking.figures(tracking.read_table(table), VDD)
+    assert error > 50
+
+
+# ---- garbled or missing input fails ----
+
+def test_garbled_table_fails():
+    with pytest.raises(tracking.MeasureError, match="not a number"):
+        tracking.read_table(CASES / "tracking_garbled.txt")
+
+
+def test_missing_column_fails():
+    with pytest.raises(tracking.MeasureError, match="d8"):
+        tracking.read_table(CASES / "tracking_missing_column.txt")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(tracking.MeasureError):
+        tracking.read_table(tmp_path / "none.txt")
+
+
+def test_short_run_fails(tmp_path):
+    u, codes = ideal_loop(100)
+    table = tmp_path / "t.txt"
+    waveform_table(table, codes, u, 100)
+    with pytest.raises(tracking.MeasureError, match="whole clocks"):
+        tracking.figures(tracking.read_table(table), VDD)
+
+
+def test_comparator_output_between_levels_fails(tmp_path):
+    table = tmp_path / "t.txt"
+    waveform_table(table, [4] * 12, [0.0] * 12, 12, vdd=VDD)
+    text = table.read_text().splitlines()
+    # put d1 at mid-supply everywhere
+    rows = [text[0]] + [" ".join(w if i != 3 else "0.6" for i, w in enumerate(line.split())) for line in text[1:]]
+    table.write_text("\n".join(rows) + "\n")
+    with pytest.raises(tracking.MeasureError, match="between levels"):
+        tracking.clock_samples(tracking.read_table(table), VDD)
+
+
+def test_script_exits_non_zero_and_prints_no_figure_on_a_bad_table(tmp_path):
+    env = dict(os.environ, SIGNOFF_VDD="1.2", SIGNOFF_DIR=str(tmp_path))
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "tracking.py"),
+                          str(CASES / "tracking_garbled.txt")], capture_output=True, text=True, env=env)
+    assert run.returncode == 1
+    assert "track_error_pct" not in run.stdout
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "tracking.py")],
+                         capture_output=True, text=True, env=env)
+    assert run.returncode == 1 and "can't read" in run.stderr
