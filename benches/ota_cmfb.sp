@@ -28,13 +28,15 @@ vtcs vtcs 0 0.7
 rtc vtcs tc 50
 vcmis vcmis 0 0.25
 rcmi vcmis vcmi 50
-ib1a ibias1a 0 10u
+* each OTA's own bias: 10 uA drawn out of its pin (design review R4 sweeps it by +-10 %)
+.param ibias=10u
+ib1a ibias1a 0 {ibias}
 rib1a ibias1a 0 10meg
-ib2a ibias2a 0 10u
+ib2a ibias2a 0 {ibias}
 rib2a ibias2a 0 10meg
-ib1b ibias1b 0 10u
+ib1b ibias1b 0 {ibias}
 rib1b ibias1b 0 10meg
-ib2b ibias2b 0 10u
+ib2b ibias2b 0 {ibias}
 rib2b ibias2b 0 10meg
 * input of integrator 1: 0.6 V behind 1 kohm a side
 vins ins 0 0.6

@@ -29,9 +29,11 @@ vtcs vtcs 0 0.7
 rtc vtcs tc 50
 vcmis vcmis 0 0.25
 rcmi vcmis vcmi 50
-ib1 ibias1 0 10u
+* each OTA's own bias: 10 uA drawn out of its pin (design review R4 sweeps it by +-10 %)
+.param ibias=10u
+ib1 ibias1 0 {ibias}
 rib1 ibias1 0 10meg
-ib2 ibias2 0 10u
+ib2 ibias2 0 {ibias}
 rib2 ibias2 0 10meg
 * input of integrator 1: 0.6 V behind 1 kohm a side
 vins ins 0 0.6

@@ -24,9 +24,11 @@ vtcs vtcs 0 pwl(0 0 {tramp} 0.7)
 rtc vtcs tc 50
 vcmis vcmis 0 pwl(0 0 {tramp} 0.25)
 rcmi vcmis vcmi 50
-ib1 ibias1 0 10u
+* each OTA's own bias: 10 uA drawn out of its pin (design review R4 sweeps it by +-10 %)
+.param ibias=10u
+ib1 ibias1 0 {ibias}
 rib1 ibias1 0 10meg
-ib2 ibias2 0 10u
+ib2 ibias2 0 {ibias}
 rib2 ibias2 0 10meg
 * input of integrator 1: the input CM behind 1 kohm a side
 rinp vcm in1p 1k
