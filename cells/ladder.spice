@@ -12,9 +12,14 @@
 * carries about 110 uA and the worst tap's Thevenin resistance (7 x 9 / 16 units) is 0.89 kohm
 * (0.97 kohm at wcs), within the 1 kohm of the plan. 12.8 um^2 a unit keeps the rppd sheet
 * mismatch to about 0.4 % a unit, a tap error well under 1 mV.
-* Tap decoupling: 1.5 pF cap_cmim (1 x 1 um units would not matter; one 1000 um^2 plate each)
-* from every tap to vss holds the kickback step of a decision to about 1 mV, and with the
-* tap's 0.9 kohm recovers with tau = 1.4 ns, within the 6 ns of the plan.
+* No tap decoupling: each slice's input TGs are open while it evaluates (see comp_slice), so a
+* decision puts no kickback on the taps. When clkc falls and the TGs close again, each tap
+* recharges the two input gates it feeds (about 30 fF each, kicked down by up to 0.3 V)
+* through its 0.9 kohm and the TG: tau about (0.9 + 5) kohm x 30 fF = 0.2 ns, settled long
+* before the next clkc (the plan allows tau <= 6 ns).
+* Ladder current through the 50 ohm reference sources: 5.5 mV drop at each end, so on-die
+* reflp - refln = 0.389 V and t8 - t1 = 340.6 mV at typical (tap_error_mv reports it; the
+* comparators' thresholds follow the taps).
 .subckt ladder vss reflp refln t1 t2 t3 t4 t5 t6 t7 t8 tc
 
 * ---- dummy units (no current) ----

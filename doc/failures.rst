@@ -31,3 +31,28 @@ OTA and integrator
   stages turn the capacitive sense around), so the plan's first option for design review R4
   could not be used. Fix: its second option, a CMFB of its own on the first stage, holding that
   stage's common mode at the gate voltage of a replica of the second-stage NMOS.
+
+Comparator slice, ladder and flash
+----------------------------------
+
+- **Hysteresis in the SR stage**: at 10 mV overdrive the slice kept its previous decision. Cause:
+  the NAND inputs' capacitance depends on the SR state and loaded the latch's outputs directly.
+  Fix: two inverters a side between the latch and the SR stage.
+- **Kickback through the DEM gates**: the threshold was 10 to 15 mV off in both DEM states
+  (residual +14.7 mV at typical). Cause: the pairs' source node falls about 0.8 V when clkc rises
+  and kicks the gates through Cgs; with the input crossover still conducting, the kick recovered
+  through y2 on one gate and through a tap on the other. Fix: the input crossovers' gates are
+  enabled by nor(r, clkc) and nor(rb, clkc), so the input gates are isolated while the latch
+  evaluates (about 5.5 mV remains, see the README's open items).
+- **Tap decoupling made the residual worse** (0.5 pF a tap moved it from 5.5 to 10.8 mV): reverted.
+- **Later tail turn-on made it worse** (four inverters instead of two: 5.7 mV, and the outer slices
+  missed their 10 mV decisions at slow_cold): reverted.
+- **The first threshold bench was wrong at slow_cold** (slice 1 more than 10 mV off). Cause: a
+  decision started from a long reset's operating point differs from a clocked one. Fix: each
+  decision in the search follows a 34.7 ns reset as in the modulator; the plain bisection (60
+  decisions) became a regula-falsi search on the latch's early differential (about 24).
+- **The delay bench placed y2 at the ideal thresholds**, and the ladder's drop through its
+  references' 50 ohm ate the 10 mV overdrive at slices 1 and 8. Fix: y2 is placed at the measured
+  taps +-10 mV.
+- **A 20 ps step in the delay bench's transient** took over 15 minutes; it now uses 1 ns with the
+  simulator's own step control.
