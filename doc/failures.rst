@@ -56,3 +56,21 @@ Comparator slice, ladder and flash
   taps +-10 mV.
 - **A 20 ps step in the delay bench's transient** took over 15 minutes; it now uses 1 ns with the
   simulator's own step control.
+
+Clock generator, DEM generator and DAC
+--------------------------------------
+
+- **No operating point for the clock generator at slow_cold** (gmin and source stepping failed,
+  nodes at NaN). Cause: the loop of two NORs through drivers and delay chains gives the solver no
+  starting point at -40 C. Fix: a ``.nodeset`` inside the subcircuit for the state with ck low.
+- **p1 only 0.2 ns after p1e in the first clock generator** (0.18 ns at fast_hot; 0.05 ns between
+  p1e's and p1's falling 10/90 % points), which puts bottom-plate sampling at risk. Fix: a
+  dlygate4sd1_1 and an inv_1 in the p1 and p1b paths (0.37 ns at typical); clkc's delay cell
+  became a dlygate4sd3_1 (2.05 ns after p1e at typical).
+- **The DAC check read 894 uV of error at the end of p1 at slow_cold.** Cause: the sample point was
+  already inside p1's falling edge and saw the gate turning off. Fix: sample 1 ns before p1 falls,
+  while p1e still holds the top plate (4 uV).
+- **The DEM generator's state stayed unknown in a scratch Icarus test.** Cause: the test bench
+  initialised rst_n to 0 in its declaration, which makes no edge for the asynchronous reset; the
+  RTL was right. Fix: drive rst_n to 0 as an event. The reset test still to be written must do
+  the same.
