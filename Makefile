@@ -5,7 +5,7 @@
 #   make check                             what CI runs: the project's tests, then signoff whole
 #   make pilot                             the timed 32-clock modulator pilot at slow_cold
 #   make rtl                               the Icarus model of the DEM generator
-#   make sweeps                            the design review's runs outside CI (long)
+#   make sweeps, make crossing             the design review's runs outside CI (long)
 
 SHELL := /bin/bash
 CONFIG := signoff/paudem.toml
@@ -15,7 +15,7 @@ BENCH ?= modulator
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: main sim check test signoff rtl pilot sweeps clean
+.PHONY: main sim check test signoff rtl pilot sweeps crossing clean
 
 main: rtl
 	signoff sim $(CONFIG) modulator --corner typical
@@ -46,11 +46,25 @@ build/rtl/dem_gen.vvp: rtl/dem_gen.sv
 # the tracking measurement). The deck is the bench's own with the clock count changed.
 pilot: rtl
 	@mkdir -p build/pilot
-	sed "s/^\.csparam clocks=.*/.csparam clocks=32/" benches/modulator.sp > build/pilot/modulator_pilot.sp
+	sed "s/^\.param clocks=.*/.param clocks=32/" benches/modulator.sp > build/pilot/modulator_pilot.sp
 	printf 'include = "signoff/paudem.limits.toml"\n[library]\ncells = ["ota", "dac", "comp_slice", "ladder"]\nschematic = "cells/{cell}.spice"\n[spice]\noptions = "method=gear reltol=1e-4"\n[[bench]]\nname = "pilot"\ndeck = "build/pilot/modulator_pilot.sp"\nminutes = 60\n' > build/pilot/pilot.toml
 	@start=$$(date +%s); signoff sim build/pilot/pilot.toml pilot --corner slow_cold; \
 	  end=$$(date +%s); echo "pilot: 32 clocks at slow_cold took $$((end - start)) s;" \
 	  "288 clocks extrapolate to $$(( (end - start) * 288 / 32 )) s"
+
+# The design review's runs outside CI (doc/sweeps.rst records their results).
+# R4: each OTA's bias at -10 % and +10 %, at the two extreme corners.
+# R6: the modulator with VCM (input and OTA1 common mode) 25 mV high, at slow_cold.
+# R7: the modulator at -3 dBFS and 0 dBFS (0.566 V and 0.8 V peak) at slow_cold.
+sweeps: rtl
+	signoff sim $(CONFIG) ota_loop --corner slow_cold --at ibias=9u,11u --out build/sweeps/ibias_slow_cold
+	signoff sim $(CONFIG) ota_loop --corner fast_hot --at ibias=9u,11u --out build/sweeps/ibias_fast_hot
+	signoff sim $(CONFIG) modulator --corner slow_cold --at vcm_shift=0.025 --out build/sweeps/vcm_shift
+	signoff sim $(CONFIG) modulator --corner slow_cold --at amp=0.566,0.8 --out build/sweeps/overload
+
+# R3: the comparator delay at the crossing fast and hot at the lowest supply.
+crossing: rtl
+	signoff sim $(CONFIG) comparator_delay --corner fast_hot --at vdd=1.08 --out build/sweeps/crossing
 
 clean:
 	rm -rf build

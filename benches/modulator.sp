@@ -14,29 +14,34 @@ PAUDEM modulator: whole top on transistors, DEM generator co-simulated, -6 dBFS 
 .include benches/clockgen.spice
 .include benches/dem_cosim.spice
 
-.csparam clocks=288
-.csparam start=32
-.csparam tclk=62.5n
+.param clocks=288
+.param start=32
+.param tclk=62.5n
+.csparam clocks={clocks}
+.csparam start={start}
+.csparam tclk={tclk}
 * -6 dBFS: 0.4 V differential peak; 125 kHz is 128 clocks a period
 .param amp=0.4
 .param fin=125k
 * design review R6: a shift of the input and OTA1 common mode (make sweeps)
 .param vcm_shift=0
 
-* ---- supplies and references ----
-vdd vdd_src 0 {vdd}
+* ---- supplies and references: all ramp up together from 0 in tramp, and the run starts from
+* all nodes at 0 V (uic): the circuit's own start-up, with no operating point forced on it ----
+.param tramp=200n
+vdd vdd_src 0 pwl(0 0 {tramp} {vdd})
 rvdd vdd_src vdd 0.1
-vrefp refp_src 0 1.0
+vrefp refp_src 0 pwl(0 0 {tramp} 1.0)
 rrefp refp_src refp 50
-vrefn refn_src 0 0.2
+vrefn refn_src 0 pwl(0 0 {tramp} 0.2)
 rrefn refn_src refn 50
-vreflp reflp_src 0 0.9
+vreflp reflp_src 0 pwl(0 0 {tramp} 0.9)
 rreflp reflp_src reflp 50
-vrefln refln_src 0 0.5
+vrefln refln_src 0 pwl(0 0 {tramp} 0.5)
 rrefln refln_src refln 50
-vvcm vcm_src 0 {0.6 + vcm_shift}
+vvcm vcm_src 0 pwl(0 0 {tramp} {0.6 + vcm_shift})
 rvcm vcm_src vcm 50
-vvcmi vcmi_src 0 0.25
+vvcmi vcmi_src 0 pwl(0 0 {tramp} 0.25)
 rvcmi vcmi_src vcmi 50
 * each OTA's own 10 uA bias, drawn out of its pin by a sink with 10 Mohm output impedance
 ib1 ibias1 0 10u
@@ -56,10 +61,11 @@ xckb ck ck_src vdd 0 sg13g2_buf_2
 xclk vdd 0 ck p1e p1eb p1 p1b p2 p2b clkc clockgen
 * phase loads not inside the top: none (the top's switches are the loads)
 
-* ---- DEM generator: reset low for the first 20 ns, through a kit buffer ----
-vrst rst_src 0 pwl(0 0 20n 0 20.1n {vdd})
+* ---- DEM generator: reset low until the supply is up (300 ns), through a kit buffer ----
+vrst rst_src 0 pwl(0 0 300n 0 300.1n {vdd})
 xrstb rst_n rst_src vdd 0 sg13g2_buf_1
-xdem vdd 0 p2 rst_n d1 d2 d3 d4 d5 d6 d7 d8 r1 r2 r3 r4 r5 r6 r7 r8 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 dem_cosim
+xdem vdd 0 p2 rst_n d1 d2 d3 d4 d5 d6 d7 d8 r1 r2 r3 r4 r5 r6 r7 r8 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8
++ code0 code1 code2 code3 dem_cosim
 
 * ---- the IP ----
 xdut vdd 0 inp inn refp refn reflp refln vcm vcmi ibias1 ibias2
@@ -69,14 +75,27 @@ xdut vdd 0 inp inn refp refn reflp refln vcm vcmi ibias1 ibias2
 + y1p y1n y2p y2n paudem
 * the comparator outputs' load outside the top: the DEM generator's input bridges (in dem_cosim)
 
+* Run time: about 1100 PSP devices, each accepted time point costs about 0.1 s of CPU. A relative
+* tolerance of 1e-3 (the simulator's default; signoff's options tighten it to 1e-4 for the block
+* benches) halves the time points, and a 2 ns largest step lets the solver stride through the
+* settled parts of each phase. The decisions this bench judges are 10 % of full scale apart.
+.option reltol=1e-3
 .save v(p1e) v(p2) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(inp) v(inn)
 .save v(refp) v(refn) v(r1) v(r8) v(y1p) v(y1n) v(y2p) v(y2n)
 .save i(vdd) i(vrefp) i(vrefn) i(vreflp) i(vrefln) i(vvcm) i(vvcmi)
+.save v(vdd_src) v(refp_src) v(refn_src) v(reflp_src) v(refln_src) v(vcm_src) v(vcmi_src)
 
 .control
+* Time-step control. XSPICE devices lower the truncation-error tolerance (trtol) of the whole
+* circuit from 7 to 1: 2.3 times the time points and twice the run time here. It is set to 20: the
+* truncation error only shapes the fast edges' waveforms (every node is settled long before the
+* phase ends, and charge is conserved by the solver at each point whatever the step), and it
+* takes the 288-clock run from about 83 to about 62 minutes at slow_cold. An 8-clock check at
+* typical against trtol 7 gave the same sampled inputs to 0.1 mV and the same power to 0.3 %.
+set xtrtol=20
 let tstop = clocks * tclk + 5n
 let tmeas = start * tclk + 1n
-tran 0.25n $&tstop 0 0.5n
+tran 0.25n $&tstop 0 2n uic
 * power over the measured clocks: every source that feeds the IP (the biases' 10 uA x about 0.6 V
 * each is left out: about 12 uW)
 let pvdd = -v(vdd_src) * i(vdd)

@@ -74,3 +74,20 @@ Clock generator, DEM generator and DAC
   initialised rst_n to 0 in its declaration, which makes no edge for the asynchronous reset; the
   RTL was right. Fix: drive rst_n to 0 as an event. The reset test still to be written must do
   the same.
+
+Modulator bench
+---------------
+
+- **No operating point for the whole top** (gmin stepping failed, then "timestep too small").
+  Cause: the summing nodes and the CMFB nodes hold only capacitors, and the latches and the clock
+  generator's loops give the solver no starting point. Fix: the supplies, references and common
+  modes ramp up from 0 in 200 ns and the transient starts from all nodes at 0 V (``uic``), so the
+  run includes the circuit's own start-up; the DEM generator leaves reset at 300 ns.
+- **The 288-clock run would have taken about 3 hours.** Causes: about 1100 PSP devices at about
+  0.1 s of CPU per accepted time point; signoff's relative tolerance of 1e-4; a 0.5 ns largest
+  step; and the XSPICE devices, which lower the truncation-error tolerance of the whole circuit
+  from 7 to 1 (2.3 times the time points). Fix: relative tolerance 1e-3 in the deck, largest
+  step 2 ns, truncation-error tolerance 20 for the XSPICE run (``set xtrtol``). Tried and
+  dropped: the KLU solver (no gain), trapezoidal integration (the Icarus shim stops on the
+  solver's time reversal), relative tolerance 3e-3 and charge tolerance 1e-13 (both stop with
+  "timestep too small").

@@ -1,0 +1,82 @@
+PAUDEM datasheet
+================
+
+PAUDEM is a 9-level, second-order, fully differential switched-capacitor delta-sigma modulator on
+IHP SG13G2 (1.2 V core devices, sg13_lv). It samples at 16 MHz with an oversampling ratio of 32
+(250 kHz band) and targets 64 dB SNDR at -6 dBFS; full scale is 0.8 V differential peak. Its flash
+quantizer uses comparator-offset dynamic element matching (DEM): transmission-gate crossovers swap
+each comparator's inputs and outputs under a pseudo-random bit, so each static offset averages out
+of the threshold.
+
+Status: first cut on transistors (schematic level, with junction areas and estimated wire loads).
+The figures and the run that made each are in the README's table of results; nothing here is
+from an extracted layout yet, and the real-number model is not built yet.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - supply
+     - 1.2 V (1.08 to 1.32 V)
+   * - temperature
+     - -40 to 85 C
+   * - clock
+     - 16 MHz, phases p1e, p1, clkc, p2 with complements (timing below)
+   * - input common mode
+     - 0.6 V (VCM)
+   * - DAC references
+     - REFP 1.0 V, REFN 0.2 V (full scale REFP - REFN = 0.8 V), each from a source behind 50 ohm,
+       decoupled on die (4.8 pF each)
+   * - ladder references
+     - REFLP 0.9 V, REFLN 0.5 V, separate from the DAC's
+   * - summing-node common mode
+     - VCMI 0.25 V
+   * - bias
+     - two 10 uA inputs, IBIAS1 (integrator 1) and IBIAS2 (integrator 2), each drawn out of its pin
+
+Clock timing (one 62.5 ns period)
+---------------------------------
+
+=========================  ===========  =====================================================
+event                      time (ns)    what happens
+=========================  ===========  =====================================================
+p1e rises, p1 rises        0.0, 0.3     integrators sample; DAC units reset to VCM
+clkc rises                 2.0          comparators decide on y2; outputs valid within 3 ns
+p1e falls, p1 falls        29.5, 29.8   bottom-plate sampling: the early phase opens first
+p2 rises                   31.3         integration; DAC units to REFP or REFN by d
+p2 falls                   61.0         the DEM generator steps r
+=========================  ===========  =====================================================
+
+Loop
+----
+
+Feedback (Boser-Wooley) form: y1 += g1 (u - v), y2 += g2 (y1 - f v), v = Q(y2), with g1 = 1/4
+(Cs 1 pF, Ci 4 pF), g2 = 2 (Cs 1 pF, Ci 0.5 pF), f = 1/2 (DAC2 units of 62.5 fF) and a quantizer
+gain of 2 (levels 0.2 V apart, thresholds at y2 = +-50, 150, 250, 350 mV): STF = z^-2,
+NTF = (1 - z^-1)^2. The output is the thermometer code d1..d8 (m ones, v = (m - 4) x 0.2 V); the
+DEM generator registers its popcount as a 4-bit code.
+
+Changes from the published loop
+-------------------------------
+
+The technique was published for a 3.3 V, 33-level, single-ended-comparator audio loop at
+3.072 MHz ("A dynamic element matching technique for reduced-distortion multibit quantization in
+delta-sigma ADCs", Fogleman, Galton and Jensen). PAUDEM differs as follows.
+
+- Fully differential comparators, with a crossover inside each of the two input pairs and one on
+  the SR outputs (twelve transmission gates a slice, against the published two crossovers): a
+  fully differential slice needs every input device's offset to change sign with the DEM bit.
+- Input pairs paired so that each is balanced at its own threshold (pair A: y2p against tap k;
+  pair B: tap 9-k against y2n). With the other pairing each pair sees the whole threshold, the two
+  DEM states hand the decision to different devices, and the residual is a sum of four offsets.
+- Input devices sized for a raw offset sigma of 6 mV or less rather than kept minimum: DEM turns
+  the offsets' tones into noise, but that noise still adds to the quantization noise before
+  shaping, so DEM serves the tones and the thresholds' mean, not the offsets' power.
+- Comparator common mode at 0.7 V, with the second integrator's output common mode taken from the
+  ladder's centre tap: at 1.08 V and -40 C the inner slices would otherwise decide too slowly,
+  and the outer thresholds would follow a common-mode error.
+- Nine levels at 16 MHz and OSR 32 instead of 33 levels at audio rates; 1.2 V supply.
