@@ -87,12 +87,10 @@ xdut vdd 0 inp inn refp refn reflp refln vcm vcmi ibias1 ibias2
 
 .control
 * Time-step control. XSPICE devices lower the truncation-error tolerance (trtol) of the whole
-* circuit from 7 to 1: 2.3 times the time points and twice the run time here. It is set to 20: the
-* truncation error only shapes the fast edges' waveforms (every node is settled long before the
-* phase ends, and charge is conserved by the solver at each point whatever the step), and it
-* takes the 288-clock run from about 83 to about 62 minutes at slow_cold. An 8-clock check at
-* typical against trtol 7 gave the same sampled inputs to 0.1 mV and the same power to 0.3 %.
-set xtrtol=20
+* circuit from its default of 7 to 1: 2.3 times the time points and twice the run time here.
+* It is kept at the default 7. (At 20 the run took a quarter less time but stopped with
+* "timestep too small" after 23 clocks at slow_cold.)
+set xtrtol=7
 let tstop = clocks * tclk + 5n
 let tmeas = start * tclk + 1n
 tran 0.25n $&tstop 0 2n uic

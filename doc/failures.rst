@@ -87,7 +87,9 @@ Modulator bench
   0.1 s of CPU per accepted time point; signoff's relative tolerance of 1e-4; a 0.5 ns largest
   step; and the XSPICE devices, which lower the truncation-error tolerance of the whole circuit
   from 7 to 1 (2.3 times the time points). Fix: relative tolerance 1e-3 in the deck, largest
-  step 2 ns, truncation-error tolerance 20 for the XSPICE run (``set xtrtol``). Tried and
-  dropped: the KLU solver (no gain), trapezoidal integration (the Icarus shim stops on the
-  solver's time reversal), relative tolerance 3e-3 and charge tolerance 1e-13 (both stop with
-  "timestep too small").
+  step 2 ns, and the simulator's default truncation-error tolerance of 7 kept for the XSPICE run
+  (``set xtrtol=7``): about 83 minutes at slow_cold (the pilot). Tried and dropped: the KLU
+  solver (no gain), trapezoidal integration (the Icarus shim stops on the solver's time
+  reversal), relative tolerance 3e-3 and charge tolerance 1e-13 (both stop with "timestep too
+  small" within 3 clocks), and a truncation-error tolerance of 20 (a quarter faster, but
+  "timestep too small" after 23 clocks at slow_cold).
