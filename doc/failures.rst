@@ -93,3 +93,9 @@ Modulator bench
   reversal), relative tolerance 3e-3 and charge tolerance 1e-13 (both stop with "timestep too
   small" within 3 clocks), and a truncation-error tolerance of 20 (a quarter faster, but
   "timestep too small" after 23 clocks at slow_cold).
+- **The 288-clock run stopped with "timestep too small" at 8.82 us (clock 141) at typical**
+  (CI run on a clean clone, 2026-12-20), after the loop had worked for 107 measured clocks:
+  codes 1 to 7 all appeared and the 8-sample mean tracked the input within 5.8 % of full scale
+  over them (benches/tracking.py on the partial table; not the row, which needs 256 clocks).
+  Cause: not found yet; the run saves too few nodes to show which device the solver lost.
+  Fix: none yet; the modulator rows that this voids stand in ``signoff/pending``.

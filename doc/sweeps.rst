@@ -23,3 +23,11 @@ Both stages keep a defined common mode and every amplifier device stays at least
 saturation; the rows hold, with thin margins at fast_hot (0.7 deg of phase margin at 9 uA). The
 larger OTA draws 526 uW at fast_hot with 11 uA, over the plan's 0.5 mW budget for one OTA (a
 budget, not a row).
+
+Comparator delay at fast and hot with the lowest supply (design review R3)
+--------------------------------------------------------------------------
+
+``signoff sim signoff/paudem.toml comparator_delay --corner fast_hot --at vdd=1.08`` (the same
+as ``make crossing``), schematic, run with the delay deck one edit before the committed one (that
+edit only added the guard that prints the delay when no decision was wrong): ``delay_ns`` 0.926,
+worst slice 1, no wrong decision. The row's limit is 3 ns.
