@@ -29,6 +29,7 @@ LOOP_DELAY = 2         # clocks: v[n] carries u[n-2] (the plan, section 1: STF =
 AVERAGE = 8            # samples in the tracking average (the specification's row)
 START_CLOCKS = 32      # start-up clocks before the measured ones (the plan, section 6)
 MEASURED_CLOCKS = 256
+RAMP_CLOCKS = 4        # start-up clocks that the 200 ns supply ramp may leave malformed
 COLUMNS = ["p1e", "p2"] + [f"d{k}" for k in range(1, 9)] + ["inp", "inn"]
 
 
@@ -154,14 +155,19 @@ def codes_seen(codes):
     return len({code for code in codes if 1 <= code <= 7})
 
 
-def figures(columns, vdd, start=START_CLOCKS, measured=MEASURED_CLOCKS):
-    """The two figures from a whole table of start + measured clocks."""
+def figures(columns, vdd, start=START_CLOCKS, measured=MEASURED_CLOCKS, ramp=RAMP_CLOCKS):
+    """The two figures from a whole table: the last `measured` whole clocks are the measured ones.
+
+    The deck runs start + measured master-clock periods from a supply ramp, during which the first
+    few phases may not form whole clocks; those count as start-up, so at least start - ramp whole
+    clocks must come before the measured ones.
+    """
     u, m = clock_samples(columns, vdd)
-    if len(m) < start + measured:
-        raise MeasureError(f"{len(m)} whole clocks in the table, {start + measured} needed")
-    u, m = u[:start + measured], m[:start + measured]
-    first = start + AVERAGE - 1 + LOOP_DELAY
-    return tracking_error_pct(u, levels(m), first), codes_seen(m[start:])
+    if len(m) < start - ramp + measured:
+        raise MeasureError(f"{len(m)} whole clocks in the table, {start - ramp + measured} needed")
+    first_measured = len(m) - measured
+    first = first_measured + AVERAGE - 1 + LOOP_DELAY
+    return tracking_error_pct(u, levels(m), first), codes_seen(m[first_measured:])
 
 
 def main(argv):

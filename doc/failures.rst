@@ -99,3 +99,7 @@ Modulator bench
   over them (benches/tracking.py on the partial table; not the row, which needs 256 clocks).
   Cause: not found yet; the run saves too few nodes to show which device the solver lost.
   Fix: none yet; the modulator rows that this voids stand in ``signoff/pending``.
+- **The tracking measurement failed on finished runs** ("287 whole clocks in the table, 288
+  needed" at slow_cold). Cause: it counted clocks from the first whole one, and the 200 ns supply
+  ramp leaves the first one or two malformed. Fix: the last 256 whole clocks are the measured
+  ones, and the clocks lost to the ramp count as start-up (a test keeps both cases).

@@ -220,3 +220,16 @@ def test_script_exits_non_zero_and_prints_no_figure_on_a_bad_table(tmp_path):
     run = subprocess.run([sys.executable, str(ROOT / "benches" / "tracking.py")],
                          capture_output=True, text=True, env=env)
     assert run.returncode == 1 and "can't read" in run.stderr
+
+
+def test_clocks_lost_to_the_supply_ramp_count_as_start_up(tmp_path):
+    # 286 whole clocks (two lost to the ramp) are measured: the last 256 of them
+    u, codes = ideal_loop(286)
+    table = tmp_path / "t.txt"
+    waveform_table(table, codes, u, 286)
+    error, seen = tracking.figures(tracking.read_table(table), VDD)
+    assert error < 10 and seen == 7
+    # 280 leave too little start-up before the measured clocks
+    waveform_table(table, codes[:280], u[:280], 280)
+    with pytest.raises(tracking.MeasureError, match="284 needed"):
+        tracking.figures(tracking.read_table(table), VDD)
