@@ -31,3 +31,24 @@ Comparator delay at fast and hot with the lowest supply (design review R3)
 as ``make crossing``), schematic, run with the delay deck one edit before the committed one (that
 edit only added the guard that prints the delay when no decision was wrong): ``delay_ns`` 0.926,
 worst slice 1, no wrong decision. The row's limit is 3 ns.
+
+Modulator with VCM 25 mV high, and at -3 and 0 dBFS (design review R6, R7)
+---------------------------------------------------------------------------
+
+``signoff sim signoff/paudem.toml modulator --corner slow_cold --at vcm_shift=0.025``, and the
+same with ``--at amp=0.566`` (-3 dBFS) and ``--at amp=0.8`` (0 dBFS), schematic, 2026-12-20, run
+with the bench's limit then at 110 minutes. All three finished their 288 clocks. signoff's post
+step failed on each ("287 whole clocks in the table, 288 needed", a fault of the measurement,
+since fixed); the figures below are ``benches/tracking.py`` as fixed, run again on each run's
+table. Tracking and codes are the modulator rows' figures (limits 10 % FS at typical, 7 codes).
+
+==================  ===============  ==========  ========  ===============
+run (slow_cold)     track_error_pct  codes_seen  power_mw  ref_span_v (V)
+==================  ===============  ==========  ========  ===============
+VCM + 25 mV         5.89             7           0.796     0.799
+-3 dBFS             4.69             7           0.790     0.799
+0 dBFS              6.47             7           0.790     0.799
+==================  ===============  ==========  ========  ===============
+
+At 0 dBFS the loop still tracks within 6.5 % of full scale at slow_cold: no clipping that the
+8-sample mean shows (a spectrum, with the model, would show distortion that this cannot).
