@@ -42,14 +42,11 @@ build/rtl/dem_gen.vvp: rtl/dem_gen.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-# A 32-clock run of the modulator at slow_cold, timed; its figures are not judged (too short for
-# the tracking measurement). The deck is the bench's own with the clock count changed.
+# A 32-clock run of the modulator at slow_cold, timed; too short for the tracking measurement, so
+# its figures are not judged.
 pilot: rtl
-	@mkdir -p build/pilot
-	sed "s/^\.param clocks=.*/.param clocks=32/" benches/modulator.sp > build/pilot/modulator_pilot.sp
-	printf 'include = "signoff/paudem.limits.toml"\n[library]\ncells = ["ota", "dac", "comp_slice", "ladder"]\nschematic = "cells/{cell}.spice"\n[spice]\noptions = "method=gear reltol=1e-4"\n[[bench]]\nname = "pilot"\ndeck = "build/pilot/modulator_pilot.sp"\nminutes = 60\n' > build/pilot/pilot.toml
-	@start=$$(date +%s); signoff sim build/pilot/pilot.toml pilot --corner slow_cold; \
-	  end=$$(date +%s); echo "pilot: 32 clocks at slow_cold took $$((end - start)) s;" \
+	@start=$$(date +%s); signoff sim $(CONFIG) modulator --corner slow_cold --at clocks=32 \
+	  --out build/pilot; end=$$(date +%s); echo "pilot: 32 clocks at slow_cold took $$((end - start)) s;" \
 	  "288 clocks extrapolate to $$(( (end - start) * 288 / 32 )) s"
 
 # The design review's runs outside CI (doc/sweeps.rst records their results).

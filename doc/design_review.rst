@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it, each hunting one
 kind of failure (ordinary operation; limits, errors and mode changes; the budgets) by reading and
-hand calculation with small ideal-loop runs. A second reading of the plan and the specification
+hand calculation with small ideal-loop runs. A second round (R9 to R14) read the first circuit's
+netlists, benches and CI figures and profiled its modulator run. A second reading of the plan and the specification
 found two more cases (S1, S2 below); nothing was simulated for those readings. The table keeps
 each failing case, its severity, the fix and the test or run that covers it. "Not built yet" means
 the covering bench or run stands in ``signoff/pending``.
@@ -76,9 +77,61 @@ the covering bench or run stands in ``signoff/pending``.
      - The 288-clock transistor run was estimated at 10 to 98 minutes; four of them and the
        agreement command overrun the 30-minute CI aim.
      - blocks the CI aim
-     - Phases from one master clock through kit cells; a timed 32-clock pilot sets each long
-       bench's minutes; long runs start first.
-     - ``make pilot``; its time and extrapolation are in the README with the run that made them.
+     - A timed 32-clock pilot set each long bench's minutes at first; long runs start first
+       (the locked rows' order). The phase generator of kit cells that this plan chose was
+       dropped under R9.
+     - ``make pilot``; the full runs' times are in the README with the run that made them.
+   * - R9
+     - The 288-clock modulator run took 22 s a clock (105 minutes at slow_cold and fast_hot) and
+       stopped with "timestep too small" at clock 141 at typical; CI took 117 of its 120 minutes
+       with the modulator rows unmet. The standard-cell phase generator caused most of the
+       rejected time points, and 256 of the DACs' 384 devices were gating logic.
+     - blocks modulator_tracking, modulator_codes, power; CI's limit
+     - Phases from pulse sources of the one clock period behind 200 ohm with 0.2 ns edges,
+       started once the supply is up (the IP's user supplies the phases; the datasheet states
+       their timing); DAC units of series switch pairs, 12 devices a unit; KLU. The stop at
+       typical: its exact cause is not traced yet (``doc/failures.rst``).
+     - ``modulator`` at the three corners in CI; the README records each corner's run time and
+       CI's wall time from the run that made them.
+   * - R10
+     - Raw comparator offset sigma 9.0 mV at slice 8 against 6 mV planned; slice 8's pairs are
+       unbalanced (pair B's gates at 0.525 V), so pair A's mismatch dominates.
+     - blocks dem_offset_drop
+     - Not made yet: raw sigma of 5 mV or less at slice 8 (larger inputs, pair B widened in the
+       outer slices, the latch's share halved).
+     - Row comparator_offset (printed, 30 samples at typical in CI); dem_offset_drop comes with
+       the model (``signoff/pending``).
+   * - R11
+     - OTA margins at fast_hot: DC gain 1.5 dB and phase margin 1.2 deg over the rows (0.7 deg
+       with the bias 10 % low); the crossings were not run.
+     - blocks ota_dc_gain, ota_phase_margin at a crossing
+     - Not made yet: 2 dB and 3 deg over the rows at each corner and crossing.
+     - ``ota_loop`` at the three corners in CI; the crossings outside CI are not run yet.
+   * - R12
+     - Comparator delay 2.34 ns at slow_cold on the schematic, before drawn wiring, the R10
+       resizing and the series-switch DAC's decision gates (about 8 fF more a bit) load it.
+     - blocks comparator_delay once extracted
+     - Not made yet: 2.25 ns or less on the schematic at the worst corner, with each slice's
+       outputs loaded by its real DAC gates in the delay bench.
+     - ``comparator_delay`` at the three corners in CI; the array's row comes with the drawn
+       array (``signoff/pending``).
+   * - R13
+     - The DEM drop from one 2^15-sample model record scatters by about 0.4 dB, so nine figures
+       would all pass with a probability of about 0.3.
+     - blocks dem_offset_drop by chance
+     - The model bench averages the in-band noise over at least 8 noise and DEM seeds, the same
+       seeds with and without offsets.
+     - Row dem_offset_drop and the sweep of the drop against raw sigma: the model is not built
+       yet (``signoff/pending``).
+   * - R14
+     - While a slice evaluates, its four held input gates float on about 30 fF and fall by 0.30
+       to 0.41 V when the tails turn on, so the pairs evaluate near cut-off: small decisions
+       regenerate slowly and the latch's mismatch weighs more.
+     - costs comparator_offset and dem_offset_drop margin
+     - Not made yet: hold the gates on enough capacitance or neutralise the kick, sized with
+       R10.
+     - ``comparator_delay`` is to print the held gates' drop and the regeneration time at 1 mV
+       of overdrive (not yet); ``modulator`` at the three corners in CI.
    * - S1
      - The DEM bits have 2.0 ns from p2's fall to the next decision window, but the flow is only
        asked for 16 MHz: r arriving 5 ns late at the slow corner would still show tens of ns of

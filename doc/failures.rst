@@ -97,9 +97,20 @@ Modulator bench
   (CI run on a clean clone, 2026-12-20), after the loop had worked for 107 measured clocks:
   codes 1 to 7 all appeared and the 8-sample mean tracked the input within 5.8 % of full scale
   over them (benches/tracking.py on the partial table; not the row, which needs 256 clocks).
-  Cause: not found yet; the run saves too few nodes to show which device the solver lost.
-  Fix: none yet; the modulator rows that this voids stand in ``signoff/pending``.
+  Cause: not traced. The stop came about 2 ns after clkc rose, while slice 5 decided at about
+  5 mV of overdrive with its held input gates kicked about 0.3 V down (design review R14). Fix:
+  none in the circuit yet; the bench of the last note ran all 288 clocks at each corner without
+  a stop, but its time points differ, so this hides the weakness rather than removing it.
 - **The tracking measurement failed on finished runs** ("287 whole clocks in the table, 288
   needed" at slow_cold). Cause: it counted clocks from the first whole one, and the 200 ns supply
   ramp leaves the first one or two malformed. Fix: the last 256 whole clocks are the measured
   ones, and the clocks lost to the ramp count as start-up (a test keeps both cases).
+- **The 288-clock run took 22 s a clock** (about 105 minutes at slow_cold and fast_hot in the CI
+  run of 2026-12-20, which took 117 of CI's 120 minutes). Cause: device evaluation of about 1264
+  PSP devices; the bench's standard-cell phase generator (128 devices, delay chains and NOR
+  loops) gave most of the rejected time points, and 256 of the DACs' 384 devices were gating
+  logic (design review R9). Fix: phases from pulse sources of the one clock period behind 200 ohm with 0.2 ns edges,
+  started once the supply is up (the IP's user supplies the phases; the datasheet gives their
+  timing); DAC units switched through series pairs, 12 devices a unit; KLU. The three corners
+  then took 1433 to 1480 s each (about 5 s a clock), run side by side with ``signoff sim``
+  on 2026-12-21.

@@ -22,7 +22,8 @@ import tracking  # noqa: E402
 def main(table, caption, out, vdd=1.2):
     u, m = tracking.clock_samples(tracking.read_table(table), vdd)
     v = tracking.levels(m)
-    start, delay, average = tracking.START_CLOCKS, tracking.LOOP_DELAY, tracking.AVERAGE
+    start = len(v) - tracking.MEASURED_CLOCKS
+    delay, average = tracking.LOOP_DELAY, tracking.AVERAGE
     clocks = range(start, len(v))
     mean = [sum(v[n - average + 1:n + 1]) / average for n in clocks]
     figure, axes = plt.subplots(figsize=(8, 3.6), dpi=100)
