@@ -104,7 +104,9 @@ The 288-clock modulator run is the longest. In the CI run named above, the three
 started first, beside the other benches' runs on 8 cores, and took 1633 s at typical, 1593 s at
 slow_cold and 1550 s at fast_hot (ngspice's elapsed time: 5.4 to 5.7 s a clock, over all 288
 clocks); CI took 1647 s (27 minutes) in all. The bench's `minutes` is 41, 1.5 times the slowest.
-The other benches take 1 to 5 minutes a run.
+The other benches take 1 to 5 minutes a run. A second clean-clone CI run, of commit 4bbc984 on
+2026-12-21, printed the same figures to the digit and ended SIGNOFF OPEN (exit 0) in 1552 s; its
+modulator runs took 1538 s (typical), 1510 s (slow_cold) and 1476 s (fast_hot).
 
 ## Tools
 
