@@ -12,13 +12,13 @@ xmrnp bn p1b vcm vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 
 * p2: series pairs, phase switch at the plate, decision switch at the reference
 xmpp1 bp p2b mpp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ two in series: 3.0 kohm at 1.0 V, slow_cold
-xmpp2 mpp db refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ on for d = 1
+xmpp2 mpp db refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ equal to its phase switch
 xmpn1 bp p2 mpn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ two in series: 1.6 kohm at 0.2 V, slow_cold
-xmpn2 mpn db refn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ on for d = 0
+xmpn2 mpn db refn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ equal to its phase switch
 xmnp1 bn p2b mnp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as on the p side
-xmnp2 mnp d refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ on for d = 0
+xmnp2 mnp d refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ equal to its phase switch
 xmnn1 bn p2 mnn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ as on the p side
-xmnn2 mnn d refn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ on for d = 1
+xmnn2 mnn d refn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ equal to its phase switch
 
 * bottom-plate wires (switches, cap)
 xcwp bp vss cparasitic c=2f     $ wire load, estimate; removed when drawn

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it, each hunting one
 kind of failure (ordinary operation; limits, errors and mode changes; the budgets) by reading and
 hand calculation with small ideal-loop runs. A second round (R9 to R14) read the first circuit's
-netlists, benches and CI figures and profiled its modulator run. A second reading of the plan and the specification
-found two more cases (S1, S2 below); nothing was simulated for those readings. The table keeps
+netlists, benches and CI figures and profiled its modulator run. A second reading of the plan and
+the specification found two more cases (S1, S2 below); nothing was simulated for those readings. The table keeps
 each failing case, its severity, the fix and the test or run that covers it. "Not built yet" means
 the covering bench or run stands in ``signoff/pending``.
 

@@ -109,8 +109,8 @@ Modulator bench
   run of 2026-12-20, which took 117 of CI's 120 minutes). Cause: device evaluation of about 1264
   PSP devices; the bench's standard-cell phase generator (128 devices, delay chains and NOR
   loops) gave most of the rejected time points, and 256 of the DACs' 384 devices were gating
-  logic (design review R9). Fix: phases from pulse sources of the one clock period behind 200 ohm with 0.2 ns edges,
-  started once the supply is up (the IP's user supplies the phases; the datasheet gives their
+  logic (design review R9). Fix: phases from pulse sources of the one clock period behind
+  200 ohm with 0.2 ns edges, started once the supply is up (the IP's user supplies the phases; the datasheet gives their
   timing); DAC units switched through series pairs, 12 devices a unit; KLU. The three corners
   then took 1433 to 1480 s each (about 5 s a clock), run side by side with ``signoff sim``
   on 2026-12-21.

@@ -37,9 +37,9 @@ Modulator with VCM 25 mV high, and at -3 and 0 dBFS (design review R6, R7)
 
 ``signoff sim signoff/paudem.toml modulator --corner slow_cold --at vcm_shift=0.025``, and the
 same with ``--at amp=0.566`` (-3 dBFS) and ``--at amp=0.8`` (0 dBFS), schematic, 2026-12-20, run
-with the bench's limit then at 110 minutes. These runs used the first bench (phases from a standard-cell
-generator, DAC units with gating logic), since replaced; they have not been run again. All three finished their 288 clocks. signoff's post
-step failed on each ("287 whole clocks in the table, 288 needed", a fault of the measurement,
+with the bench's limit then at 110 minutes. These runs used the first bench (phases from a
+standard-cell generator, DAC units with gating logic), since replaced; they have not been run
+again. All three finished their 288 clocks. signoff's post step failed on each ("287 whole clocks in the table, 288 needed", a fault of the measurement,
 since fixed); the figures below are ``benches/tracking.py`` as fixed, run again on each run's
 table. Tracking and codes are the modulator rows' figures (limits 10 % FS at typical, 7 codes).
 

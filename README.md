@@ -43,8 +43,8 @@ ba9d7bb on 2026-12-21 (`signoff run signoff/paudem.toml`, 8 cores), whose report
 `build/signoff/paudem/report.json`. That run's verdict was SIGNOFF FAIL for one reason only:
 three pending rows under stretch rows that fail nothing (sndr_stretch, sfdr_stretch,
 held_bit_drop), which signoff asks to remove; the next commit moved them to a key of the
-project's own, and changed nothing that runs. No figure here comes from the model, which is not
-built yet.
+project's own and set the modulator bench's limit from 40 to 41 minutes, changing no deck, cell
+or measurement. No figure here comes from the model, which is not built yet.
 
 | row (figure) | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
