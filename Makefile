@@ -5,7 +5,7 @@
 #   make check                             what CI runs: the project's tests, then signoff whole
 #   make pilot                             the timed 32-clock modulator pilot at slow_cold
 #   make rtl                               the Icarus model of the DEM generator
-#   make sweeps, make crossing             the design review's runs outside CI (long)
+#   make sweeps, make crossings            the design review's runs and the crossings, outside CI
 
 SHELL := /bin/bash
 CONFIG := signoff/paudem.toml
@@ -15,7 +15,7 @@ BENCH ?= modulator
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: main sim check test signoff rtl pilot sweeps crossing clean
+.PHONY: main sim check test signoff rtl pilot sweeps crossings clean
 
 main: rtl
 	signoff sim $(CONFIG) modulator --corner typical
@@ -59,9 +59,13 @@ sweeps: rtl
 	signoff sim $(CONFIG) modulator --corner slow_cold --at vcm_shift=0.025 --out build/sweeps/vcm_shift
 	signoff sim $(CONFIG) modulator --corner slow_cold --at amp=0.566,0.8 --out build/sweeps/overload
 
-# R3: the comparator delay at the crossing fast and hot at the lowest supply.
-crossing: rtl
-	signoff sim $(CONFIG) comparator_delay --corner fast_hot --at vdd=1.08 --out build/sweeps/crossing
+# The crossings of the specification's ranges (sweeps/crossings.toml): slow and hot, fast and hot
+# at the lowest supply (design review R3), slow transistors with fast passives, fast transistors
+# with slow passives; each block's short benches at each.
+CROSSINGS := slow_hot,fast_hot_low,slow_cold_bcs,fast_hot_wcs
+crossings: rtl
+	signoff sim sweeps/crossings.toml ota_loop ota_cmfb ota_startup comparator_delay \
+	  --corner $(CROSSINGS) -j 2 --out build/sweeps/crossings
 
 clean:
 	rm -rf build

@@ -63,7 +63,7 @@ xbp2b p2b a2br vdd 0 sg13g2_buf_4
 
 * ======== copy a: OTA1 open (ota_core), OTA2 closed ========
 xc1a vdd 0 vcm vcmi p1 p1b p1e p1eb p2 p2b in1pa in1na y1pa y1na d1pa d1na s1pa s1na integrator_core ci=4p
-xo1a vdd 0 ibias1a vcm p1 p1b p2 p2b s1pa s1na y1pa y1na c11 g11 c12 g12 ota_core n5=12 ccw=20u rzl=9u rxl=13.3u
+xo1a vdd 0 ibias1a vcm p1 p1b p2 p2b s1pa s1na y1pa y1na c11 g11 c12 g12 ota_core n5=12 ccw=20u rzl=11u rxl=13.3u
 l1pa s1pa vcmi 1e15
 l1na s1na vcmi 1e15
 * DAC1 top plates: 8 x 125 fF a side, bottoms at vcm through the reset switch
@@ -92,7 +92,7 @@ xcw1pa y1pa 0 cparasitic c=20f
 xcw1na y1na 0 cparasitic c=20f
 
 xc2a vdd 0 vcm vcmi p1 p1b p1e p1eb p2 p2b y1pa y1na y2pa y2na d2pa d2na s2pa s2na integrator_core ci=0.5p
-xo2a vdd 0 ibias2a tc p1 p1b p2 p2b s2pa s2na y2pa y2na ota n5=12 ccw=12.5u rzl=13u rxl=0.5u
+xo2a vdd 0 ibias2a tc p1 p1b p2 p2b s2pa s2na y2pa y2na ota n5=12 ccw=13u rzl=16u rxl=0.5u
 l2pa s2pa vcmi 1e15
 l2na s2na vcmi 1e15
 * DAC2 top plates: 8 x 62.5 fF a side
@@ -122,7 +122,7 @@ xfl2na y2na 0 cparasitic c=160f
 
 * ======== copy b: OTA1 closed, OTA2 open (ota_core) ========
 xc1b vdd 0 vcm vcmi p1 p1b p1e p1eb p2 p2b in1pb in1nb y1pb y1nb d1pb d1nb s1pb s1nb integrator_core ci=4p
-xo1b vdd 0 ibias1b vcm p1 p1b p2 p2b s1pb s1nb y1pb y1nb ota n5=12 ccw=20u rzl=9u rxl=13.3u
+xo1b vdd 0 ibias1b vcm p1 p1b p2 p2b s1pb s1nb y1pb y1nb ota n5=12 ccw=20u rzl=11u rxl=13.3u
 l1pb s1pb vcmi 1e15
 l1nb s1nb vcmi 1e15
 * DAC1 top plates: 8 x 125 fF a side, bottoms at vcm through the reset switch
@@ -151,7 +151,7 @@ xcw1pb y1pb 0 cparasitic c=20f
 xcw1nb y1nb 0 cparasitic c=20f
 
 xc2b vdd 0 vcm vcmi p1 p1b p1e p1eb p2 p2b y1pb y1nb y2pb y2nb d2pb d2nb s2pb s2nb integrator_core ci=0.5p
-xo2b vdd 0 ibias2b tc p1 p1b p2 p2b s2pb s2nb y2pb y2nb c21 g21 c22 g22 ota_core n5=12 ccw=12.5u rzl=13u rxl=0.5u
+xo2b vdd 0 ibias2b tc p1 p1b p2 p2b s2pb s2nb y2pb y2nb c21 g21 c22 g22 ota_core n5=12 ccw=13u rzl=16u rxl=0.5u
 l2pb s2pb vcmi 1e15
 l2nb s2nb vcmi 1e15
 * DAC2 top plates: 8 x 62.5 fF a side

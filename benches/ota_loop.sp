@@ -58,7 +58,7 @@ xbp2b p2b a2br vdd 0 sg13g2_buf_4
 
 * ---- integrator 1 with OTA1 ----
 xc1 vdd 0 vcm vcmi p1 p1b p1e p1eb p2 p2b in1p in1n y1p y1n d1p d1n s1p s1n integrator_core ci=4p
-xo1 vddo1 0 ibias1 vcm p1 p1b p2 p2b g1p g1n y1p y1n ota n5=12 ccw=20u rzl=9u rxl=13.3u
+xo1 vddo1 0 ibias1 vcm p1 p1b p2 p2b g1p g1n y1p y1n ota n5=12 ccw=20u rzl=11u rxl=13.3u
 * break at the OTA input: forward side g (gate), return side s (summing node)
 vt1p g1p s1p dc 0 ac 0
 vt1n g1n s1n dc 0 ac 0
@@ -93,7 +93,7 @@ xcw1n y1n 0 cparasitic c=20f
 
 * ---- integrator 2 with OTA2 (its CMFB target is tc = 0.7 V) ----
 xc2 vdd 0 vcm vcmi p1 p1b p1e p1eb p2 p2b y1p y1n y2p y2n d2p d2n s2p s2n integrator_core ci=0.5p
-xo2 vddo2 0 ibias2 tc p1 p1b p2 p2b g2p g2n y2p y2n ota n5=12 ccw=12.5u rzl=13u rxl=0.5u
+xo2 vddo2 0 ibias2 tc p1 p1b p2 p2b g2p g2n y2p y2n ota n5=12 ccw=13u rzl=16u rxl=0.5u
 vt2p g2p s2p dc 0 ac 0
 vt2n g2n s2n dc 0 ac 0
 it2p 0 g2p dc 0 ac 0

@@ -56,7 +56,7 @@ xbp2b p2b a2br vdd 0 sg13g2_buf_4
 
 * ---- integrator 1 (OTA1) ----
 xi1 vdd 0 ibias1 vcm vcm vcmi p1 p1b p1e p1eb p2 p2b in1p in1n y1p y1n d1p d1n integrator
-+ ci=4p n5=12 ccw=20u rzl=9u rxl=13.3u
++ ci=4p n5=12 ccw=20u rzl=11u rxl=13.3u
 * DAC1 top plates: 8 x 125 fF a side, bottoms at vcm through the reset switch
 xd1p1 d1p b1p cap_cmim w=9.13u l=9.13u
 xd1p2 d1p b1p cap_cmim w=9.13u l=9.13u
@@ -84,7 +84,7 @@ xcw1n y1n 0 cparasitic c=20f
 
 * ---- integrator 2 (OTA2, output CM target tc) ----
 xi2 vdd 0 ibias2 vcm tc vcmi p1 p1b p1e p1eb p2 p2b y1p y1n y2p y2n d2p d2n integrator
-+ ci=0.5p n5=12 ccw=12.5u rzl=13u rxl=0.5u
++ ci=0.5p n5=12 ccw=13u rzl=16u rxl=0.5u
 * DAC2 top plates: 8 x 62.5 fF a side
 xd2p1 d2p b2p cap_cmim w=6.455u l=6.455u
 xd2p2 d2p b2p cap_cmim w=6.455u l=6.455u

@@ -84,7 +84,7 @@ xcwsn sn vss cparasitic c=3f
 .ends integrator_core
 
 .subckt integrator vdd vss ibias vicm vocm vcmi p1 p1b p1e p1eb p2 p2b inp inn outp outn dacp dacn
-+ ci=4p n5=12 ccw=20u rzl=9u rxl=13.3u
++ ci=4p n5=12 ccw=20u rzl=11u rxl=13.3u
 * p1eb is not used inside (NMOS-only top-plate switches); it is a port for the fixed interface
 xcore vdd vss vicm vcmi p1 p1b p1e p1eb p2 p2b inp inn outp outn dacp dacn sp sn integrator_core
 + ci={ci}

@@ -19,11 +19,11 @@
 
 * integrator 1 (OTA sizes as its bench ota_loop has them): Ci 4 pF gives g1 = Cs/Ci = 1/4 (design review R7: y1 at 0.45 V at full scale)
 xint1 vdd vss ibias1 vcm vcm vcmi p1 p1b p1e p1eb p2 p2b inp inn y1p y1n dac1p dac1n integrator
-+ ci=4p n5=12 ccw=20u rzl=9u rxl=13.3u
++ ci=4p n5=12 ccw=20u rzl=11u rxl=13.3u
 * integrator 2: Ci 0.5 pF gives g2 = 2; its output common mode follows the ladder's centre tap
 * (design review R3, R6), so the comparators' input common mode tracks their thresholds
 xint2 vdd vss ibias2 vcm tc vcmi p1 p1b p1e p1eb p2 p2b y1p y1n y2p y2n dac2p dac2n integrator
-+ ci=0.5p n5=12 ccw=12.5u rzl=13u rxl=0.5u
++ ci=0.5p n5=12 ccw=13u rzl=16u rxl=0.5u
 
 * DAC1: 8 x 125 fF a side = Cs1, full scale refp - refn = 0.8 V
 xdac1 vdd vss refp refn vcm p1 p1b p2 p2b d1 d2 d3 d4 d5 d6 d7 d8 db1 db2 db3 db4 db5 db6 db7 db8 dac1p dac1n dac cu=125f

@@ -41,8 +41,8 @@ the covering bench or run stands in ``signoff/pending``.
      - blocks comparator_delay
      - Comparator common mode VCMQ = 0.7 V; input L of at least 0.25 um; the delay bench steps
        y2 through every threshold +-10 mV in both DEM states and prints the worst with its slice.
-     - ``comparator_delay`` at every corner in CI; ``make crossing`` runs it at fast_hot with
-       1.08 V (outside CI).
+     - ``comparator_delay`` at every corner in CI; ``make crossings`` runs it at fast and hot
+       with 1.08 V, and at the other crossings (outside CI).
    * - R4
      - A plain-mirror OTA with CMFB on the second stage only: at slow_cold a 10 % tail-to-load
        mismatch drives the first stage to the rail and no operating point exists.
@@ -105,8 +105,11 @@ the covering bench or run stands in ``signoff/pending``.
      - OTA margins at fast_hot: DC gain 1.5 dB and phase margin 1.2 deg over the rows (0.7 deg
        with the bias 10 % low); the crossings were not run.
      - blocks ota_dc_gain, ota_phase_margin at a crossing
-     - Not made yet: 2 dB and 3 deg over the rows at each corner and crossing.
-     - ``ota_loop`` at the three corners in CI; the crossings outside CI are not run yet.
+     - A cross-coupled NMOS pair on the first stage's outputs cancels about half of its output
+       conductance (DC gain 59.7 dB or more); nulling resistors and OTA2's Miller cap retuned
+       (phase margin 65.2 deg or more); see ``doc/failures.rst``.
+     - ``ota_loop``, ``ota_cmfb``, ``ota_startup`` at the three corners in CI; ``make crossings``
+       runs them at the four crossings (``doc/sweeps.rst``).
    * - R12
      - Comparator delay 2.34 ns at slow_cold on the schematic, before drawn wiring, the R10
        resizing and the series-switch DAC's decision gates (about 8 fF more a bit) load it.

@@ -31,6 +31,37 @@ OTA and integrator
   stages turn the capacitive sense around), so the plan's first option for design review R4
   could not be used. Fix: its second option, a CMFB of its own on the first stage, holding that
   stage's common mode at the gate voltage of a replica of the second-stage NMOS.
+- **OTA margins thin at fast_hot and short at the crossings** (design review R11). DC gain 56.5 dB
+  and phase margin 61.2 deg at fast_hot; at the crossings 55.6 dB (slow_hot, fast_hot_low),
+  61.4 deg (fast_hot_low), the first stage's load 41.5 mV into saturation (fast_hot_wcs), and no
+  operating point for ``ota_loop`` at slow_cold_bcs. Cause: the kit's NMOS output conductance in
+  both stages (gm/gds about 25 at L = 0.5 um, 34 at L = 1 um). Fix: a cross-coupled NMOS pair
+  (0.15/2.4 um) on the first stage's outputs, whose negative conductance cancels about half of
+  that stage's output conductance, with its share of the current drawn in the load replica too;
+  0.14 V of degeneration instead of 0.16 V; nulling resistors 2.9 kohm (OTA1) and 4.2 kohm (OTA2),
+  OTA2's Miller cap 0.25 pF.
+- **Longer second-stage NMOS (L = 1 um) tried and dropped**: 2 dB of gain only, 10 deg of phase
+  margin lost (four times the gate on the Miller node), and its lower threshold took the first
+  stage's common mode 34 mV down, to 8 mV of saturation margin at fast_hot_wcs.
+- **Longer input pair (L = 2 um) tried and dropped**: 0.1 dB of gain, 4 deg of phase margin lost.
+- **Cross-coupled pair too strong, then too large**: at 0.5/4 um it cancelled about 94 % of the
+  first stage's conductance at typical (82 dB, close to latching); at 1/16 um its gate on the
+  Miller node cost 9 deg of phase margin. 0.15/2.4 um cancels about 40 to 55 %.
+- **Second-stage current 9 % low with the cross-coupled pair.** Cause: the pair's current left the
+  loads while their replica (the CMFB1 bias) still carried its full share, so the first stage's
+  common mode settled about 10 mV low. Fix: half a cross device in the replica branch.
+- **ota_startup missed at fast_hot (2.80 us) and at the crossing fast_hot_low (2.80 us, with the
+  previous OTA too)**: OTA2's output common mode 10.2 to 10.9 mV low at the end of p1 (previous
+  OTA: 11.5 mV at fast_hot_low, 9.9 mV at fast_hot). Causes: charge from the CMFB1 switches at the control node kicks
+  the first stage's common mode when p2 opens, the common-mode loop (about 3 MHz) is still
+  recovering at the end of p1, and the second stage multiplies the kick through CMFB2's hold
+  (about x3.7); and the output common mode follows the supply through the channel-length
+  modulation of the vbpr replica (about 10 mV from 1.08 to 1.32 V). Fix: CMFB1 sense capacitors of
+  60 fF instead of 40 fF, smaller NMOS switches at the CMFB1 control node (0.3/0.26 um), and the
+  vbpr replica 3 % narrower, which centres the error over the corners and crossings.
+- **80 fF CMFB1 sense capacitors cost 3 deg of OTA2's phase margin** (63.7 deg at fast_hot); 60 fF
+  kept. A 0.27 pF Miller cap in OTA2 won it back but cut integrator 2's loop bandwidth by 12 %;
+  0.25 pF kept (6 % less than before).
 
 Comparator slice, ladder and flash
 ----------------------------------

@@ -1,7 +1,7 @@
 Runs outside CI
 ===============
 
-The design review's sweeps (``make sweeps`` and ``make crossing``), with their results as run,
+The design review's sweeps (``make sweeps`` and ``make crossings``), with their results as run,
 failures too. All are schematic-level runs of the project's own benches through ``signoff sim``.
 
 IBIAS +-10 % (design review R4)
@@ -24,11 +24,24 @@ saturation; the rows hold, with thin margins at fast_hot (0.7 deg of phase margi
 larger OTA draws 526 uW at fast_hot with 11 uA, over the plan's 0.5 mW budget for one OTA (a
 budget, not a row).
 
+The same runs with the OTA of design review R11 (cross-coupled first-stage pair, retuned
+compensation; the commit that adds the crossings below), with ``--out build/sweeps/ibias_slow_cold``
+and ``--out build/sweeps/ibias_fast_hot``, schematic:
+
+=========  ======  ===========  ========  =============  ======================
+corner     IBIAS   dc_gain_db   pm_deg    sat_margin_mv  ota_power_uw (larger)
+=========  ======  ===========  ========  =============  ======================
+slow_cold  9 uA    67.4         69.8      134.5          321
+slow_cold  11 uA   66.1         66.0      108.4          389
+fast_hot   9 uA    62.5         64.6      71.8           434
+fast_hot   11 uA   61.2         65.5      72.4           524
+=========  ======  ===========  ========  =============  ======================
+
 Comparator delay at fast and hot with the lowest supply (design review R3)
 --------------------------------------------------------------------------
 
-``signoff sim signoff/paudem.toml comparator_delay --corner fast_hot --at vdd=1.08`` (the same
-as ``make crossing``), schematic, run with the delay deck one edit before the committed one (that
+``signoff sim signoff/paudem.toml comparator_delay --corner fast_hot --at vdd=1.08`` (then
+``make crossing``; ``make crossings`` now runs it at the crossing fast_hot_low, below), schematic, run with the delay deck one edit before the committed one (that
 edit only added the guard that prints the delay when no decision was wrong): ``delay_ns`` 0.926,
 worst slice 1, no wrong decision. The row's limit is 3 ns.
 
@@ -53,3 +66,70 @@ VCM + 25 mV         5.89             7           0.796     0.799
 
 At 0 dBFS the loop still tracks within 6.5 % of full scale at slow_cold: no clipping that the
 8-sample mean shows (a spectrum, with the model, would show distortion that this cannot).
+
+Crossings of the specification's ranges (design review R3, R11)
+----------------------------------------------------------------
+
+``make crossings``, that is ``signoff sim sweeps/crossings.toml ota_loop ota_cmfb ota_startup
+comparator_delay --corner slow_hot,fast_hot_low,slow_cold_bcs,fast_hot_wcs -j 2 --out
+build/sweeps/crossings``, schematic, on the cells of the commit that adds this section.
+``sweeps/crossings.toml`` includes ``signoff/paudem.toml`` (and through it the locked limits,
+whose rows then judge the crossings as corners) and adds four corners:
+
+=============  =======  =======  ======  ========
+crossing       process  vdd (V)  temp    passives
+=============  =======  =======  ======  ========
+slow_hot       ss       1.08     85 C    wcs
+fast_hot_low   ff       1.08     85 C    bcs
+slow_cold_bcs  ss       1.08     -40 C   bcs
+fast_hot_wcs   ff       1.32     85 C    wcs
+=============  =======  =======  ======  ========
+
+OTA of design review R11 at the three corners (``signoff sim signoff/paudem.toml ota_loop ota_cmfb
+ota_startup --corner typical,slow_cold,fast_hot -j 2 --out build/ota/corners``) and at the four
+crossings (``make crossings``). Aims of R11: dc_gain_db 57 or more, pm_deg 63 or more.
+``sat_margin_mv`` is the least Vds - Vdsat of the OTAs' amplifier and bias devices; ``settle_us``
+has a 2 us row; GBW is OTA1 / OTA2.
+
+=============  ===========  ======  =========  =========  =============  =========  ============
+corner         dc_gain_db   pm_deg  cm_pm_deg  settle_us  sat_margin_mv  GBW (MHz)  power (uW)
+=============  ===========  ======  =========  =========  =============  =========  ============
+typical        65.0         69.1    108.2      0.52       110.1          71 / 162   419
+slow_cold      66.7         68.3    101.5      0.89       121.1          74 / 169   355
+fast_hot       61.8         65.2    111.0      0.68       77.6           71 / 162   479
+slow_hot       59.7         70.3    104.0      0.83       74.2           55 / 125   360
+fast_hot_low   60.9         65.3    109.5      0.61       76.9           70 / 158   382
+slow_cold_bcs  65.8         66.6    102.3      0.86       121.1          90 / 205   353
+fast_hot_wcs   62.5         70.8    110.3      0.68       64.3           58 / 134   483
+=============  ===========  ======  =========  =========  =============  =========  ============
+
+Every OTA row holds at every corner and crossing with the R11 aims. Integrator 2's loop
+unity-gain frequency in its integrating phase is 27.6 MHz at slow_hot (33.6 at fast_hot, 44.4 at
+slow_cold), about 6 % under the previous OTA's.
+
+The previous OTA (commit 69302c9), ``signoff sim sweeps/crossings.toml ota_loop --corner
+slow_hot,fast_hot_low,slow_cold_bcs,fast_hot_wcs -j 2``, schematic: dc_gain_db 55.7 / 55.6 / none /
+56.7 and pm_deg 66.4 / 61.4 / none / 67.3, sat_margin_mv 73.9 / 72.6 / none / 41.5 (the first
+stage's load); at slow_cold_bcs the bench found no operating point (gmin and source stepping
+failed). At fast_hot_low its OTA2 output common mode ends p1 11.5 mV low (ota_startup's window is
+10 mV), from the bench's deck with that OTA's netlist, run in ngspice with the common modes
+printed at the bench's sample times; at fast_hot it was 9.9 mV. ``doc/failures.rst`` has the causes and fixes.
+
+comparator_delay at the crossings, the comparator slice of commit 69302c9 (a resized slice is on
+its way; these figures are that slice's, to be run again with it):
+
+=============  ========  ===========  ===============  ==============
+crossing       delay_ns  worst slice  decision_errors  slice_power_uw
+=============  ========  ===========  ===============  ==============
+slow_hot       1.70      1            0                2.00
+fast_hot_low   0.93      1            0                2.17
+slow_cold_bcs  none      (1, 8)       4                none
+fast_hot_wcs   0.76      6            0                3.24
+=============  ========  ===========  ===============  ==============
+
+The row (3 ns) holds at three crossings and fails at slow_cold_bcs: slices 1 and 8 at their outer
+thresholds +-10 mV (y2 = -349.6 and +349.6 mV) decided wrong in clocks 8, 16, 25 and 33; slice 1's
+falling output came one clock late (r = 0) or not at all (r = 1), slice 8's outputs never moved in
+either state, so no delay was printed. At slow_cold (wcs passives) the README's CI run printed
+2.34 ns; the cause at bcs passives is not traced yet.
+

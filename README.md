@@ -95,7 +95,7 @@ What CI runs, the project's tests and then `signoff run signoff/paudem.toml` who
 One bench at one corner: `make sim BENCH=ota_loop CORNER=slow_cold` (benches: comparator_delay,
 comparator_threshold, ota_loop, ota_cmfb, ota_startup, modulator; corners: typical, slow_cold,
 fast_hot; any other name stops with an error that lists the right ones). `make pilot` times a
-32-clock modulator run at slow_cold; `make sweeps` and `make crossing` run the design review's
+32-clock modulator run at slow_cold; `make sweeps` and `make crossings` run the design review's
 sweeps outside CI (`doc/sweeps.rst` has their results).
 
 ## Run time of the modulator bench (design review R8, R9)
