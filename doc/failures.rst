@@ -128,10 +128,17 @@ Modulator bench
   (CI run on a clean clone, 2026-12-20), after the loop had worked for 107 measured clocks:
   codes 1 to 7 all appeared and the 8-sample mean tracked the input within 5.8 % of full scale
   over them (benches/tracking.py on the partial table; not the row, which needs 256 clocks).
-  Cause: not traced. The stop came about 2 ns after clkc rose, while slice 5 decided at about
-  5 mV of overdrive with its held input gates kicked about 0.3 V down (design review R14). Fix:
-  none in the circuit yet; the bench of the last note ran all 288 clocks at each corner without
-  a stop, but its time points differ, so this hides the weakness rather than removing it.
+  Cause, from a rerun of that deck (commit 27fe267; a scratch copy whose only changes save every
+  node from 8.74 us on) at typical (`signoff sim`, 2026-12-21): it stopped again at 8.81773 us,
+  to the digit. The last accepted step
+  was 62 ps; the next failed to converge at every size down to 2.5e-21 s, so this is a Newton
+  failure at one time point, not a collapse of the truncation-error step. The point is 0.36 ns
+  after clkc crossed mid-supply, while all eight latches regenerated at once (seven resolving at
+  up to 9 V/ns on their buffers' inputs, slice 5 at about 5 mV of overdrive with op and on still
+  37 mV apart at 0.7 V), with every held input gate kicked about 0.3 V down to 0.25-0.46 V and the
+  pairs' sources at 5 to 16 mV. ngspice names no node for a non-convergence, and the device whose
+  evaluation failed was not identified. Fix: the held gates' kick is neutralised in the circuit
+  (design review R14), and the bench of the last note ran all 288 clocks at each corner.
 - **The tracking measurement failed on finished runs** ("287 whole clocks in the table, 288
   needed" at slow_cold). Cause: it counted clocks from the first whole one, and the 200 ns supply
   ramp leaves the first one or two malformed. Fix: the last 256 whole clocks are the measured
