@@ -1,29 +1,43 @@
-* comparator_delay: the flash's decision delay at 10 mV overdrive, every threshold, both DEM states
+* comparator_delay: the flash's decision delay at 10 mV overdrive, every threshold, both DEM
+* states; the held input gates' fall at clkc; regeneration at 1 mV
 *
 * The flash (cells/flash.spice, eight comp_slice and the ladder) driven as in the modulator:
 * - y2 = inp - inn from a differential PWL source around the comparators' common mode
 *   (0.7 V) behind 1 kohm a side, with 0.3 pF a side for OTA2's output node;
 * - reflp / refln from 0.9 V / 0.5 V sources behind 50 ohm;
 * - clkc from a pulse source through a kit sg13g2_buf_4, rising at about 2.0 ns of each
-*   62.5 ns clock and falling at about 29.8 ns (the plan, section 3);
-* - r_k / rb_k through a kit sg13g2_buf_2 / sg13g2_inv_2 for each slice from one pulse source,
+*   62.5 ns clock and falling at about 29.8 ns (the datasheet's timing);
+* - r_k / rb_k through a kit sg13g2_buf_2 / sg13g2_inv_2 for each slice from one source,
 *   changing 1.5 ns before a clock period ends (after p2 falls);
-* - each d_k and db_k loaded with 25 fF (the two DACs' gating gates, a logic input, wire).
-* Stimulus, one decision per clock, 34 clocks: for r = 0 and then r = 1, y2 starts at
+* - each d_k and db_k loaded by both DACs (cells/dac.spice, 125 fF and 62.5 fF units) with
+*   their phases static as when clkc rises (p1 high, p2 low), so each bit drives the gates of
+*   its decision switches (one 2u/0.13u PMOS and one NMOS in each DAC), plus a 10 fF wire
+*   estimate.
+* Stimulus, one decision per clock, 42 clocks: for r = 0 and then r = 1, y2 starts at
 * t1 - 100 mV (all slices 0), steps up through t_k + 10 mV (k = 1..8: slice k rises at 10 mV
-* overdrive), then down through t_k - 10 mV (k = 8..1: slice k falls at 10 mV overdrive).
+* overdrive), then down through t_k - 10 mV (k = 8..1: slice k falls at 10 mV overdrive);
+* then, at r = 1 (clocks 34..37) and again at r = 0 (38..41), t8 + 1 mV, t8 - 1 mV,
+* t5 - 1 mV, t5 + 1 mV.
 * t_k is slice k's threshold from the measured taps, t_k - t_(9-k) (ideal (2k - 9) x 50 mV):
 * the ladder's error (about -9 mV at slice 8 from its 110 uA through the 50 ohm reference
 * sources) is not the comparator's, and would otherwise eat most of the 10 mV.
 * y2 moves during p2 (35 to 37 ns of the clock before), as OTA2's output does.
 * Delay: clkc rising through vdd/2 to the SR output (after the output crossover) through
 * vdd/2, the later of d_k and db_k. Prints:
-*   delay_ns     the worst over the 8 slices, both directions, both DEM states
+*   delay_ns     the worst over the 8 slices, both directions, both DEM states (clocks 0..33)
 *   worst_slice  the slice where it occurs
-*   decision_errors  decisions (of all 34 x 8) whose thermometer bit is wrong, read 25 ns
-*                    after clkc; with any, or with a delay not found within its own clock,
-*                    delay_ns, worst_slice and slice_power_uw are not printed
+*   decision_errors  decisions (of the 34 x 8 at 10 mV or more) whose thermometer bit is
+*                    wrong, read 25 ns after clkc; with any, or with a delay not found within
+*                    its own clock, no other figure is printed
 *   slice_power_uw   vdd power of the flash over the run, per slice (the ladder is on reflp)
+*   gate_drop_mv     the largest fall of a held input gate (ga1, ga2, gb1, gb2 of all eight
+*                    slices, all 42 clocks) from 1.8 ns into the clock (just before clkc
+*                    rises) to its lowest between 2.0 and 29.5 ns (the evaluation);
+*                    gate_drop_slice is its slice
+*   regen_1mv_ns the worst over clocks 34..41 of clkc rising through vdd/2 to the latch's
+*                outputs |op - on| reaching vdd/2 (slices 8 and 5 at 1 mV from their
+*                measured taps; a systematic offset of the slice adds to or takes from the
+*                1 mV)
 
 .param cm=0.7
 * threshold corrections (V): measured t_k - t_(9-k) less its ideal, set from the operating point
@@ -55,7 +69,12 @@ vyp yps 0 pwl(
 + 1599.5n {cm+(0.35+e8-0.01)/2} 1660n {cm+(0.35+e8-0.01)/2} 1662n {cm+(0.25+e7-0.01)/2} 1722.5n {cm+(0.25+e7-0.01)/2}
 + 1724.5n {cm+(0.15+e6-0.01)/2} 1785n {cm+(0.15+e6-0.01)/2} 1787n {cm+(0.05+e5-0.01)/2} 1847.5n {cm+(0.05+e5-0.01)/2}
 + 1849.5n {cm+(-0.05+e4-0.01)/2} 1910n {cm+(-0.05+e4-0.01)/2} 1912n {cm+(-0.15+e3-0.01)/2} 1972.5n {cm+(-0.15+e3-0.01)/2}
-+ 1974.5n {cm+(-0.25+e2-0.01)/2} 2035n {cm+(-0.25+e2-0.01)/2} 2037n {cm+(-0.35+e1-0.01)/2})
++ 1974.5n {cm+(-0.25+e2-0.01)/2} 2035n {cm+(-0.25+e2-0.01)/2} 2037n {cm+(-0.35+e1-0.01)/2}
++ 2097.5n {cm+(-0.35+e1-0.01)/2} 2099.5n {cm+(0.35+e8+0.001)/2} 2160n {cm+(0.35+e8+0.001)/2}
++ 2162n {cm+(0.35+e8-0.001)/2} 2222.5n {cm+(0.35+e8-0.001)/2} 2224.5n {cm+(0.05+e5-0.001)/2} 2285n {cm+(0.05+e5-0.001)/2}
++ 2287n {cm+(0.05+e5+0.001)/2} 2347.5n {cm+(0.05+e5+0.001)/2} 2349.5n {cm+(0.35+e8+0.001)/2} 2410n {cm+(0.35+e8+0.001)/2}
++ 2412n {cm+(0.35+e8-0.001)/2} 2472.5n {cm+(0.35+e8-0.001)/2} 2474.5n {cm+(0.05+e5-0.001)/2} 2535n {cm+(0.05+e5-0.001)/2}
++ 2537n {cm+(0.05+e5+0.001)/2} 2597.5n {cm+(0.05+e5+0.001)/2})
 vyn yns 0 pwl(
 + 0n {cm-(-0.35+e1-0.1)/2} 35n {cm-(-0.35+e1-0.1)/2} 37n {cm-(-0.35+e1+0.01)/2} 97.5n {cm-(-0.35+e1+0.01)/2}
 + 99.5n {cm-(-0.25+e2+0.01)/2} 160n {cm-(-0.25+e2+0.01)/2} 162n {cm-(-0.15+e3+0.01)/2} 222.5n {cm-(-0.15+e3+0.01)/2}
@@ -73,7 +92,12 @@ vyn yns 0 pwl(
 + 1599.5n {cm-(0.35+e8-0.01)/2} 1660n {cm-(0.35+e8-0.01)/2} 1662n {cm-(0.25+e7-0.01)/2} 1722.5n {cm-(0.25+e7-0.01)/2}
 + 1724.5n {cm-(0.15+e6-0.01)/2} 1785n {cm-(0.15+e6-0.01)/2} 1787n {cm-(0.05+e5-0.01)/2} 1847.5n {cm-(0.05+e5-0.01)/2}
 + 1849.5n {cm-(-0.05+e4-0.01)/2} 1910n {cm-(-0.05+e4-0.01)/2} 1912n {cm-(-0.15+e3-0.01)/2} 1972.5n {cm-(-0.15+e3-0.01)/2}
-+ 1974.5n {cm-(-0.25+e2-0.01)/2} 2035n {cm-(-0.25+e2-0.01)/2} 2037n {cm-(-0.35+e1-0.01)/2})
++ 1974.5n {cm-(-0.25+e2-0.01)/2} 2035n {cm-(-0.25+e2-0.01)/2} 2037n {cm-(-0.35+e1-0.01)/2}
++ 2097.5n {cm-(-0.35+e1-0.01)/2} 2099.5n {cm-(0.35+e8+0.001)/2} 2160n {cm-(0.35+e8+0.001)/2}
++ 2162n {cm-(0.35+e8-0.001)/2} 2222.5n {cm-(0.35+e8-0.001)/2} 2224.5n {cm-(0.05+e5-0.001)/2} 2285n {cm-(0.05+e5-0.001)/2}
++ 2287n {cm-(0.05+e5+0.001)/2} 2347.5n {cm-(0.05+e5+0.001)/2} 2349.5n {cm-(0.35+e8+0.001)/2} 2410n {cm-(0.35+e8+0.001)/2}
++ 2412n {cm-(0.35+e8-0.001)/2} 2472.5n {cm-(0.35+e8-0.001)/2} 2474.5n {cm-(0.05+e5-0.001)/2} 2535n {cm-(0.05+e5-0.001)/2}
++ 2537n {cm-(0.05+e5+0.001)/2} 2597.5n {cm-(0.05+e5+0.001)/2})
 ryp yps inp 1k
 ryn yns inn 1k
 * load, estimate: OTA2's output node (Ci2 plate, CMFB caps, drains)
@@ -89,8 +113,8 @@ xbck clkc cks vdrv 0 sg13g2_buf_4
 * wire load, estimate; removed when drawn
 xcwck clkc 0 cparasitic c=20f
 
-* ---- DEM bits: r = 0 for clocks 0..16, r = 1 for clocks 17..33 ----
-vr rs 0 pulse(0 {vdd} 1061n 100p 100p 2000n 4000n)
+* ---- DEM bits: r = 0 for clocks 0..16, r = 1 for clocks 17..37, r = 0 for clocks 38..41 ----
+vr rs 0 pwl(0 0 1061n 0 1061.1n {vdd} 2373.5n {vdd} 2373.6n 0)
 xbr1 r1 rs vdrv 0 sg13g2_buf_2
 xbr2 r2 rs vdrv 0 sg13g2_buf_2
 xbr3 r3 rs vdrv 0 sg13g2_buf_2
@@ -113,23 +137,34 @@ xir8 rb8 rs vdrv 0 sg13g2_inv_2
 xflash vdd 0 clkc r1 r2 r3 r4 r5 r6 r7 r8 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 inp inn
 + reflp refln tc d1 d2 d3 d4 d5 d6 d7 d8 db1 db2 db3 db4 db5 db6 db7 db8 flash
 
-* ---- outputs: load, estimate: two DACs' gating gates (4 x 3 fF), a logic input (3 fF), 10 fF wire ----
-xcd1 d1 0 cparasitic c=25f
-xcd2 d2 0 cparasitic c=25f
-xcd3 d3 0 cparasitic c=25f
-xcd4 d4 0 cparasitic c=25f
-xcd5 d5 0 cparasitic c=25f
-xcd6 d6 0 cparasitic c=25f
-xcd7 d7 0 cparasitic c=25f
-xcd8 d8 0 cparasitic c=25f
-xcb1 db1 0 cparasitic c=25f
-xcb2 db2 0 cparasitic c=25f
-xcb3 db3 0 cparasitic c=25f
-xcb4 db4 0 cparasitic c=25f
-xcb5 db5 0 cparasitic c=25f
-xcb6 db6 0 cparasitic c=25f
-xcb7 db7 0 cparasitic c=25f
-xcb8 db8 0 cparasitic c=25f
+* ---- outputs: the decision switches of both DACs, phases static as while clkc rises ----
+* (p1 high: bottom plates at vcm; p2 low: the phase switches off, so each decision switch's
+*  gate sees its reference on one side and a floating series node on the other)
+vdrefp drefp 0 1.0
+vdrefn drefn 0 0.2
+vdvcm dvcm 0 0.6
+vdtop dtop 0 0.25
+xdac1 vdd 0 drefp drefn dvcm vdd 0 0 vdd d1 d2 d3 d4 d5 d6 d7 d8
++ db1 db2 db3 db4 db5 db6 db7 db8 dtop dtop dac cu=125f
+xdac2 vdd 0 drefp drefn dvcm vdd 0 0 vdd d1 d2 d3 d4 d5 d6 d7 d8
++ db1 db2 db3 db4 db5 db6 db7 db8 dtop dtop dac cu=62.5f
+* wire load, estimate: the d / db wires to both DACs (on d, also the DEM generator's logic input)
+xcd1 d1 0 cparasitic c=10f
+xcd2 d2 0 cparasitic c=10f
+xcd3 d3 0 cparasitic c=10f
+xcd4 d4 0 cparasitic c=10f
+xcd5 d5 0 cparasitic c=10f
+xcd6 d6 0 cparasitic c=10f
+xcd7 d7 0 cparasitic c=10f
+xcd8 d8 0 cparasitic c=10f
+xcb1 db1 0 cparasitic c=10f
+xcb2 db2 0 cparasitic c=10f
+xcb3 db3 0 cparasitic c=10f
+xcb4 db4 0 cparasitic c=10f
+xcb5 db5 0 cparasitic c=10f
+xcb6 db6 0 cparasitic c=10f
+xcb7 db7 0 cparasitic c=10f
+xcb8 db8 0 cparasitic c=10f
 
 .control
 * -- each slice's threshold from the measured taps (the ladder's own error is not the
@@ -168,7 +203,16 @@ alterparam e8 = $&e
 echo threshold corrections (V): $&ek
 reset
 save v(clkc) v(vdd) i(vdd) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(db1) v(db2) v(db3) v(db4) v(db5) v(db6) v(db7) v(db8)
-tran 1n 2125n
+save v(xflash.xs5.op) v(xflash.xs5.on) v(xflash.xs8.op) v(xflash.xs8.on)
+save v(xflash.xs1.ga1) v(xflash.xs1.ga2) v(xflash.xs1.gb1) v(xflash.xs1.gb2)
+save v(xflash.xs2.ga1) v(xflash.xs2.ga2) v(xflash.xs2.gb1) v(xflash.xs2.gb2)
+save v(xflash.xs3.ga1) v(xflash.xs3.ga2) v(xflash.xs3.gb1) v(xflash.xs3.gb2)
+save v(xflash.xs4.ga1) v(xflash.xs4.ga2) v(xflash.xs4.gb1) v(xflash.xs4.gb2)
+save v(xflash.xs5.ga1) v(xflash.xs5.ga2) v(xflash.xs5.gb1) v(xflash.xs5.gb2)
+save v(xflash.xs6.ga1) v(xflash.xs6.ga2) v(xflash.xs6.gb1) v(xflash.xs6.gb2)
+save v(xflash.xs7.ga1) v(xflash.xs7.ga2) v(xflash.xs7.gb1) v(xflash.xs7.gb2)
+save v(xflash.xs8.ga1) v(xflash.xs8.ga2) v(xflash.xs8.gb1) v(xflash.xs8.gb2)
+tran 1n 2625n
 let tper = 62.5e-9
 let ncyc = 34
 * -- the thermometer bit of every decision, 25 ns after its clkc edge --
@@ -253,14 +297,74 @@ while s < 2
   end
   let s = s + 1
 end
+* -- held gates: the largest fall of any slice's four input gates, from just before clkc rises
+*    (1.8 ns into the clock) to their lowest in the evaluation (2.0 to 29.5 ns), any clock --
+let gdrop = -1
+let gslice = 0
+let c = 0
+while c < 42
+  let tb = c * tper + 1.8e-9
+  let te0 = c * tper + 2.0e-9
+  let te1 = c * tper + 29.5e-9
+  let k = 1
+  while k <= 8
+    set ks = "$&k"
+    foreach g ga1 ga2 gb1 gb2
+      let vb = -1
+      let vm = -1
+      meas tran vb find v(xflash.xs{$ks}.$g) at=$&tb
+      meas tran vm min v(xflash.xs{$ks}.$g) from=$&te0 to=$&te1
+      if vb < 0 | vm < 0
+        let nfail = nfail + 1
+      end
+      if vb - vm > gdrop
+        let gdrop = vb - vm
+        let gslice = k
+      end
+    end
+    let k = k + 1
+  end
+  let c = c + 1
+end
+let gdrop = gdrop * 1e3
+echo held gates: largest fall $&gdrop mV, slice $&gslice
+* -- regeneration at 1 mV: clkc rising through vdd/2 to the latch outputs |op - on| reaching
+*    vdd/2; slice 8 (clocks 34, 35, 38, 39) and slice 5 (36, 37, 40, 41), 1 mV above and below
+*    the measured taps, r = 1 then r = 0; the worst --
+let dl5 = abs(v(xflash.xs5.op) - v(xflash.xs5.on))
+let dl8 = abs(v(xflash.xs8.op) - v(xflash.xs8.on))
+let regen = 0
+let c = 34
+while c < 42
+  let k = 8
+  if c = 36 | c = 37 | c = 40 | c = 41
+    let k = 5
+  end
+  let nc = c + 1
+  let td = c * tper + 1e-9
+  let tr = -1
+  meas tran tr trig v(clkc) val=$&vh rise=$&nc targ dl$&k val=$&vh rise=1 td=$&td
+  if tr <= 0 | tr > 27e-9
+    let nfail = nfail + 1
+    echo regeneration not measured within its clock: clock $&c slice $&k
+  end
+  echo regeneration at 1 mV: clock $&c slice $&k $&tr s
+  if tr * 1e9 > regen
+    let regen = tr * 1e9
+  end
+  let c = c + 1
+end
 let ivdd = -1
-meas tran ivdd avg i(vdd) from=62.5n to=2125n
+meas tran ivdd avg i(vdd) from=62.5n to=2625n
 let pslice = -ivdd * vh * 2 / 8 * 1e6
 echo decision_errors = $&nerr
 if nfail = 0 & nerr = 0
   echo delay_ns = $&worst
   echo worst_slice = $&wslice
   echo slice_power_uw = $&pslice
+  echo gate_drop_mv = $&gdrop
+  echo gate_drop_slice = $&gslice
+  echo regen_1mv_ns = $&regen
 else
   echo comparator_delay: $&nfail delays not measured, $&nerr wrong decisions: no delay printed
 end

@@ -4,7 +4,7 @@
 * source around the comparators' common mode behind 1 kohm a side (0.3 pF a side for OTA2's
 * output node), reflp / refln from 0.9 V / 0.5 V behind 50 ohm, clkc from a pulse source
 * through a kit sg13g2_buf_4, r_k / rb_k through a kit sg13g2_buf_2 / sg13g2_inv_2 each, and
-* the outputs loaded with 25 fF.
+* the outputs loaded as in comparator_delay (both DACs' decision switches and a wire estimate).
 * One decision per transient, timed as in the modulator: clkc is high at the operating point,
 * falls at 0.4 ns for a 34.7 ns reset (the common source nodes rise by leakage as they do
 * between two decisions, which sets the gates' kick at slow_cold), and rises at about 35 ns;
@@ -84,23 +84,34 @@ xir8 rb8 rs vdrv 0 sg13g2_inv_2
 xflash vdd 0 clkc r1 r2 r3 r4 r5 r6 r7 r8 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 inp inn
 + reflp refln tc d1 d2 d3 d4 d5 d6 d7 d8 db1 db2 db3 db4 db5 db6 db7 db8 flash
 
-* ---- outputs: load, estimate: two DACs' gating gates (4 x 3 fF), a logic input (3 fF), 10 fF wire ----
-xcd1 d1 0 cparasitic c=25f
-xcd2 d2 0 cparasitic c=25f
-xcd3 d3 0 cparasitic c=25f
-xcd4 d4 0 cparasitic c=25f
-xcd5 d5 0 cparasitic c=25f
-xcd6 d6 0 cparasitic c=25f
-xcd7 d7 0 cparasitic c=25f
-xcd8 d8 0 cparasitic c=25f
-xcb1 db1 0 cparasitic c=25f
-xcb2 db2 0 cparasitic c=25f
-xcb3 db3 0 cparasitic c=25f
-xcb4 db4 0 cparasitic c=25f
-xcb5 db5 0 cparasitic c=25f
-xcb6 db6 0 cparasitic c=25f
-xcb7 db7 0 cparasitic c=25f
-xcb8 db8 0 cparasitic c=25f
+* ---- outputs: the decision switches of both DACs, phases static as while clkc rises ----
+* (p1 high: bottom plates at vcm; p2 low: the phase switches off, so each decision switch's
+*  gate sees its reference on one side and a floating series node on the other)
+vdrefp drefp 0 1.0
+vdrefn drefn 0 0.2
+vdvcm dvcm 0 0.6
+vdtop dtop 0 0.25
+xdac1 vdd 0 drefp drefn dvcm vdd 0 0 vdd d1 d2 d3 d4 d5 d6 d7 d8
++ db1 db2 db3 db4 db5 db6 db7 db8 dtop dtop dac cu=125f
+xdac2 vdd 0 drefp drefn dvcm vdd 0 0 vdd d1 d2 d3 d4 d5 d6 d7 d8
++ db1 db2 db3 db4 db5 db6 db7 db8 dtop dtop dac cu=62.5f
+* wire load, estimate: the d / db wires to both DACs (on d, also the DEM generator's logic input)
+xcd1 d1 0 cparasitic c=10f
+xcd2 d2 0 cparasitic c=10f
+xcd3 d3 0 cparasitic c=10f
+xcd4 d4 0 cparasitic c=10f
+xcd5 d5 0 cparasitic c=10f
+xcd6 d6 0 cparasitic c=10f
+xcd7 d7 0 cparasitic c=10f
+xcd8 d8 0 cparasitic c=10f
+xcb1 db1 0 cparasitic c=10f
+xcb2 db2 0 cparasitic c=10f
+xcb3 db3 0 cparasitic c=10f
+xcb4 db4 0 cparasitic c=10f
+xcb5 db5 0 cparasitic c=10f
+xcb6 db6 0 cparasitic c=10f
+xcb7 db7 0 cparasitic c=10f
+xcb8 db8 0 cparasitic c=10f
 
 .control
 save v(vdd) v(xflash.t1) v(xflash.t4) v(xflash.t5) v(xflash.t8) v(xflash.xs8.op) v(xflash.xs8.on) v(xflash.xs4.op) v(xflash.xs4.on)
