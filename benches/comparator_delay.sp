@@ -9,10 +9,8 @@
 *   62.5 ns clock and falling at about 29.8 ns (the datasheet's timing);
 * - r_k / rb_k through a kit sg13g2_buf_2 / sg13g2_inv_2 for each slice from one source,
 *   changing 1.5 ns before a clock period ends (after p2 falls);
-* - each d_k and db_k loaded by both DACs (cells/dac.spice, 125 fF and 62.5 fF units) with
-*   their phases static as when clkc rises (p1 high, p2 low), so each bit drives the gates of
-*   its decision switches (one 2u/0.13u PMOS and one NMOS in each DAC), plus a 10 fF wire
-*   estimate.
+* - each d_k and db_k loaded by the gates of both DACs' decision switches (one 2u/0.13u PMOS
+*   and one 2u/0.13u NMOS a DAC, as in cells/dac.spice), plus a 10 fF wire estimate.
 * Stimulus, one decision per clock, 42 clocks: for r = 0 and then r = 1, y2 starts at
 * t1 - 100 mV (all slices 0), steps up through t_k + 10 mV (k = 1..8: slice k rises at 10 mV
 * overdrive), then down through t_k - 10 mV (k = 8..1: slice k falls at 10 mV overdrive);
@@ -137,17 +135,36 @@ xir8 rb8 rs vdrv 0 sg13g2_inv_2
 xflash vdd 0 clkc r1 r2 r3 r4 r5 r6 r7 r8 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 inp inn
 + reflp refln tc d1 d2 d3 d4 d5 d6 d7 d8 db1 db2 db3 db4 db5 db6 db7 db8 flash
 
-* ---- outputs: the decision switches of both DACs, phases static as while clkc rises ----
-* (p1 high: bottom plates at vcm; p2 low: the phase switches off, so each decision switch's
-*  gate sees its reference on one side and a floating series node on the other)
+* ---- outputs: the decision switches of both DACs (cells/dac.spice), the gates each bit drives ----
+* In each DAC unit d drives a PMOS and an NMOS decision switch from refp / refn, db the other
+* two; each switch's far side, the series node to its phase switch (off while clkc rises), is
+* tied to its reference here, so the whole gate capacitance counts (a little more than the
+* real load when the switch is off) and no node floats.
+.subckt dgates d db refp refn vdd vss
+xpp refp db refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpn refn db refn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnp refp d refp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnn refn d refn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends dgates
 vdrefp drefp 0 1.0
 vdrefn drefn 0 0.2
-vdvcm dvcm 0 0.6
-vdtop dtop 0 0.25
-xdac1 vdd 0 drefp drefn dvcm vdd 0 0 vdd d1 d2 d3 d4 d5 d6 d7 d8
-+ db1 db2 db3 db4 db5 db6 db7 db8 dtop dtop dac cu=125f
-xdac2 vdd 0 drefp drefn dvcm vdd 0 0 vdd d1 d2 d3 d4 d5 d6 d7 d8
-+ db1 db2 db3 db4 db5 db6 db7 db8 dtop dtop dac cu=62.5f
+* DAC1 (125 fF units) and DAC2 (62.5 fF units): the same switches
+xg11 d1 db1 drefp drefn vdd 0 dgates
+xg12 d2 db2 drefp drefn vdd 0 dgates
+xg13 d3 db3 drefp drefn vdd 0 dgates
+xg14 d4 db4 drefp drefn vdd 0 dgates
+xg15 d5 db5 drefp drefn vdd 0 dgates
+xg16 d6 db6 drefp drefn vdd 0 dgates
+xg17 d7 db7 drefp drefn vdd 0 dgates
+xg18 d8 db8 drefp drefn vdd 0 dgates
+xg21 d1 db1 drefp drefn vdd 0 dgates
+xg22 d2 db2 drefp drefn vdd 0 dgates
+xg23 d3 db3 drefp drefn vdd 0 dgates
+xg24 d4 db4 drefp drefn vdd 0 dgates
+xg25 d5 db5 drefp drefn vdd 0 dgates
+xg26 d6 db6 drefp drefn vdd 0 dgates
+xg27 d7 db7 drefp drefn vdd 0 dgates
+xg28 d8 db8 drefp drefn vdd 0 dgates
 * wire load, estimate: the d / db wires to both DACs (on d, also the DEM generator's logic input)
 xcd1 d1 0 cparasitic c=10f
 xcd2 d2 0 cparasitic c=10f
