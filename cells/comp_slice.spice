@@ -145,32 +145,4 @@ xno3 qb r  out  vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28
 xpo3 qb rb out  vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xno4 q  r  outb vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xpo4 q  rb outb vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-
-* ---- wire loads, equal on both sides of every matched node ----
-* wire load, estimate; removed when drawn
-xcw1 xp vss cparasitic c=1f
-* wire load, estimate; removed when drawn
-xcw2 xn vss cparasitic c=1f
-* wire load, estimate; removed when drawn
-xcw3 op vss cparasitic c=1.5f
-* wire load, estimate; removed when drawn
-xcw4 on vss cparasitic c=1.5f
-* wire load, estimate; removed when drawn
-xcw5 ga1 vss cparasitic c=1f
-* wire load, estimate; removed when drawn
-xcw6 ga2 vss cparasitic c=1f
-* wire load, estimate; removed when drawn
-xcw7 gb1 vss cparasitic c=1f
-* wire load, estimate; removed when drawn
-xcw8 gb2 vss cparasitic c=1f
-* wire load, estimate; removed when drawn
-xcw9 q vss cparasitic c=1.5f
-* wire load, estimate; removed when drawn
-xcw10 qb vss cparasitic c=1.5f
-* wire load, estimate; removed when drawn
-xcw11 e0 vss cparasitic c=2f
-* wire load, estimate; removed when drawn
-xcw12 e1 vss cparasitic c=2f
-* wire load, estimate; removed when drawn
-xcw13 clkd vss cparasitic c=2f
 .ends comp_slice

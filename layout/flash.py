@@ -1,0 +1,280 @@
+import os
+import sys
+
+KIT = os.environ['PDK_ROOT'] + '/ihp-sg13g2/libs.tech/klayout'
+os.environ.setdefault('KLAYOUT_PATH', KIT)
+sys.path[:0] = [KIT + '/python', KIT + '/python/pycell4klayout-api/source/python']
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# ---- device sizes (as cells/comp_slice.spice): type, drain gate source, w, l, ng ----
+DEV = {
+    'ck1n': ('n', 'ck1 clkc vss', 0.5, 0.13, 1), 'ck1p': ('p', 'ck1 clkc vdd', 0.8, 0.13, 1),
+    'ck2n': ('n', 'clkd ck1 vss', 1.0, 0.13, 1), 'ck2p': ('p', 'clkd ck1 vdd', 1.5, 0.13, 1),
+    'e0n1': ('n', 'e0 r vss', 1.0, 0.13, 1), 'e0n2': ('n', 'e0 clkc vss', 1.0, 0.13, 1),
+    'e0p1': ('p', 'e0m r vdd', 1.0, 0.13, 1), 'e0p2': ('p', 'e0 clkc e0m', 1.0, 0.13, 1),
+    'e1n1': ('n', 'e1 rb vss', 1.0, 0.13, 1), 'e1n2': ('n', 'e1 clkc vss', 1.0, 0.13, 1),
+    'e1p1': ('p', 'e1m rb vdd', 1.0, 0.13, 1), 'e1p2': ('p', 'e1 clkc e1m', 1.0, 0.13, 1),
+    'e0bn': ('n', 'e0b e0 vss', 0.6, 0.13, 1), 'e0bp': ('p', 'e0b e0 vdd', 1.2, 0.13, 1),
+    'e1bn': ('n', 'e1b e1 vss', 0.6, 0.13, 1), 'e1bp': ('p', 'e1b e1 vdd', 1.2, 0.13, 1),
+    'na1': ('n', 'inp e0 ga1', 1.5, 0.3, 1), 'pa1': ('p', 'inp e0b ga1', 1.5, 0.3, 1),
+    'na2': ('n', 'tp e0 ga2', 1.5, 0.3, 1), 'pa2': ('p', 'tp e0b ga2', 1.5, 0.3, 1),
+    'na3': ('n', 'tp e1 ga1', 1.5, 0.3, 1), 'pa3': ('p', 'tp e1b ga1', 1.5, 0.3, 1),
+    'na4': ('n', 'inp e1 ga2', 1.5, 0.3, 1), 'pa4': ('p', 'inp e1b ga2', 1.5, 0.3, 1),
+    'nb1': ('n', 'tn e0 gb1', 1.5, 0.3, 1), 'pb1': ('p', 'tn e0b gb1', 1.5, 0.3, 1),
+    'nb2': ('n', 'inn e0 gb2', 1.5, 0.3, 1), 'pb2': ('p', 'inn e0b gb2', 1.5, 0.3, 1),
+    'nb3': ('n', 'inn e1 gb1', 1.5, 0.3, 1), 'pb3': ('p', 'inn e1b gb1', 1.5, 0.3, 1),
+    'nb4': ('n', 'tn e1 gb2', 1.5, 0.3, 1), 'pb4': ('p', 'tn e1b gb2', 1.5, 0.3, 1),
+    'ta': ('n', 'sa clkd vss', 2.0, 0.13, 1), 'tb': ('n', 'sb clkd vss', 2.0, 0.13, 1),
+    'a1': ('n', 'xp ga1 sa', 3.5, 0.5, 2), 'a2': ('n', 'xn ga2 sa', 3.5, 0.5, 2),
+    'b1': ('n', 'xp gb1 sb', 3.5, 0.5, 2), 'b2': ('n', 'xn gb2 sb', 3.5, 0.5, 2),
+    'n1': ('n', 'op on xp', 1.0, 0.13, 1), 'n2': ('n', 'on op xn', 1.0, 0.13, 1),
+    'p1': ('p', 'op on vdd', 1.0, 0.13, 1), 'p2': ('p', 'on op vdd', 1.0, 0.13, 1),
+    'r1': ('p', 'op clkd vdd', 0.6, 0.13, 1), 'r2': ('p', 'on clkd vdd', 0.6, 0.13, 1),
+    'r3': ('p', 'xp clkd vdd', 0.6, 0.13, 1), 'r4': ('p', 'xn clkd vdd', 0.6, 0.13, 1),
+    'bn1': ('n', 'n1 op vss', 0.5, 0.13, 1), 'bp1': ('p', 'n1 op vdd', 0.5, 0.13, 1),
+    'bn2': ('n', 'n2 on vss', 0.5, 0.13, 1), 'bp2': ('p', 'n2 on vdd', 0.5, 0.13, 1),
+    'bn3': ('n', 'ops n1 vss', 0.8, 0.13, 1), 'bp3': ('p', 'ops n1 vdd', 1.2, 0.13, 1),
+    'bn4': ('n', 'ons n2 vss', 0.8, 0.13, 1), 'bp4': ('p', 'ons n2 vdd', 1.2, 0.13, 1),
+    'sp1': ('p', 'q ops vdd', 0.8, 0.13, 1), 'sp2': ('p', 'q qb vdd', 0.8, 0.13, 1),
+    'sn1': ('n', 'q ops s1', 0.8, 0.13, 1), 'sn2': ('n', 's1 qb vss', 0.8, 0.13, 1),
+    'sp3': ('p', 'qb ons vdd', 0.8, 0.13, 1), 'sp4': ('p', 'qb q vdd', 0.8, 0.13, 1),
+    'sn3': ('n', 'qb ons s2', 0.8, 0.13, 1), 'sn4': ('n', 's2 q vss', 0.8, 0.13, 1),
+    'no1': ('n', 'q rb out', 0.8, 0.13, 1), 'po1': ('p', 'q r out', 1.2, 0.13, 1),
+    'no2': ('n', 'qb rb outb', 0.8, 0.13, 1), 'po2': ('p', 'qb r outb', 1.2, 0.13, 1),
+    'no3': ('n', 'qb r out', 0.8, 0.13, 1), 'po3': ('p', 'qb rb out', 1.2, 0.13, 1),
+    'no4': ('n', 'q r outb', 0.8, 0.13, 1), 'po4': ('p', 'q rb outb', 1.2, 0.13, 1),
+}
+
+# ---- placement: N row below the channel, P row (mirrored) above it ----
+# 'tap' joins the row's rail to its supply track; '|net' is a net's exit column on Metal4;
+# 'x/y' is a matched pair, interdigitated x y y x finger by finger
+NROW = ['tap', 'e0n1', 'e0n2', 'e0bn', 'na1', 'na2', 'na3', 'na4', 'nb1', 'nb2', 'nb3', 'nb4',
+        'e1bn', 'e1n2', 'e1n1', 'ck1n', 'ck2n', 'ta', 'a1/a2', 'b1/b2', 'tb', 'n1', 'n2',
+        'bn1', 'bn2', 'bn3', 'bn4', 'sn1', 'sn2', 'sn4', 'sn3', 'no1', 'no2', 'no3', 'no4', 'tap']
+PROW = ['tap', 'e0p1', 'e0p2', 'e0bp', 'pa1', 'pa2', '|tp', 'pa3', 'pa4', 'pb1', 'pb2', '|tn',
+        'pb3', 'pb4', 'e1bp', 'e1p2', 'e1p1', '|r', '|rb', 'ck1p', 'ck2p', 'r3', 'r1', 'p1',
+        'p2', 'r2', 'r4', 'bp1', 'bp2', 'bp3', 'bp4', 'sp1', 'sp2', 'sp4', 'sp3',
+        'po1', 'po2', 'po3', 'po4', '|out', '|outb', 'tap']
+EXITS = {'tp': -1, 'tn': -1, 'r': 1, 'rb': 1, 'out': 1, 'outb': 1}  # down / up
+# channel tracks, bottom to top; nets on one track must not overlap
+TRACKS = ['vss', 'inp', 'inn', 'tp', 'tn', 'ga1', 'ga2', 'gb1', 'gb2', 'sa', 'sb', 's1', 's2',
+          'xp', 'xn', 'clkc', 'r', 'rb', 'e0', 'e1', 'ck1', 'clkd', 'op', 'on', 'n1', 'n2',
+          'ops', 'ons', 'q', 'qb', 'e0b', 'e1b', 'e0m', 'e1m', 'out', 'outb', 'vdd']
+SHARED = ['vss', 'vdd', 'inp', 'inn', 'clkc']  # tracks across the whole slice
+# ---- ladder unit (cells/ladder.spice) ----
+RPPD = ('4u', '3.2u')
+
+PITCH = 0.45   # lane pitch, Metal2 / Metal4
+TPITCH = 0.42  # track pitch, Metal3
+L = {'activ': (1, 0), 'poly': (5, 0), 'cont': (6, 0), 'm1': (8, 0), 'psd': (14, 0),
+     'nwell': (31, 0), 'v1': (19, 0), 'm2': (10, 0), 'v2': (29, 0), 'm3': (30, 0),
+     'v3': (49, 0), 'm4': (50, 0)}
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = 'sg13g2'
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    g = lambda v: int(round(v * 200)) * 5
+    cell.shapes(ly.layer(*L[layer])).insert(pya.Box(g(min(x1, x2)), g(min(y1, y2)), g(max(x1, x2)), g(max(y1, y2))))
+
+
+def via(cell, cut, x, y, below, above, vertical=(True, True)):
+    """One cut with 0.01 / 0.05 enclosure; vertical: each metal's long side."""
+    rect(cell, cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for metal, up in ((below, vertical[0]), (above, vertical[1])):
+        a, b = (0.105, 0.145) if up else (0.145, 0.105)
+        rect(cell, metal, x - a, y - b, x + a, y + b)
+
+
+def stack(cell, x, y, top, m1_up=True):
+    """Metal1 up to 'm2' or 'm4' at one point."""
+    via(cell, 'v1', x, y, 'm1', 'm2', (m1_up, True))
+    if top == 'm4':
+        for cut, metal in (('v2', 'm2'), ('v3', 'm3')):
+            rect(cell, cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            rect(cell, metal, x - 0.105, y - 0.35, x + 0.105, y + 0.35)
+        rect(cell, 'm4', x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+
+
+pcells = {}
+
+
+def pcell(kind, **params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = ly.create_cell(kind, 'SG13_dev', params)
+    return pcells[key]
+
+
+def fingers(token):
+    """[(type, [strip nets], gate net, w, l, count)]: one entry a transistor instance."""
+    if '/' in token:
+        x, y = token.split('/')
+        kx, (dx, gx, sx), w, l, ng = DEV[x][0], DEV[x][1].split(), *DEV[x][2:]
+        dy, gy, sy = DEV[y][1].split()
+        order = [x, y, y, x] * (ng // 2) + [x, y] * (ng % 2)
+        out = []
+        for i, name in enumerate(order):
+            d, g, s = (dx, gx, sx) if name == x else (dy, gy, sy)
+            out.append((kx, [s, d] if i % 2 == 0 else [d, s], g, w / ng, l, 1))
+        return out
+    kind, nets, w, l, ng = DEV[token]
+    d, g, s = nets.split()
+    return [(kind, [s if i % 2 == 0 else d for i in range(ng + 1)], g, w, l, ng)]
+
+
+def draw_row(cell, row, kind, base, netmap):
+    """Place a row; return ({net: [(x, y_lane_start)]}, exits {net: x}, right end)."""
+    sign = 1 if kind == 'n' else -1
+    top = 'm2' if kind == 'n' else 'm4'
+    lanes, exits, x = {}, {}, 0.6
+    for token in row:
+        if token == 'tap':
+            net = 'vss' if kind == 'n' else 'vdd'
+            stack(cell, x, base - sign * 0.72, top)
+            lanes.setdefault(net, []).append((x, base - sign * 0.72))
+            x += PITCH
+            continue
+        if token.startswith('|'):
+            exits[token[1:]] = x
+            x += PITCH
+            continue
+        for k, strips, gate, w, l, ng in fingers(token):
+            strips, gate = [netmap(k, n) for n in strips], netmap(k, gate)
+            dev = pcell('nmos' if k == 'n' else 'pmos', w=f'{w:g}u', l=f'{l:g}u', ng=f'{ng}')
+            xs = x + PITCH  # first strip's centre
+            cell.insert(pya.CellInstArray(dev.cell_index(), pya.Trans(
+                0, kind == 'p', int(round((xs - 0.15) * 1000)), int(round(base * 1000)))))
+            step = l + 0.38
+            ys = base + sign * (w / ng - 0.15)
+            for i, net in enumerate(strips):
+                stack(cell, xs + i * step, ys, top)
+                lanes.setdefault(net, []).append((xs + i * step, ys))
+            # gate: poly bar over the fingers, one contact, Metal1 to the gate lane
+            yg, xc = base + sign * (w / ng + 0.33), xs + 0.19 + l / 2
+            rect(cell, 'poly', min(xs + 0.19, xc - 0.15), base + sign * (w / ng + 0.15),
+                 max(xs + 0.19 + (ng - 1) * step + l, xc + 0.15), yg + sign * 0.15)
+            rect(cell, 'cont', xc - 0.08, yg - 0.08, xc + 0.08, yg + 0.08)
+            rect(cell, 'm1', x - 0.1, yg - 0.08, xc + 0.13, yg + 0.08)
+            stack(cell, x, yg, top, False)
+            lanes.setdefault(gate, []).append((x, yg))
+            x = xs + ng * step + PITCH
+    return lanes, exits, x
+
+
+def slice_cell(name, dummy=False):
+    cell = ly.create_cell(name)
+    netmap = (lambda k, n: 'vss' if k == 'n' else 'vdd') if dummy else (lambda k, n: n)
+    # rows and rails
+    nrail, ntop = 0.0, 0.9 + max(d[2] / d[4] for d in DEV.values() if d[0] == 'n') + 0.33
+    ytrack = round((ntop + 0.5) * 200) / 200
+    ptop = ytrack + len(TRACKS) * TPITCH + 0.4
+    pbase = round((ptop + max(d[2] / d[4] for d in DEV.values() if d[0] == 'p') + 0.73) * 200) / 200
+    nlanes, _, nend = draw_row(cell, NROW, 'n', 0.9, netmap)
+    planes, exits, pend = draw_row(cell, PROW, 'p', pbase, netmap)
+    width = max(nend, pend) + 0.3
+    height = pbase + 1.3
+    # rails: ptap under the N row, ntap in the P row's well
+    rect(cell, 'activ', 0, 0.0, width, 0.36)
+    rect(cell, 'psd', 0, -0.1, width, 0.46)
+    rect(cell, 'm1', 0, 0.0, width, 0.36)
+    rect(cell, 'activ', 0, pbase + 0.54, width, pbase + 0.9)
+    rect(cell, 'm1', 0, pbase + 0.54, width, pbase + 0.9)
+    rect(cell, 'psd', 0, pbase - max(d[2] / d[4] for d in DEV.values() if d[0] == 'p') - 0.3,
+         width, pbase + 0.3)
+    well = (pbase - max(d[2] / d[4] for d in DEV.values() if d[0] == 'p') - 0.31, pbase + 1.2)
+    rect(cell, 'nwell', 0, well[0], width, well[1])
+    for x in [0.3 + 0.5 * i for i in range(int((width - 0.4) / 0.5))]:
+        rect(cell, 'cont', x - 0.08, 0.1, x + 0.08, 0.26)
+        rect(cell, 'cont', x - 0.08, pbase + 0.64, x + 0.08, pbase + 0.8)
+    # tracks, lanes, exits
+    for i, net in enumerate(TRACKS):
+        y = ytrack + i * TPITCH
+        xs = [x for x, _ in nlanes.get(net, []) + planes.get(net, [])]
+        if not xs:
+            continue
+        if net in exits and not dummy:
+            xs.append(exits[net])
+        x1, x2 = (0, width) if net in SHARED else (min(xs) - 0.15, max(xs) + 0.15)
+        rect(cell, 'm3', x1, y - 0.105, x2, y + 0.105)
+        for x, y0 in nlanes.get(net, []):
+            rect(cell, 'm2', x - 0.105, y0, x + 0.105, y + 0.15)
+            via(cell, 'v2', x, y, 'm2', 'm3', (True, False))
+        for x, y0 in planes.get(net, []):
+            rect(cell, 'm4', x - 0.105, y - 0.15, x + 0.105, y0)
+            via(cell, 'v3', x, y, 'm3', 'm4', (False, True))
+        if net in exits and not dummy:
+            x = exits[net]
+            via(cell, 'v3', x, y, 'm3', 'm4', (False, True))
+            rect(cell, 'm4', x - 0.105, y, x + 0.105, height if EXITS[net] > 0 else 0)
+    return cell, width, height, exits, {n: ytrack + i * TPITCH for i, n in enumerate(TRACKS)}, well
+
+
+def label(cell, layer, text, x, y):
+    num = L[layer][0]
+    rect(cell, layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    cell.shapes(ly.layer(num, 2)).insert(pya.Box(*(int(round(v * 1000)) for v in (x - 0.1, y - 0.1, x + 0.1, y + 0.1))))
+    cell.shapes(ly.layer(num, 25)).insert(pya.Text(text, int(round(x * 1000)), int(round(y * 1000))))
+
+
+def ladder(top, xl, yl, buses):
+    """18 rppd units in a row from xl; taps t1..t8 up to their buses at buses[k]."""
+    unit = pcell('rppd', w=RPPD[0], l=RPPD[1])
+    ybot, ytop = yl - 0.28, yl + 3.48  # bar centres
+    for i in range(18):
+        top.insert(pya.CellInstArray(unit.cell_index(), pya.Trans(int(round((xl + 5 * i) * 1000)), int(round(yl * 1000)))))
+    for i in range(17):
+        y = ytop if i % 2 else ybot
+        rect(top, 'm1', xl + 5 * i + 3.9, y - 0.15, xl + 5 * i + 5.1, y + 0.15)
+    for x, side in ((xl + 0.5, -1), (xl + 88.5, 1)):  # end dummies: both ends on the end node
+        rect(top, 'm1', x, ytop - 0.15, x + side * 1.1, ytop + 0.15)
+        rect(top, 'm1', x, ybot - 0.15, x + side * 1.1, ybot + 0.15)
+        rect(top, 'm1', x + side * 0.8, ybot - 0.15, x + side * 1.1, ytop + 0.15)
+    for k in range(1, 9):
+        x = xl + 5 * (2 * k - 1) + 4.5
+        via(top, 'v1', x, ytop, 'm1', 'm2', (False, True))
+        rect(top, 'm2', x - 0.105, ytop, x + 0.105, buses[k] + 0.15)
+        via(top, 'v2', x, buses[k], 'm2', 'm3', (True, False))
+    label(top, 'm1', 'refln', xl + 4.5, ybot)
+    label(top, 'm1', 'tc', xl + 40 + 4.5, ybot)
+    label(top, 'm1', 'reflp', xl + 80 + 4.5, ybot)
+    return {k: xl + 5 * (2 * k - 1) + 4.5 for k in range(1, 9)}
+
+
+def flash():
+    sl, w, h, exits, ytr, well = slice_cell('comp_slice')
+    dm = slice_cell('comp_dummy', dummy=True)[0]
+    top = ly.create_cell('flash')
+    for i in range(10):
+        top.insert(pya.CellInstArray((dm if i in (0, 9) else sl).cell_index(), pya.Trans(int(round(i * w * 1000)), 0)))
+    wide = 10 * w
+    # array ends: well and implant around the end rails
+    rect(top, 'psd', -0.1, -0.1, wide + 0.1, 0.46)
+    rect(top, 'nwell', -0.3, well[0], wide + 0.3, well[1])
+    # tap buses and the ladder under the slices
+    buses = {k: -1.0 - (k - 1) * TPITCH for k in range(1, 9)}
+    lanes = ladder(top, wide / 2 - 44.5, buses[8] - 5.0, buses)
+    for k in range(1, 9):
+        xs = [lanes[k]]
+        for j, port in ((k, 'tp'), (9 - k, 'tn')):
+            x = j * w + exits[port]
+            rect(top, 'm4', x - 0.105, buses[k] - 0.15, x + 0.105, 0.0)
+            via(top, 'v3', x, buses[k], 'm3', 'm4', (False, True))
+            xs.append(x)
+        rect(top, 'm3', min(xs) - 0.15, buses[k] - 0.105, max(xs) + 0.15, buses[k] + 0.105)
+    # ports
+    for k in range(1, 9):
+        for port, name in (('r', f'r{k}'), ('rb', f'rb{k}'), ('out', f'd{k}'), ('outb', f'db{k}')):
+            label(top, 'm4', name, k * w + exits[port], h - 0.3)
+    for net in ('vss', 'vdd', 'inp', 'inn', 'clkc'):
+        label(top, 'm3', net, w + 0.3, ytr[net])
+    return top
+
+
+if __name__ == '__main__':
+    target = sys.argv[1] if len(sys.argv) > 1 else 'build/gds/flash.gds'
+    os.makedirs(os.path.dirname(target), exist_ok=True)
+    flash()
+    ly.write(target)
