@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -46,21 +47,26 @@ DEV = {
     'no4': ('n', 'q r outb', 0.8, 0.13, 1), 'po4': ('p', 'q rb outb', 1.2, 0.13, 1),
 }
 
-# ---- placement: N row below the channel, P row (mirrored) above it ----
-# 'tap' joins the row's rail to its supply track; '|net' is a net's exit column on Metal4;
-# 'x/y' is a matched pair, interdigitated x y y x finger by finger
-NROW = ['tap', 'e0n1', 'e0n2', 'e0bn', 'na1', 'na2', 'na3', 'na4', 'nb1', 'nb2', 'nb3', 'nb4',
-        'e1bn', 'e1n2', 'e1n1', 'ck1n', 'ck2n', 'ta', 'a1/a2', 'b1/b2', 'tb', 'n1', 'n2',
-        'bn1', 'bn2', 'bn3', 'bn4', 'sn1', 'sn2', 'sn4', 'sn3', 'no1', 'no2', 'no3', 'no4', 'tap']
-PROW = ['tap', 'e0p1', 'e0p2', 'e0bp', 'pa1', 'pa2', '|tp', 'pa3', 'pa4', 'pb1', 'pb2', '|tn',
-        'pb3', 'pb4', 'e1bp', 'e1p2', 'e1p1', '|r', '|rb', 'ck1p', 'ck2p', 'r3', 'r1', 'p1',
-        'p2', 'r2', 'r4', 'bp1', 'bp2', 'bp3', 'bp4', 'sp1', 'sp2', 'sp4', 'sp3',
-        'po1', 'po2', 'po3', 'po4', '|out', '|outb', 'tap']
+# ---- placement: the left half of a slice; the right half is its mirror image ----
+# N row under the channel, P row (mirrored) over it. A device whose image is itself is drawn
+# half on each side. 'x/y': a matched pair's fingers alternate, x y on the left, x y on the
+# right; 'tap' joins the row's rail to its supply tracks; '|net' is an exit on Metal4;
+# '=mark' aligns the rows.
+MIRROR = {'inp': 'tp', 'inn': 'tn', 'ga1': 'ga2', 'gb1': 'gb2', 'xp': 'xn', 'op': 'on',
+          'n1': 'n2', 'ops': 'ons', 'q': 'qb', 's1': 's2', 'out': 'outb'}
+MIRROR.update({b: a for a, b in MIRROR.items()})
+NROW = ['tap', 'e0n1', 'e0n2', 'e1n1', 'e1n2', 'e0bn', 'e1bn', '=tg', 'na1', 'na3', 'nb1', 'nb3',
+        '=ck', 'ck2n', '=otg', 'no1', 'no3', '=sr', 'sn1', 'sn2', '=buf', 'bn3', 'bn1',
+        '=core', 'ta', 'tb', 'a1/a2', 'b1/b2', 'n1']
+PROW = ['tap', 'e0p1', 'e0p2', 'e1p1', 'e1p2', 'e0bp', 'e1bp', '=tg', 'pa1', 'pa3', 'pb1', 'pb3',
+        '=ck', 'ck2p', '=otg', '|out', 'po1', 'po3', '=sr', 'sp1', 'sp2', '=buf', 'bp3',
+        'bp1', '=core', 'r3', 'r1', 'p1', '|tp', '|tn', '|r', '|rb']
+CENTRE = {'n': ['ck1n'], 'p': ['ck1p']}  # too narrow to halve: drawn whole on the axis
 EXITS = {'tp': -1, 'tn': -1, 'r': 1, 'rb': 1, 'out': 1, 'outb': 1}  # down / up
-# channel tracks, bottom to top; nets on one track must not overlap
-TRACKS = ['vss', 'inp', 'inn', 'tp', 'tn', 'ga1', 'ga2', 'gb1', 'gb2', 'sa', 'sb', 's1', 's2',
-          'xp', 'xn', 'clkc', 'r', 'rb', 'e0', 'e1', 'ck1', 'clkd', 'op', 'on', 'n1', 'n2',
-          'ops', 'ons', 'q', 'qb', 'e0b', 'e1b', 'e0m', 'e1m', 'out', 'outb', 'vdd']
+# channel tracks, bottom to top; a matched pair between quiet full-width tracks
+TRACKS = ['vss', 's1 s2', 'sa', 'sb', 'e0', 'e1', 'vss', 'xp', 'xn', 'inp', 'ga1', 'ga2', 'inn',
+          'gb1', 'gb2', 'vdd', 'tp', 'tn', 'clkc', 'r', 'rb', 'e0b', 'e1b', 'ck1', 'clkd', 'vdd',
+          'op', 'vdd', 'on', 'vdd', 'n1 n2', 'ops ons', 'q', 'qb', 'out outb', 'e0m', 'e1m', 'vdd']
 SHARED = ['vss', 'vdd', 'inp', 'inn', 'clkc']  # tracks across the whole slice
 # ---- ladder unit (cells/ladder.spice) ----
 RPPD = ('4u', '3.2u')
@@ -108,40 +114,46 @@ def pcell(kind, **params):
     return pcells[key]
 
 
-def fingers(token):
-    """[(type, [strip nets], gate net, w, l, count)]: one entry a transistor instance."""
+def image(nets):
+    return [MIRROR.get(n, n) for n in nets]
+
+
+def fingers(token, whole=False):
+    """The left half's transistors: [(type, [strip nets], gate net, w, l, ng)]."""
     if '/' in token:
         x, y = token.split('/')
-        kx, (dx, gx, sx), w, l, ng = DEV[x][0], DEV[x][1].split(), *DEV[x][2:]
-        dy, gy, sy = DEV[y][1].split()
-        order = [x, y, y, x] * (ng // 2) + [x, y] * (ng % 2)
+        kind, w, l, ng = DEV[x][0], *DEV[x][2:]
+        nf = ng if ng % 2 == 0 else 2 * ng
         out = []
-        for i, name in enumerate(order):
-            d, g, s = (dx, gx, sx) if name == x else (dy, gy, sy)
-            out.append((kx, [s, d] if i % 2 == 0 else [d, s], g, w / ng, l, 1))
+        for i in range(nf):
+            d, g, s = DEV[(x, y)[i % 2]][1].split()
+            out.append((kind, [s, d], g, w / nf, l, 1))
         return out
     kind, nets, w, l, ng = DEV[token]
     d, g, s = nets.split()
+    if image([d, g, s]) == [d, g, s] and not whole:
+        w = w / 2
     return [(kind, [s if i % 2 == 0 else d for i in range(ng + 1)], g, w, l, ng)]
 
 
-def draw_row(cell, row, kind, base, netmap):
-    """Place a row; return ({net: [(x, y_lane_start)]}, exits {net: x}, right end)."""
-    sign = 1 if kind == 'n' else -1
+def draw_row(cell, row, kind, base, netmap, align, x=0.6, whole=False):
+    """Place a row; return ({net: [(x, y_lane_start)]}, exits {net: x}, marks {mark: x}, right end)."""
+    sign, supply = (1, 'vss') if kind == 'n' else (-1, 'vdd')
     top = 'm2' if kind == 'n' else 'm4'
-    lanes, exits, x = {}, {}, 0.6
+    lanes, exits, marks = {}, {}, {}
     for token in row:
         if token == 'tap':
-            net = 'vss' if kind == 'n' else 'vdd'
             stack(cell, x, base - sign * 0.72, top)
-            lanes.setdefault(net, []).append((x, base - sign * 0.72))
+            lanes.setdefault(supply, []).append((x, base - sign * 0.72))
             x += PITCH
             continue
-        if token.startswith('|'):
-            exits[token[1:]] = x
-            x += PITCH
+        if token[0] in '|=':
+            x = marks[token[1:]] = max(x, align.get(token[1:], 0))
+            if token[0] == '|':
+                exits[token[1:]] = x
+                x += PITCH
             continue
-        for k, strips, gate, w, l, ng in fingers(token):
+        for k, strips, gate, w, l, ng in fingers(token, whole):
             strips, gate = [netmap(k, n) for n in strips], netmap(k, gate)
             dev = pcell('nmos' if k == 'n' else 'pmos', w=f'{w:g}u', l=f'{l:g}u', ng=f'{ng}')
             xs = x + PITCH  # first strip's centre
@@ -150,8 +162,13 @@ def draw_row(cell, row, kind, base, netmap):
             step = l + 0.38
             ys = base + sign * (w / ng - 0.15)
             for i, net in enumerate(strips):
-                stack(cell, xs + i * step, ys, top)
-                lanes.setdefault(net, []).append((xs + i * step, ys))
+                if net == supply:  # straight to the rail
+                    rect(cell, 'm1', xs + i * step - 0.08, base, xs + i * step + 0.08, base - sign * 0.6)
+                else:
+                    stack(cell, xs + i * step, ys, top)
+                    rect(cell, 'm1', xs + i * step - 0.105, base + sign * (w / ng - 0.45),
+                         xs + i * step + 0.105, ys + sign * 0.145)  # area on short strips
+                    lanes.setdefault(net, []).append((xs + i * step, ys))
             # gate: poly bar over the fingers, one contact, Metal1 to the gate lane
             yg, xc = base + sign * (w / ng + 0.33), xs + 0.19 + l / 2
             rect(cell, 'poly', min(xs + 0.19, xc - 0.15), base + sign * (w / ng + 0.15),
@@ -161,55 +178,82 @@ def draw_row(cell, row, kind, base, netmap):
             stack(cell, x, yg, top, False)
             lanes.setdefault(gate, []).append((x, yg))
             x = xs + ng * step + PITCH
-    return lanes, exits, x
+    return lanes, exits, marks, x
 
 
 def slice_cell(name, dummy=False):
-    cell = ly.create_cell(name)
+    """A slice: the left half and its mirror image, the channel between the rows, the rails."""
+    cell, half = ly.create_cell(name), ly.create_cell(name + '_half')
     netmap = (lambda k, n: 'vss' if k == 'n' else 'vdd') if dummy else (lambda k, n: n)
-    # rows and rails
-    nrail, ntop = 0.0, 0.9 + max(d[2] / d[4] for d in DEV.values() if d[0] == 'n') + 0.33
-    ytrack = round((ntop + 0.5) * 200) / 200
-    ptop = ytrack + len(TRACKS) * TPITCH + 0.4
-    pbase = round((ptop + max(d[2] / d[4] for d in DEV.values() if d[0] == 'p') + 0.73) * 200) / 200
-    nlanes, _, nend = draw_row(cell, NROW, 'n', 0.9, netmap)
-    planes, exits, pend = draw_row(cell, PROW, 'p', pbase, netmap)
-    width = max(nend, pend) + 0.3
-    height = pbase + 1.3
+    wn = max(d[2] / d[4] for d in DEV.values() if d[0] == 'n')
+    wp = max(d[2] / d[4] for d in DEV.values() if d[0] == 'p')
+    ytrack = round((0.9 + wn + 0.83) * 200) / 200
+    pbase = round((ytrack + len(TRACKS) * TPITCH + wp + 1.13) * 200) / 200
+    # rows aligned at their marks
+    align = {}
+    for _ in range(4):
+        scratch = ly.create_cell('scratch')
+        mn, mp = (draw_row(scratch, r, k, 0, netmap, align)[2] for r, k in ((NROW, 'n'), (PROW, 'p')))
+        ly.delete_cell(scratch.cell_index())
+        align = {m: max(mn.get(m, 0), mp.get(m, 0)) for m in {*mn, *mp}}
+    nlanes, _, _, nend = draw_row(half, NROW, 'n', 0.9, netmap, align)
+    planes, exits, _, pend = draw_row(half, PROW, 'p', pbase, netmap, align)
+    x0, axis = max(nend, pend), max(nend, pend) + 0.15
+    centre = {}
+    for k, base in (('n', 0.9), ('p', pbase)):
+        centre[k], _, _, end = draw_row(cell, CENTRE[k], k, base, netmap, {}, x0, True)
+        axis = max(axis, (end + x0 - 0.39) / 2)
+    axis = math.ceil(axis * 200) / 200
+    width, height = 2 * axis, pbase + 1.3
+    cell.insert(pya.CellInstArray(half.cell_index(), pya.Trans()))
+    cell.insert(pya.CellInstArray(half.cell_index(), pya.Trans(pya.Trans.M90, int(round(width * 1000)), 0)))
+    for lanes in (nlanes, planes):
+        for net, points in [(n, list(p)) for n, p in lanes.items()]:
+            lanes.setdefault(MIRROR.get(net, net), []).extend((width - x, y) for x, y in points)
+    for lanes, k in ((nlanes, 'n'), (planes, 'p')):
+        for net, points in centre[k].items():
+            lanes.setdefault(net, []).extend(points)
+    for net, x in list(exits.items()):
+        if MIRROR.get(net, net) not in SHARED:
+            exits.setdefault(MIRROR.get(net, net), width - x)
     # rails: ptap under the N row, ntap in the P row's well
     rect(cell, 'activ', 0, 0.0, width, 0.36)
     rect(cell, 'psd', 0, -0.1, width, 0.46)
     rect(cell, 'm1', 0, 0.0, width, 0.36)
     rect(cell, 'activ', 0, pbase + 0.54, width, pbase + 0.9)
     rect(cell, 'm1', 0, pbase + 0.54, width, pbase + 0.9)
-    rect(cell, 'psd', 0, pbase - max(d[2] / d[4] for d in DEV.values() if d[0] == 'p') - 0.3,
-         width, pbase + 0.3)
-    well = (pbase - max(d[2] / d[4] for d in DEV.values() if d[0] == 'p') - 0.31, pbase + 1.2)
+    rect(cell, 'psd', 0, pbase - wp - 0.3, width, pbase + 0.3)
+    well = (pbase - wp - 0.31, pbase + 1.2)
     rect(cell, 'nwell', 0, well[0], width, well[1])
     for x in [0.3 + 0.5 * i for i in range(int((width - 0.4) / 0.5))]:
         rect(cell, 'cont', x - 0.08, 0.1, x + 0.08, 0.26)
         rect(cell, 'cont', x - 0.08, pbase + 0.64, x + 0.08, pbase + 0.8)
-    # tracks, lanes, exits
-    for i, net in enumerate(TRACKS):
-        y = ytrack + i * TPITCH
-        xs = [x for x, _ in nlanes.get(net, []) + planes.get(net, [])]
-        if not xs:
-            continue
-        if net in exits and not dummy:
-            xs.append(exits[net])
-        x1, x2 = (0, width) if net in SHARED else (min(xs) - 0.15, max(xs) + 0.15)
-        rect(cell, 'm3', x1, y - 0.105, x2, y + 0.105)
-        for x, y0 in nlanes.get(net, []):
-            rect(cell, 'm2', x - 0.105, y0, x + 0.105, y + 0.15)
-            via(cell, 'v2', x, y, 'm2', 'm3', (True, False))
-        for x, y0 in planes.get(net, []):
-            rect(cell, 'm4', x - 0.105, y - 0.15, x + 0.105, y0)
-            via(cell, 'v3', x, y, 'm3', 'm4', (False, True))
-        if net in exits and not dummy:
-            x = exits[net]
-            via(cell, 'v3', x, y, 'm3', 'm4', (False, True))
-            rect(cell, 'm4', x - 0.105, y, x + 0.105, height if EXITS[net] > 0 else 0)
-    return cell, width, height, exits, {n: ytrack + i * TPITCH for i, n in enumerate(TRACKS)}, well
+    # tracks, lanes, exits; a supply's lanes reach all its tracks
+    ytr = {}
+    for i, nets in enumerate(TRACKS):
+        y, spans = ytrack + i * TPITCH, []
+        for net in nets.split():
+            ytr.setdefault(net, y)
+            xs = [x for x, _ in nlanes.get(net, []) + planes.get(net, [])]
+            if not xs:
+                continue
+            if net in exits and not dummy:
+                xs.append(exits[net])
+            x1, x2 = (0, width) if net in SHARED else (min(xs) - 0.15, max(xs) + 0.15)
+            assert all(x1 > b + 0.3 or x2 < a - 0.3 for a, b in spans), f'{net} overlaps on track {i}'
+            spans.append((x1, x2))
+            rect(cell, 'm3', x1, y - 0.105, x2, y + 0.105)
+            for x, y0 in nlanes.get(net, []):
+                rect(cell, 'm2', x - 0.105, y0, x + 0.105, max(y + 0.15, y0))
+                via(cell, 'v2', x, y, 'm2', 'm3', (True, False))
+            for x, y0 in planes.get(net, []):
+                rect(cell, 'm4', x - 0.105, min(y - 0.15, y0), x + 0.105, y0)
+                via(cell, 'v3', x, y, 'm3', 'm4', (False, True))
+            if net in exits and not dummy:
+                x = exits[net]
+                via(cell, 'v3', x, y, 'm3', 'm4', (False, True))
+                rect(cell, 'm4', x - 0.105, y, x + 0.105, height if EXITS[net] > 0 else 0)
+    return cell, width, height, exits, ytr, well
 
 
 def label(cell, layer, text, x, y):
