@@ -56,23 +56,24 @@ MIRROR = {'inp': 'tp', 'inn': 'tn', 'ga1': 'ga2', 'gb1': 'gb2', 'xp': 'xn', 'op'
           'n1': 'n2', 'ops': 'ons', 'q': 'qb', 's1': 's2', 'out': 'outb'}
 MIRROR.update({b: a for a, b in MIRROR.items()})
 NROW = ['tap', 'e0n1', 'e0n2', 'e1n1', 'e1n2', 'e0bn', 'e1bn', '=tg', 'na1', 'na3', 'nb1', 'nb3',
-        '=ck', 'ck2n', '=otg', 'no1', 'no3', '=sr', 'sn1', 'sn2', '=buf', 'bn3', 'bn1',
-        '=core', 'ta', 'tb', 'a1/a2', 'b1/b2', 'n1']
-PROW = ['tap', 'e0p1', 'e0p2', 'e1p1', 'e1p2', 'e0bp', 'e1bp', '=tg', 'pa1', 'pa3', 'pb1', 'pb3',
-        '=ck', 'ck2p', '=otg', '|out', 'po1', 'po3', '=sr', 'sp1', 'sp2', '=buf', 'bp3',
-        'bp1', '=core', 'r3', 'r1', 'p1', '|tp', '|tn', '|r', '|rb']
+        '=otg', 'no1', 'no3', '=sr', 'sn1', 'sn2', '=buf', 'bn3', '=core', 'ck2n', 'ta', 'tb',
+        'a1/a2', 'b1/b2', 'bn1', 'n1']
+PROW = ['tap', '|tp', '|r', 'e0p1', 'e0p2', 'e1p1', 'e1p2', 'e0bp', 'e1bp', '=tg', 'pa1', 'pa3',
+        'pb1', 'pb3', '=otg', '|out', 'po1', 'po3', '=sr', 'sp1', 'sp2', '=buf', 'bp3', '=core',
+        'ck2p', 'r3', 'r1', 'bp1', 'p1']
 CENTRE = {'n': ['ck1n'], 'p': ['ck1p']}  # too narrow to halve: drawn whole on the axis
 EXITS = {'tp': -1, 'tn': -1, 'r': 1, 'rb': 1, 'out': 1, 'outb': 1}  # down / up
-# channel tracks, bottom to top; a matched pair between quiet full-width tracks
-TRACKS = ['vss', 's1 s2', 'sa', 'sb', 'e0', 'e1', 'vss', 'xp', 'xn', 'inp', 'ga1', 'ga2', 'inn',
-          'gb1', 'gb2', 'vdd', 'tp', 'tn', 'clkc', 'r', 'rb', 'e0b', 'e1b', 'ck1', 'clkd', 'vdd',
-          'op', 'vdd', 'on', 'vdd', 'n1 n2', 'ops ons', 'q', 'qb', 'out outb', 'e0m', 'e1m', 'vdd']
+EXIT_IMAGE = {'tp': 'tn', 'r': 'rb', 'out': 'outb'}  # an exit's mirror image
+# channel tracks, bottom to top; each matched pair between quiet tracks that span it
+TRACKS = ['vss', 's1 s2', 'sa', 'sb', 'e0', 'e1', 'inp', 'ga1', 'ga2', 'r', 'gb1', 'gb2', 'inn', 'xp',
+          'xn', 'rb', 'op', 'on', 'vdd', 'tp', 'tn', 'ck1', 'e0m', 'clkd', 'clkc', 'e0b', 'n1 n2',
+          'ops ons', 'q', 'qb', 'out outb', 'e1b', 'e1m', 'vdd']
 SHARED = ['vss', 'vdd', 'inp', 'inn', 'clkc']  # tracks across the whole slice
 # ---- ladder unit (cells/ladder.spice) ----
 RPPD = ('4u', '3.2u')
 
 PITCH = 0.45   # lane pitch, Metal2 / Metal4
-TPITCH = 0.42  # track pitch, Metal3
+TPITCH = 0.5   # track pitch, Metal3
 L = {'activ': (1, 0), 'poly': (5, 0), 'cont': (6, 0), 'm1': (8, 0), 'psd': (14, 0),
      'nwell': (31, 0), 'v1': (19, 0), 'm2': (10, 0), 'v2': (29, 0), 'm3': (30, 0),
      'v3': (49, 0), 'm4': (50, 0)}
@@ -198,13 +199,18 @@ def slice_cell(name, dummy=False):
         align = {m: max(mn.get(m, 0), mp.get(m, 0)) for m in {*mn, *mp}}
     nlanes, _, _, nend = draw_row(half, NROW, 'n', 0.9, netmap, align)
     planes, exits, _, pend = draw_row(half, PROW, 'p', pbase, netmap, align)
-    x0, axis = max(nend, pend), max(nend, pend) + 0.15
-    centre = {}
+    # the axis's own devices, 1 um clear of the halves; the P one mirrored
+    x0, axis, centre = max(nend, pend) + 1.0, max(nend, pend) + 0.15, {}
     for k, base in (('n', 0.9), ('p', pbase)):
-        centre[k], _, _, end = draw_row(cell, CENTRE[k], k, base, netmap, {}, x0, True)
-        axis = max(axis, (end + x0 - 0.39) / 2)
+        holder = ly.create_cell(name + '_centre_' + k)
+        centre[k], _, _, end = draw_row(holder, CENTRE[k], k, base, netmap, {}, x0, True)
+        axis = max(axis, (end + x0 - 0.9) / 2)
     axis = math.ceil(axis * 200) / 200
     width, height = 2 * axis, pbase + 1.3
+    cell.insert(pya.CellInstArray(ly.cell(name + '_centre_n').cell_index(), pya.Trans()))
+    cell.insert(pya.CellInstArray(ly.cell(name + '_centre_p').cell_index(),
+                                  pya.Trans(pya.Trans.M90, int(round(width * 1000)), 0)))
+    centre['p'] = {n: [(width - x, y) for x, y in points] for n, points in centre['p'].items()}
     cell.insert(pya.CellInstArray(half.cell_index(), pya.Trans()))
     cell.insert(pya.CellInstArray(half.cell_index(), pya.Trans(pya.Trans.M90, int(round(width * 1000)), 0)))
     for lanes in (nlanes, planes):
@@ -214,8 +220,7 @@ def slice_cell(name, dummy=False):
         for net, points in centre[k].items():
             lanes.setdefault(net, []).extend(points)
     for net, x in list(exits.items()):
-        if MIRROR.get(net, net) not in SHARED:
-            exits.setdefault(MIRROR.get(net, net), width - x)
+        exits[EXIT_IMAGE[net]] = width - x
     # rails: ptap under the N row, ntap in the P row's well
     rect(cell, 'activ', 0, 0.0, width, 0.36)
     rect(cell, 'psd', 0, -0.1, width, 0.46)
