@@ -3,6 +3,7 @@
 #   make main                              the modulator at typical: codes and tracking error
 #   make sim BENCH=ota_loop CORNER=slow_cold  one bench at one corner
 #   make check                             what CI runs: the project's tests, then signoff whole
+#   make gds                               the flash array's layout, build/gds/flash.gds
 #   make pilot                             the timed 32-clock modulator pilot at slow_cold
 #   make rtl                               the Icarus model of the DEM generator
 #   make sweeps, make crossing             the design review's runs outside CI (long)
@@ -15,7 +16,7 @@ BENCH ?= modulator
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: main sim check test signoff rtl pilot sweeps crossing clean
+.PHONY: main sim check test signoff rtl gds pilot sweeps crossing clean
 
 main: rtl
 	signoff sim $(CONFIG) modulator --corner typical
@@ -32,8 +33,9 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
 	signoff run $(CONFIG)
+	signoff run signoff/flash.toml
 
 # The DEM generator as Icarus compiles it for ngspice's d_cosim (simulation="ivlng").
 rtl: build/rtl/dem_gen.vvp
@@ -41,6 +43,12 @@ rtl: build/rtl/dem_gen.vvp
 build/rtl/dem_gen.vvp: rtl/dem_gen.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# The flash array drawn from the kit's PCells (KLayout's Python).
+gds: build/gds/flash.gds
+
+build/gds/flash.gds: layout/flash.py
+	$(PYTHON_EXE) layout/flash.py $@
 
 # A 32-clock run of the modulator at slow_cold, timed; too short for the tracking measurement, so
 # its figures are not judged.

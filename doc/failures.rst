@@ -114,3 +114,29 @@ Modulator bench
   timing); DAC units switched through series pairs, 12 devices a unit; KLU. The three corners
   then took 1433 to 1480 s each (about 5 s a clock), run side by side with ``signoff sim``
   on 2026-12-21.
+
+Flash layout
+------------
+
+- **Extracted thresholds 100 to 200 mV off, in opposite directions in the two DEM states** (the
+  first drawn array: one slice cell, one channel of tracks between its NMOS and PMOS rows; 45 wrong
+  decisions of 272 in ``signoff sim signoff/flash.toml comparator_delay --corner typical``).
+  Cause: the matched nodes' wiring differed (op 23 fF against on 30 fF) and the held input gates'
+  tracks ran beside switching ones (xn beside ga1), so the layout added an offset that changes
+  sign with r: DEM sees it as a device offset, but each state must hold the 10 mV overdrive.
+  Fix: each slice drawn as a left half and its mirror image, the clock inverter (too narrow to
+  halve) on the axis, and each matched pair's tracks between quiet tracks that span it.
+- **Adjacent tracks at minimum space coupled 4 to 12 fF** (ck1 to clkd 12 fF, op to on 4 fF).
+  Cause: tracks 0.21 um apart over 40 um of overlap. Fix: 0.5 um track pitch, related devices
+  moved towards the axis, and no inverter's input beside its output.
+- **Still 9 wrong decisions at typical after the mirror**: r = 1 misses its 10 mV rising
+  decisions at slices 2 to 8, r = 0 its falling ones at slices 6 and 7. Cause: the held gates of
+  a pair still differ by up to 3 % (gb1 23.9 fF, gb2 24.7 fF): their tracks are neighbours, not
+  mirror images, and the lanes that cross them differ; the clkc kick through the input devices
+  divides by that capacitance. Not fixed.
+- **Extracted delay 2.0 to 2.9 ns at typical against 1.03 ns on the schematic.** Cause: 23 to
+  38 fF of wiring on op / on, q / qb, ck1 and clkd against estimates of 1 to 2 fF: every net
+  crosses one channel of 34 tracks (17 um) between the rows. Not fixed: it needs a compact core
+  with local wiring (shared diffusion, Metal1 between neighbours) or the clock inverters and the
+  SR stage sized for the drawn load.
+

@@ -65,9 +65,9 @@ CENTRE = {'n': ['ck1n'], 'p': ['ck1p']}  # too narrow to halve: drawn whole on t
 EXITS = {'tp': -1, 'tn': -1, 'r': 1, 'rb': 1, 'out': 1, 'outb': 1}  # down / up
 EXIT_IMAGE = {'tp': 'tn', 'r': 'rb', 'out': 'outb'}  # an exit's mirror image
 # channel tracks, bottom to top; each matched pair between quiet tracks that span it
-TRACKS = ['vss', 's1 s2', 'sa', 'sb', 'e0', 'e1', 'inp', 'ga1', 'ga2', 'r', 'gb1', 'gb2', 'inn', 'xp',
-          'xn', 'rb', 'op', 'on', 'vdd', 'tp', 'tn', 'ck1', 'e0m', 'clkd', 'clkc', 'e0b', 'n1 n2',
-          'ops ons', 'q', 'qb', 'out outb', 'e1b', 'e1m', 'vdd']
+TRACKS = ['vss', 's1 s2', 'sa', 'sb', 'e0', 'e1', 'inp', 'ga1', 'ga2', 'r', 'gb1', 'gb2', 'inn',
+          'xp', 'xn', 'rb', 'op', 'on', 'vdd', 'tp', 'tn', 'ck1', 'e0m', 'clkd', 'clkc', 'e0b',
+          'n1 n2', 'ops ons', 'q', 'qb', 'out outb', 'e1b', 'e1m', 'vdd']
 SHARED = ['vss', 'vdd', 'inp', 'inn', 'clkc']  # tracks across the whole slice
 # ---- ladder unit (cells/ladder.spice) ----
 RPPD = ('4u', '3.2u')
@@ -83,8 +83,9 @@ ly.technology_name = 'sg13g2'
 
 
 def rect(cell, layer, x1, y1, x2, y2):
-    g = lambda v: int(round(v * 200)) * 5
-    cell.shapes(ly.layer(*L[layer])).insert(pya.Box(g(min(x1, x2)), g(min(y1, y2)), g(max(x1, x2)), g(max(y1, y2))))
+    g = lambda v: int(round(v * 200)) * 5  # noqa: E731  5 nm grid
+    box = pya.Box(g(min(x1, x2)), g(min(y1, y2)), g(max(x1, x2)), g(max(y1, y2)))
+    cell.shapes(ly.layer(*L[layer])).insert(box)
 
 
 def via(cell, cut, x, y, below, above, vertical=(True, True)):
@@ -138,7 +139,7 @@ def fingers(token, whole=False):
 
 
 def draw_row(cell, row, kind, base, netmap, align, x=0.6, whole=False):
-    """Place a row; return ({net: [(x, y_lane_start)]}, exits {net: x}, marks {mark: x}, right end)."""
+    """Place a row: ({net: [(x, y) lane starts]}, {exit: x}, {mark: x}, right end)."""
     sign, supply = (1, 'vss') if kind == 'n' else (-1, 'vdd')
     top = 'm2' if kind == 'n' else 'm4'
     lanes, exits, marks = {}, {}, {}
@@ -164,7 +165,8 @@ def draw_row(cell, row, kind, base, netmap, align, x=0.6, whole=False):
             ys = base + sign * (w / ng - 0.15)
             for i, net in enumerate(strips):
                 if net == supply:  # straight to the rail
-                    rect(cell, 'm1', xs + i * step - 0.08, base, xs + i * step + 0.08, base - sign * 0.6)
+                    xi = xs + i * step
+                    rect(cell, 'm1', xi - 0.08, base, xi + 0.08, base - sign * 0.6)
                 else:
                     stack(cell, xs + i * step, ys, top)
                     rect(cell, 'm1', xs + i * step - 0.105, base + sign * (w / ng - 0.45),
@@ -194,7 +196,8 @@ def slice_cell(name, dummy=False):
     align = {}
     for _ in range(4):
         scratch = ly.create_cell('scratch')
-        mn, mp = (draw_row(scratch, r, k, 0, netmap, align)[2] for r, k in ((NROW, 'n'), (PROW, 'p')))
+        mn, mp = (draw_row(scratch, r, k, 0, netmap, align)[2]
+                  for r, k in ((NROW, 'n'), (PROW, 'p')))
         ly.delete_cell(scratch.cell_index())
         align = {m: max(mn.get(m, 0), mp.get(m, 0)) for m in {*mn, *mp}}
     nlanes, _, _, nend = draw_row(half, NROW, 'n', 0.9, netmap, align)
@@ -212,7 +215,8 @@ def slice_cell(name, dummy=False):
                                   pya.Trans(pya.Trans.M90, int(round(width * 1000)), 0)))
     centre['p'] = {n: [(width - x, y) for x, y in points] for n, points in centre['p'].items()}
     cell.insert(pya.CellInstArray(half.cell_index(), pya.Trans()))
-    cell.insert(pya.CellInstArray(half.cell_index(), pya.Trans(pya.Trans.M90, int(round(width * 1000)), 0)))
+    cell.insert(pya.CellInstArray(half.cell_index(),
+                                  pya.Trans(pya.Trans.M90, int(round(width * 1000)), 0)))
     for lanes in (nlanes, planes):
         for net, points in [(n, list(p)) for n, p in lanes.items()]:
             lanes.setdefault(MIRROR.get(net, net), []).extend((width - x, y) for x, y in points)
@@ -245,7 +249,7 @@ def slice_cell(name, dummy=False):
             if net in exits and not dummy:
                 xs.append(exits[net])
             x1, x2 = (0, width) if net in SHARED else (min(xs) - 0.15, max(xs) + 0.15)
-            assert all(x1 > b + 0.3 or x2 < a - 0.3 for a, b in spans), f'{net} overlaps on track {i}'
+            assert all(x1 > b + 0.3 or x2 < a - 0.3 for a, b in spans), f'{net} overlaps, track {i}'
             spans.append((x1, x2))
             rect(cell, 'm3', x1, y - 0.105, x2, y + 0.105)
             for x, y0 in nlanes.get(net, []):
@@ -264,8 +268,10 @@ def slice_cell(name, dummy=False):
 def label(cell, layer, text, x, y):
     num = L[layer][0]
     rect(cell, layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    cell.shapes(ly.layer(num, 2)).insert(pya.Box(*(int(round(v * 1000)) for v in (x - 0.1, y - 0.1, x + 0.1, y + 0.1))))
-    cell.shapes(ly.layer(num, 25)).insert(pya.Text(text, int(round(x * 1000)), int(round(y * 1000))))
+    nm = lambda v: int(round(v * 1000))  # noqa: E731
+    pin = pya.Box(nm(x - 0.1), nm(y - 0.1), nm(x + 0.1), nm(y + 0.1))
+    cell.shapes(ly.layer(num, 2)).insert(pin)
+    cell.shapes(ly.layer(num, 25)).insert(pya.Text(text, nm(x), nm(y)))
 
 
 def ladder(top, xl, yl, buses):
@@ -273,7 +279,8 @@ def ladder(top, xl, yl, buses):
     unit = pcell('rppd', w=RPPD[0], l=RPPD[1])
     ybot, ytop = yl - 0.28, yl + 3.48  # bar centres
     for i in range(18):
-        top.insert(pya.CellInstArray(unit.cell_index(), pya.Trans(int(round((xl + 5 * i) * 1000)), int(round(yl * 1000)))))
+        at = pya.Trans(int(round((xl + 5 * i) * 1000)), int(round(yl * 1000)))
+        top.insert(pya.CellInstArray(unit.cell_index(), at))
     for i in range(17):
         y = ytop if i % 2 else ybot
         rect(top, 'm1', xl + 5 * i + 3.9, y - 0.15, xl + 5 * i + 5.1, y + 0.15)
@@ -297,7 +304,8 @@ def flash():
     dm = slice_cell('comp_dummy', dummy=True)[0]
     top = ly.create_cell('flash')
     for i in range(10):
-        top.insert(pya.CellInstArray((dm if i in (0, 9) else sl).cell_index(), pya.Trans(int(round(i * w * 1000)), 0)))
+        at = pya.Trans(int(round(i * w * 1000)), 0)
+        top.insert(pya.CellInstArray((dm if i in (0, 9) else sl).cell_index(), at))
     wide = 10 * w
     # array ends: well and implant around the end rails
     rect(top, 'psd', -0.1, -0.1, wide + 0.1, 0.46)
