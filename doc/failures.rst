@@ -140,3 +140,20 @@ Flash layout
   with local wiring (shared diffusion, Metal1 between neighbours) or the clock inverters and the
   SR stage sized for the drawn load.
 
+- **Held gates 24 to 25 fF and xp / xn 22 fF in the mirrored slice.** Cause: each input pair's
+  two devices were interleaved finger by finger across both halves, so ga1, ga2, gb1, gb2, xp and
+  xn each spanned the whole 79 um slice. Fix: each input device drawn whole in its own half (a1
+  and b1 left, a2 and b2 their images), the latch, buffers, SR stage and output gates between the
+  input pairs and the axis, a pair's two nets on one track as mirror images: held gates 14 fF,
+  xp / xn 8 fF (extracted, slice 4).
+- **op / on still 20 fF after that.** Cause: quiet tracks (tn, r) 0.29 um from op over its 20 um
+  span took 5 fF each. Fix: a free track on each side of op, on, q and qb, with the same kind of
+  quiet track beyond it on both sides of a pair: op / on 16 fF.
+- **Swapping the SR stage's devices to part q's lane from qb's** cut the q-qb coupling from 9.5
+  to 2.2 fF but put the ops lane beside q's: ops / ons rose from 5 to 11 fF, q / qb stayed at
+  31 fF. Dropped.
+- **gb1 and gb2 still differ by 1.3 % (14.03 and 14.22 fF).** Cause: the mirror swaps the
+  gates' source nets (inp with tp, inn with tn), but those four nets lie on tracks at fixed
+  heights, so an image lane ends on another track than its original; tp and tn also spanned
+  unequal lengths (fixed: they now span the slice). Not fixed: it needs inp and tp (and inn and
+  tn) to change tracks at the axis.

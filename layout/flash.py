@@ -48,32 +48,37 @@ DEV = {
 }
 
 # ---- placement: the left half of a slice; the right half is its mirror image ----
-# N row under the channel, P row (mirrored) over it. A device whose image is itself is drawn
-# half on each side. 'x/y': a matched pair's fingers alternate, x y on the left, x y on the
-# right; 'tap' joins the row's rail to its supply tracks; '|net' is an exit on Metal4;
-# '=mark' aligns the rows.
+# N row under the channel, P row (mirrored) over it; the axis at each row's end. A device whose
+# image is itself is drawn half on each side. 'tap' joins the row's rail to its supply track;
+# '|net' is an exit on Metal4; '=mark' aligns the rows. Outside in: enables, input gates, input
+# pairs and tails, latch, buffers, SR stage, output gates, clock inverter.
 MIRROR = {'inp': 'tp', 'inn': 'tn', 'ga1': 'ga2', 'gb1': 'gb2', 'xp': 'xn', 'op': 'on',
           'n1': 'n2', 'ops': 'ons', 'q': 'qb', 's1': 's2', 'out': 'outb'}
 MIRROR.update({b: a for a, b in MIRROR.items()})
 NROW = ['tap', 'e0n1', 'e0n2', 'e1n1', 'e1n2', 'e0bn', 'e1bn', '=tg', 'na1', 'na3', 'nb1', 'nb3',
-        '=otg', 'no1', 'no3', '=sr', 'sn1', 'sn2', '=buf', 'bn3', '=core', 'ck2n', 'ta', 'tb',
-        'a1/a2', 'b1/b2', 'bn1', 'n1']
+        '=in', 'a1', 'b1', 'ta', 'tb', '=lat', 'n1', '=buf', 'bn1', 'bn3', '=sr', 'sn1', 'sn2',
+        '=otg', 'no1', 'no3', '=ck', 'ck2n']
 PROW = ['tap', '|tp', '|r', 'e0p1', 'e0p2', 'e1p1', 'e1p2', 'e0bp', 'e1bp', '=tg', 'pa1', 'pa3',
-        'pb1', 'pb3', '=otg', '|out', 'po1', 'po3', '=sr', 'sp1', 'sp2', '=buf', 'bp3', '=core',
-        'ck2p', 'r3', 'r1', 'bp1', 'p1']
+        'pb1', 'pb3', '=in', 'r3', '=lat', 'p1', '=buf', 'bp1', 'bp3', '=sr', 'sp1', 'sp2',
+        '=otg', '|out', 'po1', 'po3', '=ck', 'r1', 'ck2p']
 CENTRE = {'n': ['ck1n'], 'p': ['ck1p']}  # too narrow to halve: drawn whole on the axis
 EXITS = {'tp': -1, 'tn': -1, 'r': 1, 'rb': 1, 'out': 1, 'outb': 1}  # down / up
 EXIT_IMAGE = {'tp': 'tn', 'r': 'rb', 'out': 'outb'}  # an exit's mirror image
-# channel tracks, bottom to top; each matched pair between quiet tracks that span it
-TRACKS = ['vss', 's1 s2', 'sa', 'sb', 'e0', 'e1', 'inp', 'ga1', 'ga2', 'r', 'gb1', 'gb2', 'inn',
-          'xp', 'xn', 'rb', 'op', 'on', 'vdd', 'tp', 'tn', 'ck1', 'e0m', 'clkd', 'clkc', 'e0b',
-          'n1 n2', 'ops ons', 'q', 'qb', 'out outb', 'e1b', 'e1m', 'vdd']
-SHARED = ['vss', 'vdd', 'inp', 'inn', 'clkc']  # tracks across the whole slice
+# channel tracks, bottom to top ('' a free track): a matched pair shares a track as mirror
+# images; the held gates between quiet tracks; op / on and q / qb apart, each between quiet or
+# free tracks
+TRACKS = ['vss', 'e0', 'e1', 's1 s2', 'sa', 'sb', 'xp xn', 'inp', 'ga1 ga2', 'tp', 'gb1 gb2',
+          'inn', 'n1 n2 ck1', 'clkd', 'ops ons out outb', 'tn', '', 'op', '', 'on', '', 'r', '',
+          'q', '', 'qb', '', 'rb', 'clkc', 'e0b', 'e1b', 'e0m', 'e1m', 'vdd']
+SHARED = ['vss', 'vdd', 'inp', 'inn', 'clkc']  # tracks across the array
+WHOLE = ['tp', 'tn', 'r', 'rb', 'e0', 'e1', 'e0b', 'e1b', 'e0m', 'e1m']  # across the slice
+FAST = {'ga1', 'ga2', 'gb1', 'gb2', 'xp', 'xn', 'op', 'on', 'n1', 'n2', 'ops', 'ons', 'q', 'qb',
+        'clkd', 'ck1', 'out', 'outb'}  # wide pitch beside these
 # ---- ladder unit (cells/ladder.spice) ----
 RPPD = ('4u', '3.2u')
 
 PITCH = 0.45   # lane pitch, Metal2 / Metal4
-TPITCH = 0.5   # track pitch, Metal3
+TPITCH = (0.42, 0.5)  # track pitch, Metal3: quiet, beside a fast net
 L = {'activ': (1, 0), 'poly': (5, 0), 'cont': (6, 0), 'm1': (8, 0), 'psd': (14, 0),
      'nwell': (31, 0), 'v1': (19, 0), 'm2': (10, 0), 'v2': (29, 0), 'm3': (30, 0),
      'v3': (49, 0), 'm4': (50, 0)}
@@ -191,7 +196,10 @@ def slice_cell(name, dummy=False):
     wn = max(d[2] / d[4] for d in DEV.values() if d[0] == 'n')
     wp = max(d[2] / d[4] for d in DEV.values() if d[0] == 'p')
     ytrack = round((0.9 + wn + 0.83) * 200) / 200
-    pbase = round((ytrack + len(TRACKS) * TPITCH + wp + 1.13) * 200) / 200
+    yt = [ytrack]
+    for below, above in zip(TRACKS, TRACKS[1:]):
+        yt.append(yt[-1] + TPITCH[bool(FAST & {*below.split(), *above.split()})])
+    pbase = round((yt[-1] + TPITCH[1] + wp + 1.13) * 200) / 200
     # rows aligned at their marks
     align = {}
     for _ in range(4):
@@ -240,7 +248,7 @@ def slice_cell(name, dummy=False):
     # tracks, lanes, exits; a supply's lanes reach all its tracks
     ytr = {}
     for i, nets in enumerate(TRACKS):
-        y, spans = ytrack + i * TPITCH, []
+        y, spans = yt[i], []
         for net in nets.split():
             ytr.setdefault(net, y)
             xs = [x for x, _ in nlanes.get(net, []) + planes.get(net, [])]
@@ -249,6 +257,8 @@ def slice_cell(name, dummy=False):
             if net in exits and not dummy:
                 xs.append(exits[net])
             x1, x2 = (0, width) if net in SHARED else (min(xs) - 0.15, max(xs) + 0.15)
+            if net in WHOLE:  # equal spans for a net and its image
+                x1, x2 = 0.3, width - 0.3
             assert all(x1 > b + 0.3 or x2 < a - 0.3 for a, b in spans), f'{net} overlaps, track {i}'
             spans.append((x1, x2))
             rect(cell, 'm3', x1, y - 0.105, x2, y + 0.105)
@@ -311,7 +321,7 @@ def flash():
     rect(top, 'psd', -0.1, -0.1, wide + 0.1, 0.46)
     rect(top, 'nwell', -0.3, well[0], wide + 0.3, well[1])
     # tap buses and the ladder under the slices
-    buses = {k: -1.0 - (k - 1) * TPITCH for k in range(1, 9)}
+    buses = {k: -1.0 - (k - 1) * TPITCH[1] for k in range(1, 9)}
     lanes = ladder(top, wide / 2 - 44.5, buses[8] - 5.0, buses)
     for k in range(1, 9):
         xs = [lanes[k]]
