@@ -98,5 +98,4 @@ xpo3 qb rb out vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u
 xno4 q r outb vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u   $ as xno1
 xpo4 q rb outb vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u   $ as xpo1
 
-* wire loads, equal on both sides of every matched node
 .ends comp_slice
