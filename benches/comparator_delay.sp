@@ -110,8 +110,6 @@ xclc tc 0 cparasitic c=100f
 * ---- clkc through a kit buffer ----
 vck cks 0 pulse(0 {vdd} 1.9n 100p 100p 27.7n 62.5n)
 xbck clkc cks vdrv 0 sg13g2_buf_4
-* wire load, estimate; removed when drawn
-xcwck clkc 0 cparasitic c=20f
 
 * ---- DEM bits: r = 0 for clocks 0..16, r = 1 for clocks 17..37, r = 0 for clocks 38..41 ----
 vr rs 0 pwl(0 0 1061n 0 1061.1n {vdd} 2373.5n {vdd} 2373.6n 0)
@@ -299,6 +297,39 @@ while s < 2
 end
 * -- held gates: the largest fall of any slice's four input gates, from just before clkc rises
 *    (1.8 ns into the clock) to their lowest in the evaluation (2.0 to 29.5 ns), any clock --
+* held gates as plain vectors (the extracted array has flat names)
+let g1ga1 = v(xflash.xs1.ga1)
+let g1ga2 = v(xflash.xs1.ga2)
+let g1gb1 = v(xflash.xs1.gb1)
+let g1gb2 = v(xflash.xs1.gb2)
+let g2ga1 = v(xflash.xs2.ga1)
+let g2ga2 = v(xflash.xs2.ga2)
+let g2gb1 = v(xflash.xs2.gb1)
+let g2gb2 = v(xflash.xs2.gb2)
+let g3ga1 = v(xflash.xs3.ga1)
+let g3ga2 = v(xflash.xs3.ga2)
+let g3gb1 = v(xflash.xs3.gb1)
+let g3gb2 = v(xflash.xs3.gb2)
+let g4ga1 = v(xflash.xs4.ga1)
+let g4ga2 = v(xflash.xs4.ga2)
+let g4gb1 = v(xflash.xs4.gb1)
+let g4gb2 = v(xflash.xs4.gb2)
+let g5ga1 = v(xflash.xs5.ga1)
+let g5ga2 = v(xflash.xs5.ga2)
+let g5gb1 = v(xflash.xs5.gb1)
+let g5gb2 = v(xflash.xs5.gb2)
+let g6ga1 = v(xflash.xs6.ga1)
+let g6ga2 = v(xflash.xs6.ga2)
+let g6gb1 = v(xflash.xs6.gb1)
+let g6gb2 = v(xflash.xs6.gb2)
+let g7ga1 = v(xflash.xs7.ga1)
+let g7ga2 = v(xflash.xs7.ga2)
+let g7gb1 = v(xflash.xs7.gb1)
+let g7gb2 = v(xflash.xs7.gb2)
+let g8ga1 = v(xflash.xs8.ga1)
+let g8ga2 = v(xflash.xs8.ga2)
+let g8gb1 = v(xflash.xs8.gb1)
+let g8gb2 = v(xflash.xs8.gb2)
 let gdrop = -1
 let gslice = 0
 let c = 0
@@ -312,8 +343,8 @@ while c < 42
     foreach g ga1 ga2 gb1 gb2
       let vb = -1
       let vm = -1
-      meas tran vb find v(xflash.xs{$ks}.$g) at=$&tb
-      meas tran vm min v(xflash.xs{$ks}.$g) from=$&te0 to=$&te1
+      meas tran vb find g{$ks}{$g} at=$&tb
+      meas tran vm min g{$ks}{$g} from=$&te0 to=$&te1
       if vb < 0 | vm < 0
         let nfail = nfail + 1
       end

@@ -157,3 +157,34 @@ Flash layout
   heights, so an image lane ends on another track than its original; tp and tn also spanned
   unequal lengths (fixed: they now span the slice). Not fixed: it needs inp and tp (and inn and
   tn) to change tracks at the axis.
+- **The comparator-delay bench could not run on the extracted array** after the slice was
+  resized: the DACs that load d / db were not in signoff/flash.toml (unknown subcircuit), and
+  the held-gate loop named its nodes through the hierarchy (``xflash.xs{k}.ga1``), which the
+  extracted array's flat names (``xs1_ga1``) do not match. Fix: the dac listed in
+  signoff/flash.toml without a layout (so its schematic is simulated); the held gates copied to
+  plain vectors by name before the loop.
+- **2 wrong decisions of 272 at typical with the resized slice drawn** (slice 8 rising at r = 0,
+  slice 1 falling at r = 1: the latch's xp side lost at both ends of the ladder, where one pair
+  works at a low common mode and the other carries the decision). Cause: op took 2.08 fF from
+  clkd and on 1.18 fF (extracted, slice 4): op's track lay 1.5 um over clkd's with only a part-
+  filled track between, on's beside r; clkd rises as the latch starts. Fix: op and on each
+  between two quiet full tracks (vss, r, vdd), r between them: 1.27 and 1.16 fF.
+- **Still 1 wrong decision at typical after that** (slice 8 rising at r = 1: now the xp side
+  wins). Cause, from the extracted netlist (sums of its coupling capacitors, slice 4): xn
+  20.05 fF against xp 19.75 fF (xn-op 3.11, xp-on 2.73), op 27.55 against on 26.79, and ck1,
+  which falls as clkc rises, 2.37 fF on op against 1.98 on on; op and on lie on tracks of
+  their own at different heights, so their lanes cross different tracks. Drawing the clock
+  inverter as mirror halves instead of whole on the axis left ck1 at 2.40 against 2.02 fF:
+  dropped. Not fixed: it needs op and on to change tracks at the axis (each net's left half on
+  the other's right-half track).
+- **LVS lost the kick caps' nets** after the slice put the caps' plus terminal (top plate) on
+  clkd. Fix: each held gate on its cap's bottom plate (Metal5), with the via in the plate's
+  margin on the gate's own track; one TopMetal1 bar over the two top plates of each half down to
+  clkd.
+- **The slow_cold delay run stopped at the bench's 15 minutes** with other runs on the machine
+  (the DACs' loads made the deck larger). Fix: 30 minutes for the bench in signoff/flash.toml.
+- **Extracted delay 4.14 ns at slow_cold** (2.23 ns at typical) against about 2.2 ns on the
+  schematic. Cause: the later of d and db comes about 1.1 ns after the first, the SR stage's
+  second transition: q and qb carry 35 fF of wiring each, 11 fF of it between them, as both
+  cross the axis (cross-coupled NAND halves) and reach the output gates of both halves. Not
+  fixed: it needs the SR stage and the output gates drawn together, with q and qb local.

@@ -10,8 +10,8 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # ---- device sizes (as cells/comp_slice.spice): type, drain gate source, w, l, ng ----
 DEV = {
-    'ck1n': ('n', 'ck1 clkc vss', 0.5, 0.13, 1), 'ck1p': ('p', 'ck1 clkc vdd', 0.8, 0.13, 1),
-    'ck2n': ('n', 'clkd ck1 vss', 1.0, 0.13, 1), 'ck2p': ('p', 'clkd ck1 vdd', 1.5, 0.13, 1),
+    'ck1n': ('n', 'ck1 clkc vss', 0.8, 0.13, 1), 'ck1p': ('p', 'ck1 clkc vdd', 1.2, 0.13, 1),
+    'ck2n': ('n', 'clkd ck1 vss', 2.0, 0.13, 2), 'ck2p': ('p', 'clkd ck1 vdd', 3.0, 0.13, 2),
     'e0n1': ('n', 'e0 r vss', 1.0, 0.13, 1), 'e0n2': ('n', 'e0 clkc vss', 1.0, 0.13, 1),
     'e0p1': ('p', 'e0m r vdd', 1.0, 0.13, 1), 'e0p2': ('p', 'e0 clkc e0m', 1.0, 0.13, 1),
     'e1n1': ('n', 'e1 rb vss', 1.0, 0.13, 1), 'e1n2': ('n', 'e1 clkc vss', 1.0, 0.13, 1),
@@ -27,10 +27,10 @@ DEV = {
     'nb3': ('n', 'inn e1 gb1', 1.5, 0.3, 1), 'pb3': ('p', 'inn e1b gb1', 1.5, 0.3, 1),
     'nb4': ('n', 'tn e1 gb2', 1.5, 0.3, 1), 'pb4': ('p', 'tn e1b gb2', 1.5, 0.3, 1),
     'ta': ('n', 'sa clkd vss', 2.0, 0.13, 1), 'tb': ('n', 'sb clkd vss', 2.0, 0.13, 1),
-    'a1': ('n', 'xp ga1 sa', 3.5, 0.5, 2), 'a2': ('n', 'xn ga2 sa', 3.5, 0.5, 2),
-    'b1': ('n', 'xp gb1 sb', 3.5, 0.5, 2), 'b2': ('n', 'xn gb2 sb', 3.5, 0.5, 2),
-    'n1': ('n', 'op on xp', 1.0, 0.13, 1), 'n2': ('n', 'on op xn', 1.0, 0.13, 1),
-    'p1': ('p', 'op on vdd', 1.0, 0.13, 1), 'p2': ('p', 'on op vdd', 1.0, 0.13, 1),
+    'a1': ('n', 'xp ga1 sa', 14.0, 0.5, 4), 'a2': ('n', 'xn ga2 sa', 14.0, 0.5, 4),
+    'b1': ('n', 'xp gb1 sb', 14.0, 0.5, 4), 'b2': ('n', 'xn gb2 sb', 14.0, 0.5, 4),
+    'n1': ('n', 'op on xp', 12.0, 0.18, 6), 'n2': ('n', 'on op xn', 12.0, 0.18, 6),
+    'p1': ('p', 'op on vdd', 2.0, 0.13, 1), 'p2': ('p', 'on op vdd', 2.0, 0.13, 1),
     'r1': ('p', 'op clkd vdd', 0.6, 0.13, 1), 'r2': ('p', 'on clkd vdd', 0.6, 0.13, 1),
     'r3': ('p', 'xp clkd vdd', 0.6, 0.13, 1), 'r4': ('p', 'xn clkd vdd', 0.6, 0.13, 1),
     'bn1': ('n', 'n1 op vss', 0.5, 0.13, 1), 'bp1': ('p', 'n1 op vdd', 0.5, 0.13, 1),
@@ -59,17 +59,18 @@ NROW = ['tap', 'e0n1', 'e0n2', 'e1n1', 'e1n2', 'e0bn', 'e1bn', '=tg', 'na1', 'na
         '=in', 'a1', 'b1', 'ta', 'tb', '=lat', 'n1', '=buf', 'bn1', 'bn3', '=sr', 'sn1', 'sn2',
         '=otg', 'no1', 'no3', '=ck', 'ck2n']
 PROW = ['tap', '|tp', '|r', 'e0p1', 'e0p2', 'e1p1', 'e1p2', 'e0bp', 'e1bp', '=tg', 'pa1', 'pa3',
-        'pb1', 'pb3', '=in', 'r3', '=lat', 'p1', '=buf', 'bp1', 'bp3', '=sr', 'sp1', 'sp2',
+        'pb1', 'pb3', '=in', '=lat', 'r3', 'p1', '=buf', 'bp1', 'bp3', '=sr', 'sp1', 'sp2',
         '=otg', '|out', 'po1', 'po3', '=ck', 'r1', 'ck2p']
-CENTRE = {'n': ['ck1n'], 'p': ['ck1p']}  # too narrow to halve: drawn whole on the axis
+CENTRE = {'n': ['ck1n'], 'p': ['ck1p']}  # drawn whole on the axis
 EXITS = {'tp': -1, 'tn': -1, 'r': 1, 'rb': 1, 'out': 1, 'outb': 1}  # down / up
 EXIT_IMAGE = {'tp': 'tn', 'r': 'rb', 'out': 'outb'}  # an exit's mirror image
 # channel tracks, bottom to top ('' a free track): a matched pair shares a track as mirror
-# images; the held gates between quiet tracks; op / on and q / qb apart, each between quiet or
-# free tracks
-TRACKS = ['vss', 'e0', 'e1', 's1 s2', 'sa', 'sb', 'xp xn', 'inp', 'ga1 ga2', 'tp', 'gb1 gb2',
-          'inn', 'n1 n2 ck1', 'clkd', 'ops ons out outb', 'tn', '', 'op', '', 'on', '', 'r', '',
-          'q', '', 'qb', '', 'rb', 'clkc', 'e0b', 'e1b', 'e0m', 'e1m', 'vdd']
+# images; the held gates between quiet tracks, the four inputs all above them (an input's lane
+# and its image cross the same tracks); op and on each between two quiet full tracks, r
+# between them; q / qb apart, each between quiet or free tracks
+TRACKS = ['e0', 'e1', 's1 s2', 'sa', 'sb', 'xp xn', 'vss', 'ga1 ga2', '', 'gb1 gb2', 'inp', 'tp',
+          'inn', 'tn', 'n1 n2 ck1', 'clkd', 'ops ons out outb', 'vss', '', 'op', '', 'r', '', 'on',
+          '', 'vdd', '', 'q', '', 'qb', '', 'rb', 'clkc', 'e0b', 'e1b', 'e0m', 'e1m', 'vdd']
 SHARED = ['vss', 'vdd', 'inp', 'inn', 'clkc']  # tracks across the array
 WHOLE = ['tp', 'tn', 'r', 'rb', 'e0', 'e1', 'e0b', 'e1b', 'e0m', 'e1m']  # across the slice
 FAST = {'ga1', 'ga2', 'gb1', 'gb2', 'xp', 'xn', 'op', 'on', 'n1', 'n2', 'ops', 'ons', 'q', 'qb',
@@ -81,7 +82,9 @@ PITCH = 0.45   # lane pitch, Metal2 / Metal4
 TPITCH = (0.42, 0.5)  # track pitch, Metal3: quiet, beside a fast net
 L = {'activ': (1, 0), 'poly': (5, 0), 'cont': (6, 0), 'm1': (8, 0), 'psd': (14, 0),
      'nwell': (31, 0), 'v1': (19, 0), 'm2': (10, 0), 'v2': (29, 0), 'm3': (30, 0),
-     'v3': (49, 0), 'm4': (50, 0)}
+     'v3': (49, 0), 'm4': (50, 0), 'v4': (66, 0), 'm5': (67, 0), 'tv1': (125, 0),
+     'tm1': (126, 0)}
+KICK = 1.41  # kick caps' side (cap_cmim)
 ly = pya.Layout()
 ly.dbu = 0.001
 ly.technology_name = 'sg13g2'
@@ -189,6 +192,36 @@ def draw_row(cell, row, kind, base, netmap, align, x=0.6, whole=False):
     return lanes, exits, marks, x
 
 
+def kick_caps(half, x, ytrack):
+    """cn1 and cn3 side by side over the input pairs from x: each bottom plate (Metal5) on its
+    gate's track, one TopMetal1 bar over both top plates down to clkd; the right half's image
+    gives cn2 and cn4."""
+    cap = pcell('cmim', w=f'{KICK:g}u', l=f'{KICK:g}u')
+    xs = {'ga1': x + 1.305, 'gb1': x + 1.305 + 3.3}
+    y0 = min(ytrack['ga1'], ytrack['gb1']) - 0.41  # plates' lower edge
+    ym = y0 + 0.6  # MIM
+    ups = {}
+    for net, xc in xs.items():
+        half.insert(pya.CellInstArray(cap.cell_index(), pya.Trans(
+            int(round((xc - KICK / 2) * 1000)), int(round(ym * 1000)))))
+        ups[net] = xc - KICK / 2 - 0.3  # in the plate's margin, on the gate's track
+        assert y0 + 0.3 < ytrack[net] < y0 + KICK + 0.9
+    ups['clkd'] = (xs['ga1'] + xs['gb1']) / 2
+    yc, yk = ym + KICK / 2, ytrack['clkd']
+    assert yk - 0.31 > y0 + KICK + 1.2 + 0.21
+    rect(half, 'tm1', xs['ga1'] - 0.82, yc - 0.82, xs['gb1'] + 0.82, yc + 0.82)
+    rect(half, 'tm1', ups['clkd'] - 0.82, yc, ups['clkd'] + 0.82, yk + 0.63)
+    rect(half, 'tv1', ups['clkd'] - 0.21, yk - 0.21, ups['clkd'] + 0.21, yk + 0.21)
+    rect(half, 'm5', ups['clkd'] - 0.31, yk - 0.31, ups['clkd'] + 0.31, yk + 0.31)
+    for net, xc in ups.items():  # Metal3 track up to Metal5
+        y = ytrack[net]
+        via(half, 'v3', xc, y, 'm3', 'm4', (False, True))
+        rect(half, 'v4', xc - 0.095, y - 0.095, xc + 0.095, y + 0.095)
+        rect(half, 'm4', xc - 0.105, y - 0.35, xc + 0.105, y + 0.35)
+        rect(half, 'm5', xc - 0.145, y - 0.145, xc + 0.145, y + 0.145)
+    return {net: [xc] for net, xc in ups.items()}
+
+
 def slice_cell(name, dummy=False):
     """A slice: the left half and its mirror image, the channel between the rows, the rails."""
     cell, half = ly.create_cell(name), ly.create_cell(name + '_half')
@@ -210,6 +243,8 @@ def slice_cell(name, dummy=False):
         align = {m: max(mn.get(m, 0), mp.get(m, 0)) for m in {*mn, *mp}}
     nlanes, _, _, nend = draw_row(half, NROW, 'n', 0.9, netmap, align)
     planes, exits, _, pend = draw_row(half, PROW, 'p', pbase, netmap, align)
+    ytrack = {n: yt[i] for i, nets in enumerate(TRACKS) for n in nets.split()}
+    ups = {} if dummy else kick_caps(half, align['in'] + 1.0, ytrack)
     # the axis's own devices, 1 um clear of the halves; the P one mirrored
     x0, axis, centre = max(nend, pend) + 1.0, max(nend, pend) + 0.15, {}
     for k, base in (('n', 0.9), ('p', pbase)):
@@ -228,6 +263,8 @@ def slice_cell(name, dummy=False):
     for lanes in (nlanes, planes):
         for net, points in [(n, list(p)) for n, p in lanes.items()]:
             lanes.setdefault(MIRROR.get(net, net), []).extend((width - x, y) for x, y in points)
+    for net, xs in list(ups.items()):
+        ups.setdefault(MIRROR.get(net, net), []).extend(width - x for x in list(xs))
     for lanes, k in ((nlanes, 'n'), (planes, 'p')):
         for net, points in centre[k].items():
             lanes.setdefault(net, []).extend(points)
@@ -251,7 +288,7 @@ def slice_cell(name, dummy=False):
         y, spans = yt[i], []
         for net in nets.split():
             ytr.setdefault(net, y)
-            xs = [x for x, _ in nlanes.get(net, []) + planes.get(net, [])]
+            xs = [x for x, _ in nlanes.get(net, []) + planes.get(net, [])] + ups.get(net, [])
             if not xs:
                 continue
             if net in exits and not dummy:
