@@ -121,8 +121,11 @@ on 26.79; q 35.12, qb 34.47 (11.2 between them); clkd 36.11; ck1 17.69; e0, e1, 
 61.4.
 
 The row array_delay is not met. ``signoff sim signoff/flash.toml comparator_delay --corner
-CORNER`` on the extracted array, 2026-12-21: one of the 272 decisions at 10 mV overdrive is
-wrong at typical and at slow_cold (slice 8 rising at r = 1), so the bench prints no delay. Of
-the other decisions, the slowest (clkc to the later of d and db) took 2.23 ns at typical and
+CORNER`` on the extracted array (the DACs that load d and db from their schematic), 2026-12-21:
+at fast_hot all 272 decisions at 10 mV overdrive are right and the delay is 1.58 ns (slice 8;
+held gates' fall 496 mV, regeneration at 1 mV 0.95 ns, 13.7 uW a slice); at typical and at
+slow_cold one decision is wrong (slice 8 rising at r = 1), so the bench prints no delay there.
+Of the other decisions, the slowest (clkc to the later of d and db) took 2.23 ns at typical and
 4.14 ns at slow_cold; the held gates fell by up to 437 and 541 mV; regeneration at 1 mV took
-1.27 and 2.47 ns; the flash drew 10.7 and 8.6 uW a slice (pending; see the failure notes).
+1.27 and 2.47 ns; the flash drew 10.7 and 8.6 uW a slice (from the bench's supply current;
+pending; see the failure notes).
