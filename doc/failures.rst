@@ -152,3 +152,77 @@ Modulator bench
   timing); DAC units switched through series pairs, 12 devices a unit; KLU. The three corners
   then took 1433 to 1480 s each (about 5 s a clock), run side by side with ``signoff sim``
   on 2026-12-21.
+
+Flash layout
+------------
+
+- **Extracted thresholds 100 to 200 mV off, in opposite directions in the two DEM states** (the
+  first drawn array: one slice cell, one channel of tracks between its NMOS and PMOS rows; 45 wrong
+  decisions of 272 in ``signoff sim signoff/flash.toml comparator_delay --corner typical``).
+  Cause: the matched nodes' wiring differed (op 23 fF against on 30 fF) and the held input gates'
+  tracks ran beside switching ones (xn beside ga1), so the layout added an offset that changes
+  sign with r: DEM sees it as a device offset, but each state must hold the 10 mV overdrive.
+  Fix: each slice drawn as a left half and its mirror image, the clock inverter (too narrow to
+  halve) on the axis, and each matched pair's tracks between quiet tracks that span it.
+- **Adjacent tracks at minimum space coupled 4 to 12 fF** (ck1 to clkd 12 fF, op to on 4 fF).
+  Cause: tracks 0.21 um apart over 40 um of overlap. Fix: 0.5 um track pitch, related devices
+  moved towards the axis, and no inverter's input beside its output.
+- **Still 9 wrong decisions at typical after the mirror**: r = 1 misses its 10 mV rising
+  decisions at slices 2 to 8, r = 0 its falling ones at slices 6 and 7. Cause: the held gates of
+  a pair still differ by up to 3 % (gb1 23.9 fF, gb2 24.7 fF): their tracks are neighbours, not
+  mirror images, and the lanes that cross them differ; the clkc kick through the input devices
+  divides by that capacitance. Not fixed.
+- **Extracted delay 2.0 to 2.9 ns at typical against 1.03 ns on the schematic.** Cause: 23 to
+  38 fF of wiring on op / on, q / qb, ck1 and clkd against estimates of 1 to 2 fF: every net
+  crosses one channel of 34 tracks (17 um) between the rows. Not fixed: it needs a compact core
+  with local wiring (shared diffusion, Metal1 between neighbours) or the clock inverters and the
+  SR stage sized for the drawn load.
+
+- **Held gates 24 to 25 fF and xp / xn 22 fF in the mirrored slice.** Cause: each input pair's
+  two devices were interleaved finger by finger across both halves, so ga1, ga2, gb1, gb2, xp and
+  xn each spanned the whole 79 um slice. Fix: each input device drawn whole in its own half (a1
+  and b1 left, a2 and b2 their images), the latch, buffers, SR stage and output gates between the
+  input pairs and the axis, a pair's two nets on one track as mirror images: held gates 14 fF,
+  xp / xn 8 fF (extracted, slice 4).
+- **op / on still 20 fF after that.** Cause: quiet tracks (tn, r) 0.29 um from op over its 20 um
+  span took 5 fF each. Fix: a free track on each side of op, on, q and qb, with the same kind of
+  quiet track beyond it on both sides of a pair: op / on 16 fF.
+- **Swapping the SR stage's devices to part q's lane from qb's** cut the q-qb coupling from 9.5
+  to 2.2 fF but put the ops lane beside q's: ops / ons rose from 5 to 11 fF, q / qb stayed at
+  31 fF. Dropped.
+- **gb1 and gb2 still differ by 1.3 % (14.03 and 14.22 fF).** Cause: the mirror swaps the
+  gates' source nets (inp with tp, inn with tn), but those four nets lie on tracks at fixed
+  heights, so an image lane ends on another track than its original; tp and tn also spanned
+  unequal lengths (fixed: they now span the slice). Not fixed: it needs inp and tp (and inn and
+  tn) to change tracks at the axis.
+- **The comparator-delay bench could not run on the extracted array** after the slice was
+  resized: the DACs that load d / db were not in signoff/flash.toml (unknown subcircuit), and
+  the held-gate loop named its nodes through the hierarchy (``xflash.xs{k}.ga1``), which the
+  extracted array's flat names (``xs1_ga1``) do not match. Fix: the dac listed in
+  signoff/flash.toml without a layout (so its schematic is simulated); the held gates copied to
+  plain vectors by name before the loop.
+- **2 wrong decisions of 272 at typical with the resized slice drawn** (slice 8 rising at r = 0,
+  slice 1 falling at r = 1: the latch's xp side lost at both ends of the ladder, where one pair
+  works at a low common mode and the other carries the decision). Cause: op took 2.08 fF from
+  clkd and on 1.18 fF (extracted, slice 4): op's track lay 1.5 um over clkd's with only a part-
+  filled track between, on's beside r; clkd rises as the latch starts. Fix: op and on each
+  between two quiet full tracks (vss, r, vdd), r between them: 1.27 and 1.16 fF.
+- **Still 1 wrong decision at typical after that** (slice 8 rising at r = 1: now the xp side
+  wins). Cause, from the extracted netlist (sums of its coupling capacitors, slice 4): xn
+  20.05 fF against xp 19.75 fF (xn-op 3.11, xp-on 2.73), op 27.55 against on 26.79, and ck1,
+  which falls as clkc rises, 2.37 fF on op against 1.98 on on; op and on lie on tracks of
+  their own at different heights, so their lanes cross different tracks. Drawing the clock
+  inverter as mirror halves instead of whole on the axis left ck1 at 2.40 against 2.02 fF:
+  dropped. Not fixed: it needs op and on to change tracks at the axis (each net's left half on
+  the other's right-half track).
+- **LVS lost the kick caps' nets** after the slice put the caps' plus terminal (top plate) on
+  clkd. Fix: each held gate on its cap's bottom plate (Metal5), with the via in the plate's
+  margin on the gate's own track; one TopMetal1 bar over the two top plates of each half down to
+  clkd.
+- **The slow_cold delay run stopped at the bench's 15 minutes** with other runs on the machine
+  (the DACs' loads made the deck larger). Fix: 30 minutes for the bench in signoff/flash.toml.
+- **Extracted delay 4.14 ns at slow_cold** (2.23 ns at typical) against about 2.2 ns on the
+  schematic. Cause: the later of d and db comes about 1.1 ns after the first, the SR stage's
+  second transition: q and qb carry 35 fF of wiring each, 11 fF of it between them, as both
+  cross the axis (cross-coupled NAND halves) and reach the output gates of both halves. Not
+  fixed: it needs the SR stage and the output gates drawn together, with q and qb local.
