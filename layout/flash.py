@@ -10,8 +10,8 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # ---- device sizes (as cells/comp_slice.spice): type, drain gate source, w, l, ng ----
 DEV = {
-    'ck1n': ('n', 'ck1 clkc vss', 0.8, 0.13, 1), 'ck1p': ('p', 'ck1 clkc vdd', 1.2, 0.13, 1),
-    'ck2n': ('n', 'clkd ck1 vss', 2.0, 0.13, 2), 'ck2p': ('p', 'clkd ck1 vdd', 3.0, 0.13, 2),
+    'ck1n': ('n', 'ck1 clkc vss', 1.6, 0.13, 1), 'ck1p': ('p', 'ck1 clkc vdd', 2.0, 0.13, 1),
+    'ck2n': ('n', 'clkd ck1 vss', 4.0, 0.13, 2), 'ck2p': ('p', 'clkd ck1 vdd', 6.0, 0.13, 2),
     'e0n1': ('n', 'e0 r vss', 1.0, 0.13, 1), 'e0n2': ('n', 'e0 clkc vss', 1.0, 0.13, 1),
     'e0p1': ('p', 'e0m r vdd', 1.0, 0.13, 1), 'e0p2': ('p', 'e0 clkc e0m', 1.0, 0.13, 1),
     'e1n1': ('n', 'e1 rb vss', 1.0, 0.13, 1), 'e1n2': ('n', 'e1 clkc vss', 1.0, 0.13, 1),
@@ -33,14 +33,14 @@ DEV = {
     'p1': ('p', 'op on vdd', 2.0, 0.13, 1), 'p2': ('p', 'on op vdd', 2.0, 0.13, 1),
     'r1': ('p', 'op clkd vdd', 0.6, 0.13, 1), 'r2': ('p', 'on clkd vdd', 0.6, 0.13, 1),
     'r3': ('p', 'xp clkd vdd', 0.6, 0.13, 1), 'r4': ('p', 'xn clkd vdd', 0.6, 0.13, 1),
-    'bn1': ('n', 'n1 op vss', 0.5, 0.13, 1), 'bp1': ('p', 'n1 op vdd', 0.5, 0.13, 1),
-    'bn2': ('n', 'n2 on vss', 0.5, 0.13, 1), 'bp2': ('p', 'n2 on vdd', 0.5, 0.13, 1),
-    'bn3': ('n', 'ops n1 vss', 0.8, 0.13, 1), 'bp3': ('p', 'ops n1 vdd', 1.2, 0.13, 1),
-    'bn4': ('n', 'ons n2 vss', 0.8, 0.13, 1), 'bp4': ('p', 'ons n2 vdd', 1.2, 0.13, 1),
-    'sp1': ('p', 'q ops vdd', 0.8, 0.13, 1), 'sp2': ('p', 'q qb vdd', 0.8, 0.13, 1),
-    'sn1': ('n', 'q ops s1', 0.8, 0.13, 1), 'sn2': ('n', 's1 qb vss', 0.8, 0.13, 1),
-    'sp3': ('p', 'qb ons vdd', 0.8, 0.13, 1), 'sp4': ('p', 'qb q vdd', 0.8, 0.13, 1),
-    'sn3': ('n', 'qb ons s2', 0.8, 0.13, 1), 'sn4': ('n', 's2 q vss', 0.8, 0.13, 1),
+    'bn1': ('n', 'n1 op vss', 0.8, 0.13, 1), 'bp1': ('p', 'n1 op vdd', 1.2, 0.13, 1),
+    'bn2': ('n', 'n2 on vss', 0.8, 0.13, 1), 'bp2': ('p', 'n2 on vdd', 1.2, 0.13, 1),
+    'bn3': ('n', 'ops n1 vss', 1.6, 0.13, 1), 'bp3': ('p', 'ops n1 vdd', 2.0, 0.13, 1),
+    'bn4': ('n', 'ons n2 vss', 1.6, 0.13, 1), 'bp4': ('p', 'ons n2 vdd', 2.0, 0.13, 1),
+    'sp1': ('p', 'q ops vdd', 1.6, 0.13, 1), 'sp2': ('p', 'q qb vdd', 1.6, 0.13, 1),
+    'sn1': ('n', 'q ops s1', 2.0, 0.13, 1), 'sn2': ('n', 's1 qb vss', 2.0, 0.13, 1),
+    'sp3': ('p', 'qb ons vdd', 1.6, 0.13, 1), 'sp4': ('p', 'qb q vdd', 1.6, 0.13, 1),
+    'sn3': ('n', 'qb ons s2', 2.0, 0.13, 1), 'sn4': ('n', 's2 q vss', 2.0, 0.13, 1),
     'no1': ('n', 'q rb out', 0.8, 0.13, 1), 'po1': ('p', 'q r out', 1.2, 0.13, 1),
     'no2': ('n', 'qb rb outb', 0.8, 0.13, 1), 'po2': ('p', 'qb r outb', 1.2, 0.13, 1),
     'no3': ('n', 'qb r out', 0.8, 0.13, 1), 'po3': ('p', 'qb rb out', 1.2, 0.13, 1),
@@ -67,14 +67,21 @@ EXIT_IMAGE = {'tp': 'tn', 'r': 'rb', 'out': 'outb'}  # an exit's mirror image
 # channel tracks, bottom to top ('' a free track): a matched pair shares a track as mirror
 # images; the held gates between quiet tracks, the four inputs all above them (an input's lane
 # and its image cross the same tracks); op and on each between two quiet full tracks, r
-# between them; q / qb apart, each between quiet or free tracks
-TRACKS = ['e0', 'e1', 's1 s2', 'sa', 'sb', 'xp xn', 'vss', 'ga1 ga2', '', 'gb1 gb2', 'inp', 'tp',
-          'inn', 'tn', 'n1 n2 ck1', 'clkd', 'ops ons out outb', 'vss', '', 'op', '', 'r', '', 'on',
-          '', 'vdd', '', 'q', '', 'qb', '', 'rb', 'clkc', 'e0b', 'e1b', 'e0m', 'e1m', 'vdd']
+# between them; q / qb apart, at the head and beside the held gates
+TRACKS = ['e0', 'e1', 's1 s2', 'sa', 'sb', 'xp xn q.n', 'vss', 'ga1 ga2 qb.n', '', 'gb1 gb2',
+          'inp', 'tp', 'inn', 'tn', 'n1 n2 ck1', 'clkd', 'ops ons out outb', 'vss', '', 'op< on>',
+          '', 'r', '', 'on< op>', '', 'vdd', '', 'rb', 'clkc', 'e0b', 'e1b', 'e0m', 'e1m', 'vdd',
+          'q', '', 'qb']
 SHARED = ['vss', 'vdd', 'inp', 'inn', 'clkc']  # tracks across the array
 WHOLE = ['tp', 'tn', 'r', 'rb', 'e0', 'e1', 'e0b', 'e1b', 'e0m', 'e1m']  # across the slice
-FAST = {'ga1', 'ga2', 'gb1', 'gb2', 'xp', 'xn', 'op', 'on', 'n1', 'n2', 'ops', 'ons', 'q', 'qb',
-        'clkd', 'ck1', 'out', 'outb'}  # wide pitch beside these
+FAST = {'ga1', 'ga2', 'gb1', 'gb2', 'xp', 'xn', 'op<', 'op>', 'on<', 'on>', 'n1', 'n2', 'ops',
+        'ons', 'q', 'qb', 'q.n', 'qb.n', 'clkd', 'ck1', 'out', 'outb'}  # wide pitch beside these
+# op and on cross over at the axis ('<' left half, '>' right half): each net's left lanes on the
+# other's right-half track, so the two are mirror images but for the crossing
+TWIST = ('op', 'on')
+# q and qb: N lanes to a low track ('.n', beside the input pairs' tracks, clear of them), P
+# lanes to one at the channel's head, one lane joining the two
+SPLIT = ('q', 'qb')
 # ---- ladder unit (cells/ladder.spice) ----
 RPPD = ('4u', '3.2u')
 
@@ -226,8 +233,10 @@ def slice_cell(name, dummy=False):
     """A slice: the left half and its mirror image, the channel between the rows, the rails."""
     cell, half = ly.create_cell(name), ly.create_cell(name + '_half')
     netmap = (lambda k, n: 'vss' if k == 'n' else 'vdd') if dummy else (lambda k, n: n)
-    wn = max(d[2] / d[4] for d in DEV.values() if d[0] == 'n')
-    wp = max(d[2] / d[4] for d in DEV.values() if d[0] == 'p')
+    halved = {k for k, d in DEV.items() if image(d[1].split()) == d[1].split()} - {
+        *CENTRE['n'], *CENTRE['p']}  # drawn half on each side
+    wn, wp = (max(d[2] / d[4] / (2 if k in halved else 1) for k, d in DEV.items() if d[0] == t)
+              for t in 'np')
     ytrack = round((0.9 + wn + 0.83) * 200) / 200
     yt = [ytrack]
     for below, above in zip(TRACKS, TRACKS[1:]):
@@ -282,6 +291,34 @@ def slice_cell(name, dummy=False):
     for x in [0.3 + 0.5 * i for i in range(int((width - 0.4) / 0.5))]:
         rect(cell, 'cont', x - 0.08, 0.1, x + 0.08, 0.26)
         rect(cell, 'cont', x - 0.08, pbase + 0.64, x + 0.08, pbase + 0.8)
+    # the crossover: op from its left track up a free track and across the axis, on down one
+    twist = {}
+    if not dummy:
+        a, b = (TRACKS.index(f'{TWIST[0]}< {TWIST[1]}>'), TRACKS.index(f'{TWIST[1]}< {TWIST[0]}>'))
+        assert TRACKS[a + 1] == TRACKS[b - 1] == '' and a + 1 < b - 1
+        xo1 = max(x for x, _ in planes[TWIST[0]] if x < axis)  # op's last left lane, Metal4
+        assert xo1 > max(x for x, _ in nlanes[TWIST[0]] if x < axis)
+        xo2 = axis + 0.7  # op's Metal2 jog, over the clock inverter's ck1 lane
+        twist = {TWIST[0] + '>': [xo2], TWIST[1] + '<': [width - xo2]}
+        rect(cell, 'm3', xo1 - 0.15, yt[a + 1] - 0.105, xo2 + 0.15, yt[a + 1] + 0.105)
+        via(cell, 'v3', xo1, yt[a + 1], 'm3', 'm4', (False, True))
+        rect(cell, 'm2', xo2 - 0.105, yt[a + 1] - 0.15, xo2 + 0.105, yt[b] + 0.15)
+        via(cell, 'v2', xo2, yt[a + 1], 'm2', 'm3', (True, False))
+        via(cell, 'v2', xo2, yt[b], 'm2', 'm3', (True, False))
+        xn1, xn2 = width - xo2, width - xo1
+        rect(cell, 'm3', xn1 - 0.105, yt[b - 1] - 0.105, xn1 + 0.105, yt[b] + 0.105)
+        rect(cell, 'm3', xn1 - 0.15, yt[b - 1] - 0.105, xn2 + 0.15, yt[b - 1] + 0.105)
+        via(cell, 'v3', xn2, yt[b - 1], 'm3', 'm4', (False, True))
+    for lanes in (nlanes, planes):
+        for net in TWIST:
+            for x, y in lanes.pop(net, []):
+                lanes.setdefault(net + ('<' if x < axis else '>'), []).append((x, y))
+    if not dummy:
+        join = {SPLIT[0]: min(x for x, _ in nlanes[SPLIT[0]] if x < axis)}
+        join[SPLIT[1]] = width - join[SPLIT[0]]
+        for net, xj in join.items():
+            nlanes[net + '.n'] = nlanes.pop(net)
+            nlanes[net] = [(x, y) for x, y in nlanes[net + '.n'] if abs(x - xj) < 0.01]
     # tracks, lanes, exits; a supply's lanes reach all its tracks
     ytr = {}
     for i, nets in enumerate(TRACKS):
@@ -289,6 +326,7 @@ def slice_cell(name, dummy=False):
         for net in nets.split():
             ytr.setdefault(net, y)
             xs = [x for x, _ in nlanes.get(net, []) + planes.get(net, [])] + ups.get(net, [])
+            xs += twist.get(net, [])
             if not xs:
                 continue
             if net in exits and not dummy:
