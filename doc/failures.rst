@@ -213,8 +213,10 @@ Flash layout
   which falls as clkc rises, 2.37 fF on op against 1.98 on on; op and on lie on tracks of
   their own at different heights, so their lanes cross different tracks. Drawing the clock
   inverter as mirror halves instead of whole on the axis left ck1 at 2.40 against 2.02 fF:
-  dropped. Not fixed: it needs op and on to change tracks at the axis (each net's left half on
-  the other's right-half track).
+  dropped. Fix: op and on cross over at the axis, each net's left lanes on the other's
+  right-half track (op up a free track and a Metal2 jog, on down the other free track to its own
+  lane): op 27.69 against on 27.59 fF, xp and xn 19.61 each, ck1 2.19 on both; no wrong
+  decision at slow_cold or typical.
 - **LVS lost the kick caps' nets** after the slice put the caps' plus terminal (top plate) on
   clkd. Fix: each held gate on its cap's bottom plate (Metal5), with the via in the plate's
   margin on the gate's own track; one TopMetal1 bar over the two top plates of each half down to
@@ -224,5 +226,15 @@ Flash layout
 - **Extracted delay 4.14 ns at slow_cold** (2.23 ns at typical) against about 2.2 ns on the
   schematic. Cause: the later of d and db comes about 1.1 ns after the first, the SR stage's
   second transition: q and qb carry 35 fF of wiring each, 11 fF of it between them, as both
-  cross the axis (cross-coupled NAND halves) and reach the output gates of both halves. Not
-  fixed: it needs the SR stage and the output gates drawn together, with q and qb local.
+  cross the axis (cross-coupled NAND halves) and reach the output gates of both halves. Fix: q
+  and qb split between a low track for their NMOS lanes and one at the channel's head for their
+  PMOS lanes, one lane joining the two (q 27.7, qb 22.9 fF, 4.4 between them), and the SR stage
+  (2u / 1.6u), the buffers (ops 1.6u / 2u, n1 0.8u / 1.2u) and the clock inverters (ck1
+  1.6u / 2u, clkd 4u / 6u) sized for the drawn load: 2.62 ns at slow_cold, 1.35 ns at typical.
+- **q and qb's low tracks at the channel's foot** (three new tracks under e0) cut q to 23.3 fF,
+  but moved every other track up 1.5 um: held gates 17.1 to 18.9 fF, xp / xn 19.8 to 22.4 fF,
+  op 28.2 to 30.0 fF. Fix: the low tracks shared with xp / xn and ga1 / ga2, whose spans end
+  before the SR stage's.
+- **q's low track on the ga1 / ga2 track and qb's on the gb1 / gb2 track** (a free track
+  between them, inp beside qb's): q-qb 5.8 fF and qb 2.9 fF into inp, against 4.4 fF and none
+  with the two on the xp / xn and ga1 / ga2 tracks (where q takes 3.0 fF from sb). Dropped.
