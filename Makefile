@@ -33,9 +33,10 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# both configurations are judged even when the first fails
 signoff: rtl gds
-	signoff run $(CONFIG)
-	signoff run signoff/flash.toml
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	  signoff run signoff/flash.toml || status=$$?; exit $$status
 
 # The DEM generator as Icarus compiles it for ngspice's d_cosim (simulation="ivlng").
 rtl: build/rtl/dem_gen.vvp

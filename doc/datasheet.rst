@@ -8,9 +8,9 @@ quantizer uses comparator-offset dynamic element matching (DEM): transmission-ga
 each comparator's inputs and outputs under a pseudo-random bit, so each static offset averages out
 of the threshold.
 
-Status: first cut on transistors (schematic level, with junction areas and estimated wire loads).
-The figures and the run that made each are in the README's table of results; only the flash
-layout's figures (its own section) are extracted, and the real-number model is not built yet.
+Status: on transistors at schematic level with junction areas; the flash array is drawn, and
+only the Flash layout section's figures are extracted. The figures and the run that made each are
+in the README's table of results; the real-number model is not built yet.
 
 Operating conditions
 --------------------

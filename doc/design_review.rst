@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, each hunting one
+The plan was reviewed before any design work in separate passes, each hunting one
 kind of failure (ordinary operation; limits, errors and mode changes; the budgets) by reading and
 hand calculation with small ideal-loop runs. A second round (R9 to R14) read the first circuit's
 netlists, benches and CI figures and profiled its modulator run. A second reading of the plan and
@@ -90,15 +90,20 @@ the covering bench or run stands in ``signoff/pending``.
      - Phases from pulse sources of the one clock period behind 200 ohm with 0.2 ns edges,
        started once the supply is up (the IP's user supplies the phases; the datasheet states
        their timing); DAC units of series switch pairs, 12 devices a unit; KLU. The stop at
-       typical: its exact cause is not traced yet (``doc/failures.rst``).
+       typical was a Newton failure while all eight latches regenerated with their held gates
+       kicked (``doc/failures.rst``). Open again: with the resized slice and the OTA of R11, the
+       three runs timed out at the bench's 41 minutes in the CI run of commit 7e1b8e1, where the
+       previous design took 23 to 27 minutes; the cause is not profiled yet, and the extracted
+       array is not in the top yet (``signoff/pending``).
      - ``modulator`` at the three corners in CI; the README records each corner's run time and
        CI's wall time from the run that made them.
    * - R10
      - Raw comparator offset sigma 9.0 mV at slice 8 against 6 mV planned; slice 8's pairs are
        unbalanced (pair B's gates at 0.525 V), so pair A's mismatch dominates.
      - blocks dem_offset_drop
-     - Not made yet: raw sigma of 5 mV or less at slice 8 (larger inputs, pair B widened in the
-       outer slices, the latch's share halved).
+     - Input devices 14 um x 0.5 um (four times the area), latch NMOS 12 um x 0.18 um. Not yet
+       met: raw sigma 5.98 mV at slice 8 on the schematic (30 samples at typical, CI run of
+       commit 7e1b8e1) against the 5 mV aimed for.
      - Row comparator_offset (printed, 30 samples at typical in CI); dem_offset_drop comes with
        the model (``signoff/pending``).
    * - R11
@@ -114,10 +119,12 @@ the covering bench or run stands in ``signoff/pending``.
      - Comparator delay 2.34 ns at slow_cold on the schematic, before drawn wiring, the R10
        resizing and the series-switch DAC's decision gates (about 8 fF more a bit) load it.
      - blocks comparator_delay once extracted
-     - Not made yet: 2.25 ns or less on the schematic at the worst corner, with each slice's
-       outputs loaded by its real DAC gates in the delay bench.
-     - ``comparator_delay`` at the three corners in CI; the array's row comes with the drawn
-       array (``signoff/pending``).
+     - The delay bench loads d and db with both DACs' decision-switch gates (plus a 10 fF wire
+       estimate); the SR stage, its buffers and the clock inverters were sized for the drawn
+       load. Schematic 0.75 / 1.36 / 0.59 ns (typical / slow_cold / fast_hot, CI run of commit
+       7e1b8e1); extracted array 1.35 / 2.62 / 0.94 ns (``signoff/flash.toml``).
+     - ``comparator_delay`` at the three corners in CI; ``array_delay`` on the extracted array in
+       CI (``signoff run signoff/flash.toml``).
    * - R13
      - The DEM drop from one 2^15-sample model record scatters by about 0.4 dB, so nine figures
        would all pass with a probability of about 0.3.
@@ -131,10 +138,13 @@ the covering bench or run stands in ``signoff/pending``.
        to 0.41 V when the tails turn on, so the pairs evaluate near cut-off: small decisions
        regenerate slowly and the latch's mismatch weighs more.
      - costs comparator_offset and dem_offset_drop margin
-     - Not made yet: hold the gates on enough capacitance or neutralise the kick, sized with
-       R10.
-     - ``comparator_delay`` is to print the held gates' drop and the regeneration time at 1 mV
-       of overdrive (not yet); ``modulator`` at the three corners in CI.
+     - 3 fF from clkd onto each held gate lifts it as the tails pull the sources down, with the
+       larger input devices of R10. Regeneration at 1 mV now takes 0.75 / 1.30 / 0.66 ns on the
+       schematic (typical / slow_cold / fast_hot) and 1.23 / 2.52 / 0.93 ns extracted. Not met:
+       the held gates still fall by up to 0.53 / 0.46 / 0.59 V (schematic) from before clkc to
+       their lowest in evaluation (a figure that includes the regeneration's own coupling).
+     - ``comparator_delay`` prints ``gate_drop_mv`` and ``regen_1mv_ns`` at the three corners in
+       CI, and on the extracted array in ``signoff/flash.toml``.
    * - S1
      - The DEM bits have 2.0 ns from p2's fall to the next decision window, but the flow is only
        asked for 16 MHz: r arriving 5 ns late at the slow corner would still show tens of ns of

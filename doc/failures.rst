@@ -124,21 +124,21 @@ Modulator bench
   reversal), relative tolerance 3e-3 and charge tolerance 1e-13 (both stop with "timestep too
   small" within 3 clocks), and a truncation-error tolerance of 20 (a quarter faster, but
   "timestep too small" after 23 clocks at slow_cold).
-- **The 288-clock run stopped with "timestep too small" at 8.82 us (clock 141) at typical**
-  (CI run on a clean clone, 2026-12-20), after the loop had worked for 107 measured clocks:
-  codes 1 to 7 all appeared and the 8-sample mean tracked the input within 5.8 % of full scale
-  over them (benches/tracking.py on the partial table; not the row, which needs 256 clocks).
-  Cause, from a rerun of that deck (commit 27fe267; a scratch copy whose only changes save every
-  node from 8.74 us on) at typical (`signoff sim`, 2026-12-21): it stopped again at 8.81773 us,
-  to the digit. The last accepted step
-  was 62 ps; the next failed to converge at every size down to 2.5e-21 s, so this is a Newton
-  failure at one time point, not a collapse of the truncation-error step. The point is 0.36 ns
-  after clkc crossed mid-supply, while all eight latches regenerated at once (seven resolving at
-  up to 9 V/ns on their buffers' inputs, slice 5 at about 5 mV of overdrive with op and on still
-  37 mV apart at 0.7 V), with every held input gate kicked about 0.3 V down to 0.25-0.46 V and the
-  pairs' sources at 5 to 16 mV. ngspice names no node for a non-convergence, and the device whose
-  evaluation failed was not identified. Fix: the held gates' kick is neutralised in the circuit
-  (design review R14), and the bench of the last note ran all 288 clocks at each corner.
+- **The 288-clock run stopped with "timestep too small" at 8.82 us (clock 141) at typical** (CI
+  run on a clean clone, 2026-12-20), after the loop had worked for 107 measured clocks: codes 1 to
+  7 all appeared and the 8-sample mean tracked the input within 5.8 % of full scale over them
+  (benches/tracking.py on the partial table; not the row, which needs 256 clocks). Cause, from a
+  rerun of that deck (commit 27fe267; a scratch copy whose only changes save every node from 8.74
+  us on) at typical (`signoff sim`, 2026-12-21): it stopped again at 8.81773 us, to the digit. The
+  last accepted step was 62 ps; the next failed to converge at every size down to 2.5e-21 s, so
+  this is a Newton failure at one time point, not a collapse of the truncation-error step. The
+  point is 0.36 ns after clkc crossed mid-supply, while all eight latches regenerated at once
+  (seven resolving at up to 9 V/ns on their buffers' inputs, slice 5 at about 5 mV of overdrive
+  with op and on still 37 mV apart at 0.7 V), with every held input gate kicked about 0.3 V down
+  to 0.25-0.46 V and the pairs' sources at 5 to 16 mV. ngspice names no node for a
+  non-convergence, and the device whose evaluation failed was not identified. Fix: the bench of
+  the last note ran all 288 clocks at each corner; in the circuit, each held gate now takes 3 fF
+  from clkd, which lifts it as the tails pull the sources down (design review R14).
 - **The tracking measurement failed on finished runs** ("287 whole clocks in the table, 288
   needed" at slow_cold). Cause: it counted clocks from the first whole one, and the 200 ns supply
   ramp leaves the first one or two malformed. Fix: the last 256 whole clocks are the measured
@@ -238,3 +238,10 @@ Flash layout
 - **q's low track on the ga1 / ga2 track and qb's on the gb1 / gb2 track** (a free track
   between them, inp beside qb's): q-qb 5.8 fF and qb 2.9 fF into inp, against 4.4 fF and none
   with the two on the xp / xn and ga1 / ga2 tracks (where q takes 3.0 fF from sb). Dropped.
+- **The three 288-clock modulator runs timed out at the bench's 41 minutes** in the clean-clone
+  CI run of commit 7e1b8e1 (2026-12-21), after the comparator slice was resized (four times the
+  input area, 12 um latch NMOS, 3 fF kick caps from clkd, a larger SR stage) and the OTAs gained
+  their cross-coupled pairs; the previous design's runs took 23 to 27 minutes in the same kind of
+  run, and one other two-run job shared the machine this time. Cause: not profiled yet (time
+  points and iterations a clock, against the previous deck's). Fix: none yet; the modulator rows
+  are in `signoff/pending`.

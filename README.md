@@ -6,11 +6,12 @@ It samples at 16 MHz with an oversampling ratio of 32 (250 kHz band), targets 64
 -6 dBFS with full scale at 0.8 V differential peak, and its flash comparators use
 comparator-offset dynamic element matching (DEM): under a pseudo-random bit from the DEM
 generator, transmission gates swap each comparator's inputs and outputs, so each static offset
-averages out of its threshold. This first cut has every analog block on transistors (schematic
-level, junction areas and estimated wire loads), the DEM generator in synthesisable
-SystemVerilog co-simulated with the transistors, and a bench for each transistor row of the
-specification. The real-number model, the logic's own bench and flow, the drawn flash array and
-the planted faults are not built yet (`signoff/pending`).
+averages out of its threshold. Every analog block is on transistors (schematic level with
+junction areas), the DEM generator is synthesisable SystemVerilog co-simulated with the
+transistors, each transistor row of the specification has its bench, and the flash array (eight
+slices and the ladder) is drawn by `layout/flash.py` and signed off extracted in
+`signoff/flash.toml`. The real-number model, the logic's own bench and flow, the extracted array
+in the top configuration and two planted faults are not built yet (`signoff/pending`).
 
 ## Block diagram
 
@@ -37,48 +38,47 @@ states with the levels; the benches drive them from pulse sources behind 200 ohm
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire
-loads; nothing is extracted yet) and from one run: `bash .ci/run` on a clean clone of commit
-ba9d7bb on 2026-12-21 (`signoff run signoff/paudem.toml`, 8 cores), whose report is
-`build/signoff/paudem/report.json`. That run's verdict was SIGNOFF FAIL for one reason only:
-three pending rows under stretch rows that fail nothing (sndr_stretch, sfdr_stretch,
-held_bit_drop), which signoff asks to remove; the next commit moved them to a key of the
-project's own and set the modulator bench's limit from 40 to 41 minutes, changing no deck, cell
-or measurement. No figure here comes from the model, which is not built yet.
+Figures from the schematic come from one run: `bash .ci/run` on a clean clone of commit 7e1b8e1
+on 2026-12-21 (`signoff run signoff/paudem.toml`, 8 cores, with one other two-run job on the
+machine), report `build/signoff/paudem/report.json`. That run ended SIGNOFF FAIL: the three
+modulator runs had not finished after the bench's 41 minutes (they are now in
+`signoff/pending`), so make stopped before `signoff/flash.toml`. The schematic has no wire-load
+estimates in the comparator slice any more (the array is drawn); the drawn array's figures are
+extracted, from `signoff/flash.toml`'s bench as noted. No figure comes from the model, which is
+not built yet.
 
 | row (figure) | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| modulator_tracking (modulator.track_error_pct) | <= 10 % FS | 4.78 | (5.27) | (5.91) | met (typical is the row) |
-| modulator_codes (modulator.codes_seen) | >= 7 codes | 7 | 7 | 7 | met |
-| power (modulator.power_mw) | <= 5 mW | 0.91 | (0.75) | (1.06) | met (typical is the row) |
-| comparator_delay (comparator_delay.delay_ns) | <= 3 ns | 1.03 (slice 6) | 2.34 (slice 1) | 0.72 (slice 6) | met |
-| threshold_residual (comparator_threshold.residual_mv, sigma of 30 samples) | <= 3 mV | 1.46 mV | | | met |
-| comparator_offset (raw, sigma of 30 samples; reported) | | 9.0 mV | | | plan's 6 mV missed |
+| modulator_tracking, modulator_codes, power (modulator) | <= 10 % FS, >= 7 codes, <= 5 mW | time-out | time-out | time-out | pending (run time) |
+| comparator_delay (comparator_delay.delay_ns), schematic | <= 3 ns | 0.75 | 1.36 | 0.59 | met |
+| array_delay (the same bench on the extracted array) | <= 3 ns | 1.35 | 2.62 | 0.94 | met (runs named below) |
+| threshold_residual (sigma of 30 samples), schematic | <= 3 mV | 0.47 mV | | | met |
+| comparator_offset (raw, sigma of 30 samples; reported), schematic | | 5.98 mV | | | 5 mV aimed for (design review R10) |
 | ladder_tap_error (sigma of 30 samples; reported) | | 0.14 mV | | | |
-| ota_dc_gain (ota_loop.dc_gain_db) | >= 55 dB | 58.3 | 59.7 | 56.5 | met |
-| ota_phase_margin (ota_loop.pm_deg) | >= 60 deg | 65.5 | 68.7 | 61.2 | met |
-| cmfb_phase_margin (ota_cmfb.cm_pm_deg) | >= 45 deg | 104.1 | 97.3 | 107.8 | met |
-| ota_startup (ota_startup.settle_us) | <= 2 us | 0.49 | 0.89 | 0.68 | met |
+| ota_dc_gain (ota_loop.dc_gain_db) | >= 55 dB | 65.0 | 66.7 | 61.8 | met, 2 dB over at every corner and crossing |
+| ota_phase_margin (ota_loop.pm_deg) | >= 60 deg | 69.1 | 68.3 | 65.2 | met, 3 deg over at every corner and crossing |
+| cmfb_phase_margin (ota_cmfb.cm_pm_deg) | >= 45 deg | 108.2 | 101.5 | 111.0 | met |
+| ota_startup (ota_startup.settle_us) | <= 2 us | 0.52 | 0.89 | 0.68 | met |
 | sndr, dem_offset_drop, model_agreement, stretch rows | | | | | model not built (pending) |
 | logic_bench, logic_reset, flow rows | | | | | not built (pending) |
 
-Figures in brackets were printed by the same run at corners where the row does not judge. Also
-printed by that run: on-die REFP - REFN 0.799 V at each corner (design review R5); OTA GBW
-70 MHz (OTA1) and 172 MHz (OTA2) at typical; smallest saturation margin of the OTA devices
-110 / 121 / 72 mV (typical / slow_cold / fast_hot); larger OTA's power 420 / 353 / 480 uW;
-comparator slice power 2.4 / 1.9 / 3.2 uW; slice 8's threshold moves -26.8 mV for +25 mV of y2
-common mode in mismatch sample 1 (design review R6).
+The array_delay figures come from `signoff sim signoff/flash.toml comparator_delay --corner C`
+on the extracted array of the same layout script (2026-12-21; the datasheet's Flash layout
+section has the area, wiring, DRC and LVS). Also printed by the CI run: the comparator's held
+gates fall by up to 526 / 462 / 593 mV in evaluation and regenerate at 1 mV in 0.75 / 1.30 /
+0.66 ns (typical / slow_cold / fast_hot); slice power 5.2 / 4.0 / 7.0 uW; smallest OTA
+saturation margin 110 / 121 / 78 mV; slice 8's threshold moves -12.8 mV for +25 mV of y2 common
+mode in mismatch sample 1. The crossings (slow and hot, fast and hot at 1.08 V, passives against
+transistors) are in `doc/sweeps.rst` (`make crossings`).
 
-The whole modulator converts on transistors at each corner: 32 start-up clocks (the first four
-with the phases held while the supply ramps), then 256 measured clocks of a -6 dBFS 125 kHz
-sine, with the DEM generator co-simulated.
+The last modulator figures are those of the design before this change (commit 69302c9, CI run of
+2026-12-21): tracking 4.78 % FS at typical, 7 codes at every corner, 0.91 mW.
 
 ![codes against input, typical](doc/modulator_typical.png)
 
 The plot (generated by `doc/plot_modulator.py`) shows the code level v[n], the input two clocks
-earlier and the 8-sample mean of the codes over the measured clocks, from the schematic at
-typical: `signoff sim signoff/paudem.toml modulator --corner typical` on 2026-12-21, which
-printed the same figures as the CI run.
+earlier and the 8-sample mean of the codes over the measured clocks, from the schematic of commit
+69302c9 at typical.
 
 ## Commands
 
@@ -88,7 +88,8 @@ and the codes seen, in about 25 minutes; the per-clock table is left in the run 
 
     make main
 
-What CI runs, the project's tests and then `signoff run signoff/paudem.toml` whole:
+What CI runs, the project's tests and then `signoff run signoff/paudem.toml` and
+`signoff run signoff/flash.toml` (the drawn array: DRC, LVS, extraction, array_delay) whole:
 
     make check
 
@@ -100,20 +101,22 @@ sweeps outside CI (`doc/sweeps.rst` has their results).
 
 ## Run time of the modulator bench (design review R8, R9)
 
-The 288-clock modulator run is the longest. In the CI run named above, the three modulator runs
-started first, beside the other benches' runs on 8 cores, and took 1633 s at typical, 1593 s at
-slow_cold and 1550 s at fast_hot (ngspice's elapsed time: 5.4 to 5.7 s a clock, over all 288
-clocks); CI took 1647 s (27 minutes) in all. The bench's `minutes` is 41, 1.5 times the slowest.
-The other benches take 1 to 5 minutes a run. A second clean-clone CI run, of commit 4bbc984 on
-2026-12-21, printed the same figures to the digit and ended SIGNOFF OPEN (exit 0) in 1552 s; its
-modulator runs took 1538 s (typical), 1510 s (slow_cold) and 1476 s (fast_hot).
+The 288-clock modulator run is the longest. With the design of commit 69302c9 the three runs took
+1633 s (typical), 1593 s (slow_cold) and 1550 s (fast_hot) in a clean-clone CI run of commit
+ba9d7bb (5.4 to 5.7 s a clock, 8 runs sharing 8 cores), and the bench's `minutes` was set to 41.
+With the resized comparator slice and the OTA of this commit, all three runs were stopped by that
+limit (41 minutes, more than 8.5 s a clock) in the CI run of commit 7e1b8e1, whose spec check took
+2928 s; the cause is not profiled yet (design review R9). A modulator run with the extracted
+array in place of the flash schematic, at typical on an earlier layout, had not finished after
+40 minutes either, when it was stopped. The other benches take 1 to 8 minutes a run.
 
 ## Tools
 
 The project needs, on the machine: `signoff` (the project's sign-off; it builds nothing and
 judges the benches against the locked limits), ngspice 45 with its XSPICE code models and the
 ivlng bridge for d_cosim, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with
-pytest, and GNU make. `.ci/run` installs what comes from the package registries (make, pytest)
+pytest, KLayout with its Python module (`PYTHON_EXE`, for `layout/flash.py`), Magic and Netgen
+(signoff's DRC, LVS and extraction), and GNU make. `.ci/run` installs what comes from the package registries (make, pytest)
 and stops with a clear message if a machine tool is missing. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that
 failed is on the pending list, which CI prints.
