@@ -2,7 +2,7 @@
 *
 * The supply and the references ramp from 0 to their levels in 200 ns; the bias sinks draw their
 * 10 uA from the start. Phases come from pulse sources through kit buffers (one buffer a phase and
-* one a complement; the lead's clock generator may replace them), with the fixed timing: p1e
+* one a complement), with the fixed timing: p1e
 * 0.0-29.5 ns, p1 0.3-29.8 ns, p2 31.3-61.0 ns, period 62.5 ns. Integrator 1 (zero differential
 * input at 0.6 V behind 1 kohm) drives integrator 2, which drives the flash input load estimate;
 * each has its DAC's top plates with their bottoms at vcm through the reset switch.

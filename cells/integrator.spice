@@ -1,6 +1,6 @@
 * integrator: delaying switched-capacitor integrator of PAUDEM (level above `ota`; includes no file).
 *
-* The plan, sections 1 to 4 (interfaces fixed by the lead). Per side: Cs = 8 x 125 fF cap_cmim
+* Per side: Cs = 8 x 125 fF cap_cmim
 * units, Ci = 8 units of ci/8 (4 pF for integrator 1, 0.5 pF for integrator 2).
 * p1: Cs bottom plate on the input (transmission gate; the input swings 0.6 V +-0.25 V), Cs top
 *     plate to vcmi on p1e, which opens first (bottom-plate sampling; NMOS only at 0.25 V).
