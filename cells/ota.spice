@@ -40,21 +40,21 @@ xcs1b o1b cmc1 cap_cmim w=6.3u l=6.3u   $ as xcs1a
 xcr1a r1a q1a cap_cmim w=5.16u l=5.16u   $ 40 fF: start-up in about 20 clocks
 xcr1b r1b q1b cap_cmim w=5.16u l=5.16u   $ as xcr1a
 xs1a1n r1a p1 v1ref vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ tg: mid-rail at slow_cold
-xs1a1p r1a p1b v1ref vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs1a2n q1a p1 vbn1 vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs1a2p q1a p1b vbn1 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs1a3n r1a p2 o1a vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs1a3p r1a p2b o1a vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs1a1p r1a p1b v1ref vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pmos half: twice the nmos width for its mobility
+xs1a2n q1a p1 vbn1 vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as xs1a1n
+xs1a2p q1a p1b vbn1 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pmos half: twice the nmos width for its mobility
+xs1a3n r1a p2 o1a vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as xs1a1n
+xs1a3p r1a p2b o1a vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pmos half: twice the nmos width for its mobility
 xs1a4n q1a p2 cmc1 vss sg13_lv_nmos w=0.3u l=0.26u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ small: less charge kicked onto cmc1
-xs1a4p q1a p2b cmc1 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs1a4p q1a p2b cmc1 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pmos half, 1 um as the others
 xs1b1n r1b p1 v1ref vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ b side as the a side
-xs1b1p r1b p1b v1ref vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs1b2n q1b p1 vbn1 vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs1b2p q1b p1b vbn1 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs1b3n r1b p2 o1b vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs1b3p r1b p2b o1b vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs1b4n q1b p2 cmc1 vss sg13_lv_nmos w=0.3u l=0.26u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xs1b4p q1b p2b cmc1 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs1b1p r1b p1b v1ref vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pmos half: twice the nmos width for its mobility
+xs1b2n q1b p1 vbn1 vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as xs1a2n
+xs1b2p q1b p1b vbn1 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pmos half: twice the nmos width for its mobility
+xs1b3n r1b p2 o1b vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as xs1a3n
+xs1b3p r1b p2b o1b vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pmos half: twice the nmos width for its mobility
+xs1b4n q1b p2 cmc1 vss sg13_lv_nmos w=0.3u l=0.26u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ as xs1a4n
+xs1b4p q1b p2b cmc1 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pmos half, 1 um as the others
 
 * ---- stage 2 ----
 xm5a outp o1a vss vss sg13_lv_nmos w={n5*1.25u} l=0.5u ng={n5} as={n5*1.25u*0.26u} ad={n5*1.25u*0.19u}
@@ -78,21 +78,21 @@ xcs2b outn cmc2 cap_cmim w=14.14u l=14.14u   $ as xcs2a
 xcr2a r2a q2a cap_cmim w=10u l=10u   $ 150 fF: a third of the node's charge a clock
 xcr2b r2b q2b cap_cmim w=10u l=10u   $ as xcr2a
 xs2a1n r2a p1 vcm vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ tg: mid-rail at slow_cold
-xs2a1p r2a p1b vcm vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2a2n q2a p1 vbpr vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs2a2p q2a p1b vbpr vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2a3n r2a p2 outp vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs2a3p r2a p2b outp vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2a4n q2a p2 cmc2 vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs2a4p q2a p2b cmc2 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2a1p r2a p1b vcm vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pmos half: twice the nmos width for its mobility
+xs2a2n q2a p1 vbpr vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as xs2a1n
+xs2a2p q2a p1b vbpr vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pmos half: twice the nmos width for its mobility
+xs2a3n r2a p2 outp vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as xs2a1n
+xs2a3p r2a p2b outp vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pmos half: twice the nmos width for its mobility
+xs2a4n q2a p2 cmc2 vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as xs2a1n
+xs2a4p q2a p2b cmc2 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pmos half: twice the nmos width for its mobility
 xs2b1n r2b p1 vcm vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ b side as the a side
-xs2b1p r2b p1b vcm vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2b2n q2b p1 vbpr vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs2b2p q2b p1b vbpr vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2b3n r2b p2 outn vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs2b3p r2b p2b outn vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2b4n q2b p2 cmc2 vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xs2b4p q2b p2b cmc2 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2b1p r2b p1b vcm vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pmos half: twice the nmos width for its mobility
+xs2b2n q2b p1 vbpr vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as xs2a2n
+xs2b2p q2b p1b vbpr vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pmos half: twice the nmos width for its mobility
+xs2b3n r2b p2 outn vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as xs2a3n
+xs2b3p r2b p2b outn vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pmos half: twice the nmos width for its mobility
+xs2b4n q2b p2 cmc2 vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as xs2a4n
+xs2b4p q2b p2b cmc2 vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pmos half: twice the nmos width for its mobility
 .ends ota_core
 
 .subckt ota vdd vss ibias vcm p1 p1b p2 p2b inp inn outp outn n5=12 ccw=20u rzl=11u

@@ -122,7 +122,8 @@ the covering bench or run stands in ``signoff/pending``.
      - The delay bench loads d and db with both DACs' decision-switch gates (plus a 10 fF wire
        estimate); the SR stage, its buffers and the clock inverters were sized for the drawn
        load. Schematic 0.75 / 1.36 / 0.59 ns (typical / slow_cold / fast_hot, CI run of commit
-       7e1b8e1); extracted array 1.35 / 2.62 / 0.94 ns (``signoff/flash.toml``).
+       7e1b8e1); extracted array 1.35 / 2.62 / 0.94 ns (``signoff run signoff/flash.toml`` on
+       that run's clone).
      - ``comparator_delay`` at the three corners in CI; ``array_delay`` on the extracted array in
        CI (``signoff run signoff/flash.toml``).
    * - R13
@@ -140,7 +141,8 @@ the covering bench or run stands in ``signoff/pending``.
      - costs comparator_offset and dem_offset_drop margin
      - 3 fF from clkd onto each held gate lifts it as the tails pull the sources down, with the
        larger input devices of R10. Regeneration at 1 mV now takes 0.75 / 1.30 / 0.66 ns on the
-       schematic (typical / slow_cold / fast_hot) and 1.23 / 2.52 / 0.93 ns extracted. Not met:
+       schematic (typical / slow_cold / fast_hot, CI run of commit 7e1b8e1) and 1.23 / 2.52 / 0.93 ns
+       extracted (``signoff run signoff/flash.toml`` on that run's clone). Not met:
        the held gates still fall by up to 0.53 / 0.46 / 0.59 V (schematic) from before clkc to
        their lowest in evaluation (a figure that includes the regeneration's own coupling).
      - ``comparator_delay`` prints ``gate_drop_mv`` and ``regen_1mv_ns`` at the three corners in

@@ -245,3 +245,27 @@ Flash layout
   run, and one other two-run job shared the machine this time. Cause: not profiled yet (time
   points and iterations a clock, against the previous deck's). Fix: none yet; the modulator rows
   are in `signoff/pending`.
+- **Comparator resize for raw offset and the held gates' kick** (schematic, slice 8, typical,
+  scratch runs of `comparator_threshold` with one device shifted by 10 mV, 2026-12-21):
+  - Wider input TGs (2.5 um, with 9.4 um inputs) left slice 8 7.5 mV off in both DEM states, and
+    slices 1 and 8 decided wrong at 10 mV at slow_cold. Cause: the TGs' turn-off charge splits
+    differently on the gate fed from y2 and the gate fed from a tap. Fix: TGs kept at 1.5 um.
+  - Kick caps of 12 fF balanced the two pairs but raised the latch NMOS's share of the trip
+    error from 6.0 to 15.1 mV per 10 mV. Cause: the pre-latch gain (the pair's gm/Id times the
+    fall of xp / xn) is highest near threshold, so strong inversion weights the latch more.
+    Fix: 3 fF kick caps; raw offset sigma 5.98 mV in the CI run of 7e1b8e1, against the 5 mV
+    aimed for (open).
+  - Without kick caps the 14 um inputs missed the delay row (3.16 ns at slow_cold, gates falling
+    to 0.06 V). Cause: the kick grows with gate area. Fix: the 3 fF kick caps.
+  - A wider latch NMOS raised its own weight (4, 8, 16 um: 6.0, 7.2, 8.6 mV per 10 mV). Cause:
+    it engages earlier in the integration. Fix: area from length, 12 um x 0.18 um.
+  - Latch NMOS at L = 0.26 or 0.4 um gave no operating point with clkc high. Fix: L kept at
+    0.18 um; the threshold bench's operating point with clkc low (not merged yet) may allow it.
+  - Kick caps with their plus terminal on the held gate gave a NaN operating point in 1 of 6
+    samples. Cause: cap_cmim's series resistor on its plus terminal makes a floating node pair.
+    Fix: plus terminal on clkd.
+  - Whole DAC cells as the delay bench's output load ran 3 times slower and failed an operating
+    point. Cause: their series nodes float with the phase switches off. Fix: the decision
+    switches alone, far sides on their references (`benches/dac_gates.spice`).
+  - Current-limited tails (1 um and 0.5 um at L = 0.5 um) left the residual at 7.5 mV and the
+    slow_cold errors as they were. Reverted.

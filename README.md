@@ -63,13 +63,13 @@ not built yet.
 | logic_bench, logic_reset, flow rows | | | | | not built (pending) |
 
 The array_delay figures come from `signoff run signoff/flash.toml` on the same clean clone of
-commit 7e1b8e1, run after CI had stopped (2026-12-21): SIGNOFF PASS, with DRC clean, LVS
-matched, extraction (33942 um^2, 5421 fF of wiring), array_delay at the three corners with no
-wrong decision, and the planted layout fault caught by LVS. Also printed by the CI run: the comparator's held
-gates fall by up to 526 / 462 / 593 mV in evaluation and regenerate at 1 mV in 0.75 / 1.30 /
-0.66 ns (typical / slow_cold / fast_hot); slice power 5.2 / 4.0 / 7.0 uW; smallest OTA
-saturation margin 110 / 121 / 78 mV; slice 8's threshold moves -12.8 mV for +25 mV of y2 common
-mode in mismatch sample 1. The crossings (slow and hot, fast and hot at 1.08 V, passives against
+commit 7e1b8e1, run after CI had stopped (2026-12-21): SIGNOFF PASS, with DRC clean, LVS matched,
+extraction (33942 um^2, 5421 fF of wiring), array_delay at the three corners with no wrong
+decision, and the planted layout fault caught by LVS. Also printed by the CI run: the comparator's
+held gates fall by up to 526 / 462 / 593 mV in evaluation and regenerate at 1 mV in 0.75 / 1.30 /
+0.66 ns (typical / slow_cold / fast_hot); slice power 5.2 / 4.0 / 7.0 uW; smallest OTA saturation
+margin 110 / 121 / 78 mV; slice 8's threshold moves -12.8 mV for +25 mV of y2 common mode in
+mismatch sample 1. The crossings (slow and hot, fast and hot at 1.08 V, passives against
 transistors) are in `doc/sweeps.rst` (`make crossings`).
 
 The last modulator figures are those of the design before this change (commit 69302c9, CI run of
