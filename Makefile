@@ -69,7 +69,7 @@ sweeps: rtl
 	signoff sim $(CONFIG) modulator --corner slow_cold --at amp=0.566,0.8 --out build/sweeps/overload
 
 # The crossings of the specification's ranges (sweeps/crossings.toml): slow and hot, fast and hot
-# at the lowest supply (design review R3), slow transistors with fast passives, fast transistors
+# at the lowest supply, slow transistors with fast passives, fast transistors
 # with slow passives; each block's short benches at each.
 CROSSINGS := slow_hot,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 crossings: rtl

@@ -8,7 +8,7 @@
 * the registered popcount of d, for observation only) are appended after rb8 and come straight
 * from a bridge: nothing in the IP reads them.
 *
-* Timing (the plan, section 3): r steps when p2 falls (61 ns in the cycle) and must settle before
+* Timing: r steps when p2 falls (61 ns in the cycle) and must settle before
 * clkc rises in the next cycle (64.5 ns). Every bridge and the co-simulation have 0.1 ns delays and
 * edges set here (XSPICE defaults them to 1 ns), so r's settling is the drivers' own: the input
 * bridge 0.1 ns, d_cosim 0.1 ns, the output bridge's 0.1 ns ramp, then sg13g2_buf_4 into the slices.

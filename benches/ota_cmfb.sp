@@ -1,4 +1,4 @@
-* ota_cmfb: common-mode loop gain of both OTAs, in both integrators and both phases (the plan, section 6)
+* ota_cmfb: common-mode loop gain of both OTAs, in both integrators and both phases
 *
 * Each OTA has two common-mode loops: CMFB1 holds its stage-1 output CM, CMFB2 its output CM.
 * The loops are broken in ota_core, the same amplifier with each loop's control node split into
@@ -28,7 +28,7 @@ vtcs vtcs 0 0.7
 rtc vtcs tc 50
 vcmis vcmis 0 0.25
 rcmi vcmis vcmi 50
-* each OTA's own bias: 10 uA drawn out of its pin (design review R4 sweeps it by +-10 %)
+* each OTA's own bias: 10 uA drawn out of its pin
 .param ibias=10u
 ib1a ibias1a 0 {ibias}
 rib1a ibias1a 0 10meg

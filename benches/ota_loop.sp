@@ -1,4 +1,4 @@
-* ota_loop: differential loop gain of both integrators in both clock phases (the plan, section 6)
+* ota_loop: differential loop gain of both integrators in both clock phases
 *
 * Integrator 1 (Ci = 4 pF, OTA1) drives integrator 2 (Ci = 0.5 pF, OTA2), which drives the flash
 * input load. Each OTA stands beside its integrator_core so that the loop can be broken at the
@@ -29,7 +29,7 @@ vtcs vtcs 0 0.7
 rtc vtcs tc 50
 vcmis vcmis 0 0.25
 rcmi vcmis vcmi 50
-* each OTA's own bias: 10 uA drawn out of its pin (design review R4 sweeps it by +-10 %)
+* each OTA's own bias: 10 uA drawn out of its pin
 .param ibias=10u
 ib1 ibias1 0 {ibias}
 rib1 ibias1 0 10meg

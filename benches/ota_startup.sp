@@ -1,4 +1,4 @@
-* ota_startup: start-up of both integrators with the clock phases running (the plan, section 6)
+* ota_startup: start-up of both integrators with the clock phases running
 *
 * The supply and the references ramp from 0 to their levels in 200 ns; the bias sinks draw their
 * 10 uA from the start. Phases come from pulse sources through kit buffers (one buffer a phase and
@@ -24,7 +24,7 @@ vtcs vtcs 0 pwl(0 0 {tramp} 0.7)
 rtc vtcs tc 50
 vcmis vcmis 0 pwl(0 0 {tramp} 0.25)
 rcmi vcmis vcmi 50
-* each OTA's own bias: 10 uA drawn out of its pin (design review R4 sweeps it by +-10 %)
+* each OTA's own bias: 10 uA drawn out of its pin
 .param ibias=10u
 ib1 ibias1 0 {ibias}
 rib1 ibias1 0 10meg

@@ -1,16 +1,9 @@
-* flash: the 9-level flash quantizer, eight comp_slice and the ladder (level above; its
-* children come from the sign-off library, so this file includes none of them).
-*
-* Slice k: tp = t_k, tn = t_(9-k), threshold on inp - inn of t_k - t_(9-k) = (2k - 9) x 50 mV:
-* -350, -250, -150, -50, +50, +150, +250, +350 mV. d_k = 1 when inp - inn is above it, so
-* d1..d8 is the thermometer code; db_k is its complement. Each slice has its own DEM bit r_k.
-* Ports as in the plan, section 4.
 .subckt flash vdd vss clkc r1 r2 r3 r4 r5 r6 r7 r8 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 inp inn
 + reflp refln tc d1 d2 d3 d4 d5 d6 d7 d8 db1 db2 db3 db4 db5 db6 db7 db8
 
 xlad vss reflp refln t1 t2 t3 t4 t5 t6 t7 t8 tc ladder
 
-*   comp_slice vdd vss clkc r  rb  inp inn tp tn out outb
+* slice k: tp = t_k, tn = t_(9-k), trips at (2k - 9) x 50 mV
 xs1 vdd vss clkc r1 rb1 inp inn t1 t8 d1 db1 comp_slice
 xs2 vdd vss clkc r2 rb2 inp inn t2 t7 d2 db2 comp_slice
 xs3 vdd vss clkc r3 rb3 inp inn t3 t6 d3 db3 comp_slice

@@ -67,6 +67,19 @@ gain of 2 (levels 0.2 V apart, thresholds at y2 = +-50, 150, 250, 350 mV): STF =
 NTF = (1 - z^-1)^2. The output is the thermometer code d1..d8 (m ones, v = (m - 4) x 0.2 V); the
 DEM generator registers its popcount as a 4-bit code.
 
+Flash quantizer
+---------------
+
+Eight comparator slices and a ladder of 16 equal rppd units (4 um x 3.2 um, 225 ohm at typical,
+245 ohm at wcs) from REFLN to REFLP, with one dummy unit at each end. Slice k compares
+y2p - y2n with t_k - t_(9-k) = (2k - 9) x 50 mV, taps t_k at the top of unit 2k - 1; the centre
+tap tc (0.7 V) sets the second integrator's output common mode. The ladder draws about 110 uA; the
+worst tap's Thevenin resistance is 0.89 kohm (0.97 kohm at wcs); 12.8 um^2 a unit keeps a unit's
+sheet mismatch near 0.4 %. With 50 ohm reference sources the ends drop 5.5 mV each, so
+t8 - t1 is 340.6 mV at typical and the thresholds follow the taps. Each slice's input gates are
+held (their transmission gates off) while it decides, so a decision puts no kickback on the taps; the taps
+recharge the held gates through about 6 kohm after clkc falls, within the reset.
+
 Changes from the published loop
 -------------------------------
 

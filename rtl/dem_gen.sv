@@ -14,7 +14,7 @@
 // the m-sequence decimated by 8 (itself a shift of the same m-sequence, since 8 and 2^23 - 1 are
 // coprime) at an offset far from every other slice's.
 //
-// Timing (the plan, section 3): clk is the p2 phase. r steps on clk's falling edge (61 ns in the
+// Timing: clk is the p2 phase. r steps on clk's falling edge (61 ns in the
 // cycle) and is settled before the next clkc; code[3:0] (the ones among d[8:1], the thermometer
 // code m = 0..8) is registered on clk's rising edge, while the SR outputs hold the decision.
 // Reset is asynchronous and active low, to a fixed non-zero seed and a zero code.

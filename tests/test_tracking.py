@@ -149,7 +149,7 @@ def test_levels_that_follow_the_input_two_clocks_late_give_zero(tmp_path):
 
 
 def ideal_loop(clocks):
-    """The plan's ideal loop (section 1): g1 = 1/4, g2 = 2, f = 1/2, 9 levels, thresholds +-50..350 mV."""
+    """The ideal loop: g1 = 1/4, g2 = 2, f = 1/2, 9 levels, thresholds +-50..350 mV."""
     y1 = y2 = 0.0
     u_all, codes = [], []
     for n in range(clocks):
