@@ -115,21 +115,29 @@ failed). At fast_hot_low its OTA2 output common mode ends p1 11.5 mV low (ota_st
 10 mV), from the bench's deck with that OTA's netlist, run in ngspice with the common modes
 printed at the bench's sample times; at fast_hot it was 9.9 mV. ``doc/failures.rst`` has the causes and fixes.
 
-comparator_delay at the crossings, the comparator slice of commit 69302c9 (a resized slice is on
-its way; these figures are that slice's, to be run again with it):
+comparator_delay at the crossings on the extracted array (the resized slice as drawn by
+``layout/flash.py``; ``sweeps/crossings.toml`` includes ``signoff/paudem.toml``, which now lists
+the array's layout), ``signoff sim sweeps/crossings.toml comparator_delay --corner
+slow_hot,fast_hot_low,slow_cold_bcs,fast_hot_wcs -j 2 --out build/sweeps/cross_dl`` on
+2026-12-21:
 
-=============  ========  ===========  ===============  ==============
-crossing       delay_ns  worst slice  decision_errors  slice_power_uw
-=============  ========  ===========  ===============  ==============
-slow_hot       1.70      1            0                2.00
-fast_hot_low   0.93      1            0                2.17
-slow_cold_bcs  none      (1, 8)       4                none
-fast_hot_wcs   0.76      6            0                3.24
-=============  ========  ===========  ===============  ==============
+=============  ========  ===========  ===============  ==============  ============  ============
+crossing       delay_ns  worst slice  decision_errors  slice_power_uw  gate_drop_mv  regen_1mv_ns
+=============  ========  ===========  ===============  ==============  ============  ============
+slow_hot       2.25      8            0                9.38            576           2.01
+fast_hot_low   1.28      8            0                9.99            431           1.12
+slow_cold_bcs  none      8            1                none            554           1.75
+fast_hot_wcs   0.92      8            0                15.09           459           0.87
+=============  ========  ===========  ===============  ==============  ============  ============
 
-The row (3 ns) holds at three crossings and fails at slow_cold_bcs: slices 1 and 8 at their outer
-thresholds +-10 mV (y2 = -349.6 and +349.6 mV) decided wrong in clocks 8, 16, 25 and 33; slice 1's
-falling output came one clock late (r = 0) or not at all (r = 1), slice 8's outputs never moved in
-either state, so no delay was printed. At slow_cold (wcs passives) the README's CI run printed
-2.34 ns; the cause at bcs passives is not traced yet.
+The row (3 ns) holds at three crossings and fails at slow_cold_bcs: slice 8 at r = 0, with y2 at
+349.6 mV (10 mV from its threshold), decided wrong in clock 8 and its outputs moved only in a
+later clock (rise 558.8 ns, fall 501.9 ns), so no delay was printed; its other decisions took
+2.1 to 2.9 ns, and every other slice 2.1 to 2.5 ns. Slice 8's pair B holds the 0.525 V tap on its
+gate, which falls by up to 554 mV when the tails turn on, so at ss, 1.08 V and -40 C that pair
+evaluates near cut-off. At slow_cold (wcs passives) the same array decides in 2.62 ns; what the
+bcs passives change in slice 8 was not traced. The case is open (``signoff/pending``, key
+``crossing_slow_cold_bcs``).
 
+The previous slice (commit 69302c9, schematic) failed the same crossing with 4 wrong decisions
+at slices 1 and 8, and held 1.70 / 0.93 / 0.76 ns at the other three.
