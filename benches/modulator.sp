@@ -81,7 +81,8 @@ xdut vdd 0 inp inn refp refn reflp refln vcm vcmi ibias1 ibias2
 
 * ---- run settings ----
 * decisions judged here are 10 % of full scale apart: the default reltol serves
-.option reltol=1e-3 klu
+* rshunt: 1 pS a node, for the supply ramp at slow_cold
+.option reltol=1e-3 klu rshunt=1e12
 .save v(p1e) v(p2) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(inp) v(inn)
 .save v(refp) v(refn) v(r1) v(r8) v(y1p) v(y1n) v(y2p) v(y2n)
 .save i(vdd) i(vrefp) i(vrefn) i(vreflp) i(vrefln) i(vvcm) i(vvcmi)

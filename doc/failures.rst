@@ -269,3 +269,10 @@ Flash layout
     switches alone, far sides on their references (`benches/dac_gates.spice`).
   - Current-limited tails (1 um and 0.5 um at L = 0.5 um) left the residual at 7.5 mV and the
     slow_cold errors as they were. Reverted.
+- **The modulator run with the extracted array stopped at slow_cold** with "timestep too small"
+  at 161.8 ns, in the 200 ns supply ramp (vdd near 0.87 V), after 24 s; typical and fast_hot
+  finished (scratch runs of `signoff sim signoff/paudem.toml modulator`, 2026-12-21). Cause: a
+  Newton failure during the ramp, device not identified; no node of the extracted netlist is
+  joined by capacitors alone. The same deck cut to 8 clocks passed the ramp with `rshunt=1e12`,
+  without KLU, or with reltol 1e-4, and stopped again as it was. Fix: `rshunt=1e12` in the
+  modulator deck (1 pS a node, far under the devices' leakage).
