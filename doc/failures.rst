@@ -275,4 +275,5 @@ Flash layout
   Newton failure during the ramp, device not identified; no node of the extracted netlist is
   joined by capacitors alone. The same deck cut to 8 clocks passed the ramp with `rshunt=1e12`,
   without KLU, or with reltol 1e-4, and stopped again as it was. Fix: `rshunt=1e12` in the
-  modulator deck (1 pS a node, far under the devices' leakage).
+  modulator deck (1 pS a node: 1 pA at 1 V, which moves a held gate of 30 fF by
+  1 uV in a 30 ns evaluation).
