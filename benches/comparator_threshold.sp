@@ -5,10 +5,13 @@
 * output node), reflp / refln from 0.9 V / 0.5 V behind 50 ohm, clkc from a pulse source
 * through a kit sg13g2_buf_4, r_k / rb_k through a kit sg13g2_buf_2 / sg13g2_inv_2 each, and
 * the outputs loaded as in comparator_delay (both DACs' decision switches and a wire estimate).
-* One decision per transient, timed as in the modulator: clkc is high at the operating point,
-* falls at 0.4 ns for a 34.7 ns reset (the common source nodes rise by leakage as they do
-* between two decisions, which sets the gates' kick at slow_cold), and rises at about 35 ns;
-* the run ends at 38 ns. Each decision gives
+* One decision per transient, timed as in the modulator: clkc is low at the operating point
+* (the held gates on their inputs, the latch reset), high from 0.3 to 3.4 ns (an evaluation,
+* which leaves the common source nodes low), low for a 34.7 ns reset (the source nodes rise by
+* leakage as they do between two decisions, which sets the gates' kick at slow_cold), and
+* rises again at about 38.1 ns; the run ends at 41 ns. (An operating point with clkc high
+* leaves the held gates floating, and with the larger slice the solver often needed its
+* transient fall-back, up to 13 minutes a sample at slow_cold.) Each decision gives
 *   - its sign: the latch's state at the end (op low = y2 above the trip point at r = 0);
 *   - a value for interpolation: the latch's differential (on - op, sign-corrected for r)
 *     when its common mode has fallen to 0.6 vdd, early in the regeneration, where it is
@@ -53,9 +56,9 @@ xcln inn 0 cparasitic c=300f
 * load, estimate: OTA2's CMFB sampling caps on the centre tap
 xclc tc 0 cparasitic c=100f
 
-* ---- clkc through a kit buffer: high (evaluate) at the operating point, then a reset as long
-*      as the modulator's (29.8 to 64.5 ns of a clock), then the decision at about 35 ns ----
-vck cks 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0 35n 0 35.1n {vdd})
+* ---- clkc through a kit buffer: low (reset) at the operating point, a 3 ns evaluation, a reset
+*      as long as the modulator's (29.8 to 64.5 ns of a clock), then the decision at about 38 ns ----
+vck cks 0 pwl(0 0 0.2n 0 0.3n {vdd} 3.3n {vdd} 3.4n 0 38n 0 38.1n {vdd})
 xbck clkc cks vdrv 0 sg13g2_buf_4
 * wire load, estimate; removed when drawn
 xcwck clkc 0 cparasitic c=20f
@@ -177,7 +180,7 @@ while ncase < 6
     let vn = vcm - yev / 2000
     alter vyp dc = $&vp
     alter vyn dc = $&vn
-    tran 2n 38n
+    tran 2n 41n
     let ndec = ndec + 1
     if sl = 8
       let dl = (v(xflash.xs8.on) - v(xflash.xs8.op)) * rsg
@@ -193,7 +196,7 @@ while ncase < 6
     let fev = dl[length(dl) - 1]
     let i = 1
     while i < length(cml)
-      if cml[i] < 0.6 * vdd0 & time[i - 1] > 35e-9
+      if cml[i] < 0.6 * vdd0 & time[i - 1] > 38e-9
         let tx = (0.6 * vdd0 - cml[i - 1]) / (cml[i] - cml[i - 1])
         let fev = dl[i - 1] + tx * (dl[i] - dl[i - 1])
         let i = length(cml)
@@ -234,7 +237,7 @@ while ncase < 6
     let vn = vcm - yc / 2000
     alter vyp dc = $&vp
     alter vyn dc = $&vn
-    tran 2n 38n
+    tran 2n 41n
     let ndec = ndec + 1
     if sl = 8
       let dl = (v(xflash.xs8.on) - v(xflash.xs8.op)) * rsg
@@ -250,7 +253,7 @@ while ncase < 6
     let fc = dl[length(dl) - 1]
     let i = 1
     while i < length(cml)
-      if cml[i] < 0.6 * vdd0 & time[i - 1] > 35e-9
+      if cml[i] < 0.6 * vdd0 & time[i - 1] > 38e-9
         let tx = (0.6 * vdd0 - cml[i - 1]) / (cml[i] - cml[i - 1])
         let fc = dl[i - 1] + tx * (dl[i] - dl[i - 1])
         let i = length(cml)
