@@ -259,8 +259,9 @@ Flash layout
     to 0.06 V). Cause: the kick grows with gate area. Fix: the 3 fF kick caps.
   - A wider latch NMOS raised its own weight (4, 8, 16 um: 6.0, 7.2, 8.6 mV per 10 mV). Cause:
     it engages earlier in the integration. Fix: area from length, 12 um x 0.18 um.
-  - Latch NMOS at L = 0.26 or 0.4 um gave no operating point with clkc high. Fix: L kept at
-    0.18 um; the threshold bench's operating point with clkc low (not merged yet) may allow it.
+  - Latch NMOS at L = 0.26 or 0.4 um gave no operating point with clkc high. Fix: the threshold
+    bench's operating point with clkc low (as the delay bench's already was); L = 0.26, 0.3 and
+    0.4 um then ran (next note).
   - Kick caps with their plus terminal on the held gate gave a NaN operating point in 1 of 6
     samples. Cause: cap_cmim's series resistor on its plus terminal makes a floating node pair.
     Fix: plus terminal on clkd.
@@ -269,3 +270,33 @@ Flash layout
     switches alone, far sides on their references (`benches/dac_gates.spice`).
   - Current-limited tails (1 um and 0.5 um at L = 0.5 um) left the residual at 7.5 mV and the
     slow_cold errors as they were. Reverted.
+- **Raw offset sigma 5.98 mV against 5 mV (design review R10)** (schematic, slice 8, typical,
+  scratch runs of `comparator_threshold` at the nominal sample, one device's gate behind a 10 mV
+  source or its length 2 nm longer, 2026-12-21). Besides the threshold spread that scales with
+  area, the kit draws a length spread of 2 nm a device whatever its size. With the latch NMOS at
+  12 um x 0.18 um a 10 mV threshold shift moved the offset by 8.95 mV (input device of pair A
+  11.95, of pair B 6.64, latch PMOS 0.46, precharge and TG devices under 0.1), and 2 nm of length
+  by -1.42 mV (latch NMOS), +1.28 mV (input device) and -0.89 mV (latch PMOS at 0.13 um, through
+  the capacitance and threshold it puts on op / on). These weights, with each sample's device
+  parameters as drawn (read back from the simulator), predicted 5.36 mV over the 30 seeds of an
+  earlier threshold run that measured 5.92 mV (the slice before its SR stage was resized;
+  correlation 0.92 sample by sample, about 2 mV rms left unexplained). Fix: latch NMOS
+  12 um x 0.3 um (3.6 um^2; 8.9 mV for 10 mV, +0.12 mV for 2 nm), latch PMOS 2 um x 0.26 um
+  (-0.43 mV for 2 nm): raw sigma 4.96 mV over the 30 samples (`signoff sim
+  signoff/paudem.toml comparator_threshold --corner typical --samples 30`), residual 0.47 mV;
+  comparator_delay 1.36 ns and the held gates' fall 462 mV at slow_cold, as before. The margin
+  is thin: sample 28 alone gives 13.3 mV, where the weights predict 0.6 mV. Tried on the way:
+  - Latch NMOS at 12 um x 0.4 um: 9.9 mV for 10 mV, and its length spread back with the other
+    sign (+1.01 mV for 2 nm); no better than 0.3 um, with more gate on op / on.
+  - Latch NMOS at 12 um x 0.6 um: the search found no trip point at slice 8 (ten tries without
+    convergence). Dropped.
+  - Latch PMOS 1 um x 0.26 um (with a 16 um x 0.3 um latch NMOS): comparator_delay 1.79 ns at
+    slow_cold, regeneration at 1 mV 1.94 ns. Cause: the weak PMOS lets the winner sag before it
+    restores it. Fix: 2 um kept.
+  - Input devices 24 um x 0.3 um (same area): latch weight down to 8.65 mV and the input's
+    length spread to 0.49 mV for 2 nm, but the held gates fell by 495 mV at slow_cold (462 mV
+    before) and the delay rose to 1.63 ns (regeneration 2.09 ns). Cause: a wider device puts
+    more overlap capacitance on its held gate and more drain capacitance on xp / xn. Dropped.
+  - Input devices 17.5 um x 0.4 um, or 16.8 um x 0.6 um with 4.3 fF kick caps: their length
+    spread weighed as much as at 0.5 um (1.18 and 1.44 mV for 2 nm); the latter's gates fell by
+    472 mV at slow_cold. Dropped.

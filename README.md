@@ -50,10 +50,10 @@ not built yet.
 | row (figure) | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | modulator_tracking, modulator_codes, power (modulator) | <= 10 % FS, >= 7 codes, <= 5 mW | time-out | time-out | time-out | pending (run time) |
-| comparator_delay (comparator_delay.delay_ns), schematic | <= 3 ns | 0.75 | 1.36 | 0.59 | met |
+| comparator_delay (comparator_delay.delay_ns), schematic | <= 3 ns | 0.96 | 1.36 | 0.81 | met (runs named below) |
 | array_delay (the same bench on the extracted array) | <= 3 ns | 1.35 | 2.62 | 0.94 | met (runs named below) |
-| threshold_residual (sigma of 30 samples), schematic | <= 3 mV | 0.47 mV | | | met |
-| comparator_offset (raw, sigma of 30 samples; reported), schematic | | 5.98 mV | | | 5 mV aimed for (design review R10) |
+| threshold_residual (sigma of 30 samples), schematic | <= 3 mV | 0.47 mV | | | met (run named below) |
+| comparator_offset (raw, sigma of 30 samples; reported), schematic | | 4.96 mV | | | 5 mV aimed for (design review R10): met, thinly |
 | ladder_tap_error (sigma of 30 samples; reported) | | 0.14 mV | | | |
 | ota_dc_gain (ota_loop.dc_gain_db) | >= 55 dB | 65.0 | 66.7 | 61.8 | met, 2 dB over at every corner and crossing |
 | ota_phase_margin (ota_loop.pm_deg) | >= 60 deg | 69.1 | 68.3 | 65.2 | met, 3 deg over at every corner and crossing |
