@@ -101,9 +101,12 @@ the covering bench or run stands in ``signoff/pending``.
      - Raw comparator offset sigma 9.0 mV at slice 8 against 6 mV planned; slice 8's pairs are
        unbalanced (pair B's gates at 0.525 V), so pair A's mismatch dominates.
      - blocks dem_offset_drop
-     - Input devices 14 um x 0.5 um (four times the area), latch NMOS 12 um x 0.18 um. Not yet
-       met: raw sigma 5.98 mV at slice 8 on the schematic (30 samples at typical, CI run of
-       commit 7e1b8e1) against the 5 mV aimed for.
+     - Input devices 14 um x 0.5 um (four times the area); latch NMOS 12 um x 0.3 um and latch
+       PMOS 2 um x 0.26 um, the lengths where the kit's spread of 2 nm a device weighs least
+       (``doc/failures.rst``). Raw sigma 4.96 mV at slice 8 on the schematic (30 samples at
+       typical, ``signoff sim signoff/paudem.toml comparator_threshold --corner typical --samples
+       30`` on 2026-12-21), against the 5 mV aimed for; 5.98 mV with the latch NMOS at 0.18 um
+       and the PMOS at 0.13 um (CI run of commit 7e1b8e1).
      - Row comparator_offset (printed, 30 samples at typical in CI); dem_offset_drop comes with
        the model (``signoff/pending``).
    * - R11
@@ -123,7 +126,9 @@ the covering bench or run stands in ``signoff/pending``.
        estimate); the SR stage, its buffers and the clock inverters were sized for the drawn
        load. Schematic 0.75 / 1.36 / 0.59 ns (typical / slow_cold / fast_hot, CI run of commit
        7e1b8e1); extracted array 1.35 / 2.62 / 0.94 ns (``signoff run signoff/flash.toml`` on
-       that run's clone).
+       that run's clone). With the latch of R10: schematic 0.96 / 1.36 / 0.81 ns (``signoff sim
+       signoff/paudem.toml comparator_delay``, 2026-12-21), extracted 1.54 / 2.47 / 1.22 ns
+       (``signoff run signoff/flash.toml``, 2026-12-21), no wrong decision.
      - ``comparator_delay`` at the three corners in CI; ``array_delay`` on the extracted array in
        CI (``signoff run signoff/flash.toml``).
    * - R13
@@ -144,7 +149,10 @@ the covering bench or run stands in ``signoff/pending``.
        schematic (typical / slow_cold / fast_hot, CI run of commit 7e1b8e1) and 1.23 / 2.52 / 0.93 ns
        extracted (``signoff run signoff/flash.toml`` on that run's clone). Not met:
        the held gates still fall by up to 0.53 / 0.46 / 0.59 V (schematic) from before clkc to
-       their lowest in evaluation (a figure that includes the regeneration's own coupling).
+       their lowest in evaluation (a figure that includes the regeneration's own coupling). With
+       the latch of R10 (runs named under R12) the gates fall by no more (526 / 462 / 593 mV,
+       schematic), and regeneration at 1 mV takes 1.06 / 1.46 / 1.03 ns on the schematic and
+       1.63 / 2.35 / 1.30 ns extracted.
      - ``comparator_delay`` prints ``gate_drop_mv`` and ``regen_1mv_ns`` at the three corners in
        CI, and on the extracted array in ``signoff/flash.toml``.
    * - S1

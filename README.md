@@ -38,8 +38,8 @@ states with the levels; the benches drive them from pulse sources behind 200 ohm
 
 ## Results
 
-Figures from the schematic come from one run: `bash .ci/run` on a clean clone of commit 7e1b8e1
-on 2026-12-21 (`signoff run signoff/paudem.toml`, 8 cores, with one other two-run job on the
+Figures from the schematic come from one run, but for the comparator rows (named below):
+`bash .ci/run` on a clean clone of commit 7e1b8e1 on 2026-12-21 (`signoff run signoff/paudem.toml`, 8 cores, with one other two-run job on the
 machine), report `build/signoff/paudem/report.json`. That run ended SIGNOFF FAIL: the three
 modulator runs had not finished after the bench's 41 minutes (they are now in
 `signoff/pending`), so make stopped before `signoff/flash.toml`. The schematic has no wire-load
@@ -51,7 +51,7 @@ not built yet.
 |---|---|---|---|---|---|
 | modulator_tracking, modulator_codes, power (modulator) | <= 10 % FS, >= 7 codes, <= 5 mW | time-out | time-out | time-out | pending (run time) |
 | comparator_delay (comparator_delay.delay_ns), schematic | <= 3 ns | 0.96 | 1.36 | 0.81 | met (runs named below) |
-| array_delay (the same bench on the extracted array) | <= 3 ns | 1.35 | 2.62 | 0.94 | met (runs named below) |
+| array_delay (the same bench on the extracted array) | <= 3 ns | 1.54 | 2.47 | 1.22 | met (runs named below) |
 | threshold_residual (sigma of 30 samples), schematic | <= 3 mV | 0.47 mV | | | met (run named below) |
 | comparator_offset (raw, sigma of 30 samples; reported), schematic | | 4.96 mV | | | 5 mV aimed for (design review R10): met, thinly |
 | ladder_tap_error (sigma of 30 samples; reported) | | 0.14 mV | | | |
@@ -62,15 +62,20 @@ not built yet.
 | sndr, dem_offset_drop, model_agreement, stretch rows | | | | | model not built (pending) |
 | logic_bench, logic_reset, flow rows | | | | | not built (pending) |
 
-The array_delay figures come from `signoff run signoff/flash.toml` on the same clean clone of
-commit 7e1b8e1, run after CI had stopped (2026-12-21): SIGNOFF PASS, with DRC clean, LVS matched,
-extraction (33942 um^2, 5421 fF of wiring), array_delay at the three corners with no wrong
-decision, and the planted layout fault caught by LVS. Also printed by the CI run: the comparator's
-held gates fall by up to 526 / 462 / 593 mV in evaluation and regenerate at 1 mV in 0.75 / 1.30 /
-0.66 ns (typical / slow_cold / fast_hot); slice power 5.2 / 4.0 / 7.0 uW; smallest OTA saturation
-margin 110 / 121 / 78 mV; slice 8's threshold moves -12.8 mV for +25 mV of y2 common mode in
-mismatch sample 1. The crossings (slow and hot, fast and hot at 1.08 V, passives against
-transistors) are in `doc/sweeps.rst` (`make crossings`).
+The comparator rows and array_delay come from the slice whose latch was resized for raw offset
+(design review R10), in runs of 2026-12-21: `signoff sim signoff/paudem.toml
+comparator_threshold --corner typical --samples 30` (threshold_residual, comparator_offset,
+ladder_tap_error; schematic), `signoff sim signoff/paudem.toml comparator_delay --corner CORNER`
+(schematic, no wrong decision), and `signoff run signoff/flash.toml` (SIGNOFF PASS: DRC clean,
+LVS matched, extraction 34472 um^2 and 5452 fF of wiring, array_delay at the three corners with
+no wrong decision, the planted layout fault caught by LVS). The delay runs also print: the held
+gates fall by up to 526 / 462 / 593 mV in evaluation (as before the resize) and regenerate at
+1 mV in 1.06 / 1.46 / 1.03 ns (typical / slow_cold / fast_hot; extracted 1.63 / 2.35 / 1.30 ns);
+slice power 5.7 / 4.3 / 7.9 uW (schematic). Printed by the CI run of commit 7e1b8e1: smallest
+OTA saturation margin 110 / 121 / 78 mV; slice 8's threshold moves -12.8 mV for +25 mV of y2
+common mode in mismatch sample 1. The crossings (slow and hot, fast and hot at 1.08 V, passives
+against transistors) are in `doc/sweeps.rst` (`make crossings`; not rerun with the resized
+latch).
 
 The last modulator figures are those of the design before this change (commit 69302c9, CI run of
 2026-12-21): tracking 4.78 % FS at typical, 7 codes at every corner, 0.91 mW.
