@@ -284,7 +284,9 @@ Flash layout
   12 um x 0.3 um (3.6 um^2; 8.9 mV for 10 mV, +0.12 mV for 2 nm), latch PMOS 2 um x 0.26 um
   (-0.43 mV for 2 nm): raw sigma 4.96 mV over the 30 samples (`signoff sim
   signoff/paudem.toml comparator_threshold --corner typical --samples 30`), residual 0.47 mV;
-  comparator_delay 1.36 ns and the held gates' fall 462 mV at slow_cold, as before. The margin
+  comparator_delay 1.36 ns and the held gates' fall 462 mV at slow_cold, as before, but slower
+  at typical and fast_hot (0.96 and 0.81 ns against 0.75 and 0.59; regeneration at 1 mV 1.06 and
+  1.03 ns against 0.75 and 0.66; extracted 1.54 and 1.22 ns against 1.35 and 0.94). The margin
   is thin: sample 28 alone gives 13.3 mV, where the weights predict 0.6 mV. Tried on the way:
   - Latch NMOS at 12 um x 0.4 um: 9.9 mV for 10 mV, and its length spread back with the other
     sign (+1.01 mV for 2 nm); no better than 0.3 um, with more gate on op / on.
