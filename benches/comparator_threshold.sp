@@ -60,8 +60,6 @@ xclc tc 0 cparasitic c=100f
 *      as long as the modulator's (29.8 to 64.5 ns of a clock), then the decision at about 38 ns ----
 vck cks 0 pwl(0 0 0.2n 0 0.3n {vdd} 3.3n {vdd} 3.4n 0 38n 0 38.1n {vdd})
 xbck clkc cks vdrv 0 sg13g2_buf_4
-* wire load, estimate; removed when drawn
-xcwck clkc 0 cparasitic c=20f
 
 * ---- DEM bits through kit cells, one DC source (set by alter) ----
 vr rs 0 dc 0
