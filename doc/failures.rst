@@ -242,9 +242,15 @@ Flash layout
   CI run of commit 7e1b8e1 (2026-12-21), after the comparator slice was resized (four times the
   input area, 12 um latch NMOS, 3 fF kick caps from clkd, a larger SR stage) and the OTAs gained
   their cross-coupled pairs; the previous design's runs took 23 to 27 minutes in the same kind of
-  run, and one other two-run job shared the machine this time. Cause: not profiled yet (time
-  points and iterations a clock, against the previous deck's). Fix: none yet; the modulator rows
-  are in `signoff/pending`.
+  run, and one other two-run job shared the machine this time. Cause: the machine's load, not
+  the deck: the next clean-clone CI run (commit dd41d7d, same circuit) finished all three within
+  the 41 minutes, and a 32-clock run of that deck at typical took 196 s (6.1 s a clock; 21069
+  Newton iterations, 5931 time points, 3670 equations; `signoff sim signoff/paudem.toml modulator
+  --corner typical --at clocks=32`, 2026-12-21). With the extracted array in place of the flash
+  schematic the same 32 clocks took 330 s: about as many iterations (19974), 5368 equations, and
+  1.7 times the device evaluation a step, since Magic extracts each finger as a device and the
+  two dummy slices are simulated too (1120 MOS in the extracted array). Fix: the bench's minutes
+  from the extracted runs (65).
 - **Comparator resize for raw offset and the held gates' kick** (schematic, slice 8, typical,
   scratch runs of `comparator_threshold` with one device shifted by 10 mV, 2026-12-21):
   - Wider input TGs (2.5 um, with 9.4 um inputs) left slice 8 7.5 mV off in both DEM states, and
