@@ -115,29 +115,28 @@ failed). At fast_hot_low its OTA2 output common mode ends p1 11.5 mV low (ota_st
 10 mV), from the bench's deck with that OTA's netlist, run in ngspice with the common modes
 printed at the bench's sample times; at fast_hot it was 9.9 mV. ``doc/failures.rst`` has the causes and fixes.
 
-comparator_delay at the crossings on the extracted array (the resized slice as drawn by
-``layout/flash.py``; ``sweeps/crossings.toml`` includes ``signoff/paudem.toml``, which now lists
-the array's layout), ``signoff sim sweeps/crossings.toml comparator_delay --corner
-slow_hot,fast_hot_low,slow_cold_bcs,fast_hot_wcs -j 2 --out build/sweeps/cross_dl`` on
-2026-12-21:
+comparator_delay at the crossings on the extracted array, with the slice whose latch was resized
+for raw offset (latch NMOS 12 um x 0.3 um, PMOS 2 um x 0.26 um) as drawn by ``layout/flash.py``
+(``sweeps/crossings.toml`` includes ``signoff/paudem.toml``, which lists the array's layout):
+``signoff sim sweeps/crossings.toml comparator_delay --corner
+slow_hot,fast_hot_low,slow_cold_bcs,fast_hot_wcs -j 2 --out build/sweeps/cross_dl2`` on
+2026-12-21, commit 2113d44 with the GDS rebuilt:
 
 =============  ========  ===========  ===============  ==============  ============  ============
 crossing       delay_ns  worst slice  decision_errors  slice_power_uw  gate_drop_mv  regen_1mv_ns
 =============  ========  ===========  ===============  ==============  ============  ============
-slow_hot       2.25      8            0                9.38            576           2.01
-fast_hot_low   1.28      8            0                9.99            431           1.12
-slow_cold_bcs  none      8            1                none            554           1.75
-fast_hot_wcs   0.92      8            0                15.09           459           0.87
+slow_hot       2.38      8            0                9.76            583           2.68
+fast_hot_low   1.63      8            0                10.55           430           1.55
+slow_cold_bcs  2.74      8            0                9.28            560           2.27
+fast_hot_wcs   1.17      8            0                16.05           459           1.21
 =============  ========  ===========  ===============  ==============  ============  ============
 
-The row (3 ns) holds at three crossings and fails at slow_cold_bcs: slice 8 at r = 0, with y2 at
-349.6 mV (10 mV from its threshold), decided wrong in clock 8 and its outputs moved only in a
-later clock (rise 558.8 ns, fall 501.9 ns), so no delay was printed; its other decisions took
-2.1 to 2.9 ns, and every other slice 2.1 to 2.5 ns. Slice 8's pair B holds the 0.525 V tap on its
-gate, which falls by up to 554 mV when the tails turn on, so at ss, 1.08 V and -40 C that pair
-evaluates near cut-off. At slow_cold (wcs passives) the same array decides in 2.62 ns; what the
-bcs passives change in slice 8 was not traced. The case is open (``signoff/pending``, key
-``crossing_slow_cold_bcs``).
+The row (3 ns) holds at all four crossings, slow_cold_bcs with the least margin (2.74 ns).
 
-The previous slice (commit 69302c9, schematic) failed the same crossing with 4 wrong decisions
-at slices 1 and 8, and held 1.70 / 0.93 / 0.76 ns at the other three.
+The same run with the latch before that resize (NMOS 12 um x 0.18 um, PMOS 2 um x 0.13 um;
+``--out build/sweeps/cross_dl``, commit fa14c15) held 2.25 / 1.28 / 0.92 ns at slow_hot,
+fast_hot_low and fast_hot_wcs and failed at slow_cold_bcs: slice 8 at r = 0, with y2 10 mV from
+its threshold, decided wrong in clock 8 and its outputs moved only in a later clock, so no delay
+was printed; its held pair-B gate (the 0.525 V tap) fell by up to 554 mV as the tails turned on.
+What the bcs passives changed in slice 8 was not traced. The slice before the array was drawn
+(commit 69302c9, schematic) failed the same crossing with 4 wrong decisions at slices 1 and 8.
