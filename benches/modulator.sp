@@ -18,7 +18,7 @@ PAUDEM modulator: whole top on transistors, DEM generator co-simulated, -6 dBFS 
 .param vcm_shift=0
 
 * ---- supplies and references: ramp from 0 together, no forced operating point ----
-.param tramp=200n
+.param tramp=150n
 vdd vdd_src 0 pwl(0 0 {tramp} {vdd})
 rvdd vdd_src vdd 0.1
 vrefp refp_src 0 pwl(0 0 {tramp} 1.0)
@@ -81,7 +81,7 @@ xdut vdd 0 inp inn refp refn reflp refln vcm vcmi ibias1 ibias2
 
 * ---- run settings ----
 * decisions judged here are 10 % of full scale apart: the default reltol serves
-* rshunt: 1 pS a node, for the supply ramp at slow_cold
+* rshunt: 1 pS a node, for the supply ramp
 .option reltol=1e-3 klu rshunt=1e12
 .save v(p1e) v(p2) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(inp) v(inn)
 .save v(refp) v(refn) v(r1) v(r8) v(y1p) v(y1n) v(y2p) v(y2n)

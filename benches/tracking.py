@@ -29,7 +29,7 @@ LOOP_DELAY = 2         # clocks: v[n] carries u[n-2] (STF = z^-2)
 AVERAGE = 8            # samples in the tracking average (the specification's row)
 START_CLOCKS = 32      # start-up clocks before the measured ones
 MEASURED_CLOCKS = 256
-RAMP_CLOCKS = 4        # start-up clocks that the 200 ns supply ramp may leave malformed
+RAMP_CLOCKS = 4        # start-up clocks that the supply ramp may leave malformed
 COLUMNS = ["p1e", "p2"] + [f"d{k}" for k in range(1, 9)] + ["inp", "inn"]
 
 

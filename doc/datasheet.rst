@@ -8,8 +8,9 @@ quantizer uses comparator-offset dynamic element matching (DEM): transmission-ga
 each comparator's inputs and outputs under a pseudo-random bit, so each static offset averages out
 of the threshold.
 
-Status: on transistors at schematic level with junction areas; the flash array is drawn, and
-only the Flash layout section's figures are extracted. The figures and the run that made each are
+Status: on transistors at schematic level with junction areas, but for the flash array, which is
+drawn and simulated from its extraction (capacitance only) in the comparator and modulator
+benches. The figures and the run that made each are
 in the README's table of results; the real-number model is not built yet.
 
 Operating conditions

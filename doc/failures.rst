@@ -316,3 +316,11 @@ Flash layout
   without KLU, or with reltol 1e-4, and stopped again as it was. Fix: `rshunt=1e12` in the
   modulator deck (1 pS a node: 1 pA at 1 V, which moves a held gate of 30 fF by
   1 uV in a 30 ns evaluation).
+- **With the resized latch, the extracted modulator stopped at typical** with "timestep too
+  small" at 109.3 ns in the supply ramp (vdd near 0.66 V), in the clean-clone CI run of commit
+  05d9a91 (2026-12-21). The CI deck cut to 6 clocks stopped there again as it was, with itl4 100,
+  without KLU, with gmin 1e-11, and without rshunt; it passed with reltol 1e-4 (twice the run
+  time), with a 0.5 ns largest step, and with a ramp of 150 ns or 100 ns in place of 200 ns, and
+  the 150 ns and 100 ns ramps passed at slow_cold and fast_hot too. Cause: a Newton failure while
+  the latches and logic come up with the supply, device not identified. Fix: a 150 ns supply
+  ramp (the phases still start at 250 ns).

@@ -9,9 +9,9 @@ generator, transmission gates swap each comparator's inputs and outputs, so each
 averages out of its threshold. Every analog block is on transistors (schematic level with
 junction areas), the DEM generator is synthesisable SystemVerilog co-simulated with the
 transistors, each transistor row of the specification has its bench, and the flash array (eight
-slices and the ladder) is drawn by `layout/flash.py` and signed off extracted in
-`signoff/flash.toml`. The real-number model, the logic's own bench and flow, the extracted array
-in the top configuration and two planted faults are not built yet (`signoff/pending`).
+slices and the ladder) is drawn by `layout/flash.py`, signed off in `signoff/flash.toml`, and
+simulated extracted in every comparator bench and in the whole modulator. The real-number model,
+the logic's own bench and flow, and two planted faults are not built yet (`signoff/pending`).
 
 ## Block diagram
 
