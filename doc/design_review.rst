@@ -91,10 +91,14 @@ the covering bench or run stands in ``signoff/pending``.
        started once the supply is up (the IP's user supplies the phases; the datasheet states
        their timing); DAC units of series switch pairs, 12 devices a unit; KLU. The stop at
        typical was a Newton failure while all eight latches regenerated with their held gates
-       kicked (``doc/failures.rst``). Open again: with the resized slice and the OTA of R11, the
-       three runs timed out at the bench's 41 minutes in the CI run of commit 7e1b8e1, where the
-       previous design took 23 to 27 minutes; the cause is not profiled yet, and the extracted
-       array is not in the top yet (``signoff/pending``).
+       kicked (``doc/failures.rst``). The time-outs in the CI run of commit 7e1b8e1 were the
+       machine's load (the next clean-clone run finished them). With the extracted array in the
+       deck a clock costs about 1.7 times the schematic's (each finger a device, the dummy slices
+       simulated); the deck's supply ramp needed 1 pS a node and 150 ns instead of 200 ns
+       (``doc/failures.rst``). In the clean-clone CI run of
+       commit c1a8809 the three runs took 2752 / 2608 / 2704 s (typical / slow_cold / fast_hot),
+       9.1 to 9.6 s a clock with eight runs sharing 8 cores, with no "timestep too small"; the
+       bench's minutes is now 69, 1.5 times the slowest.
      - ``modulator`` at the three corners in CI; the README records each corner's run time and
        CI's wall time from the run that made them.
    * - R10
@@ -106,7 +110,9 @@ the covering bench or run stands in ``signoff/pending``.
        (``doc/failures.rst``). Raw sigma 4.96 mV at slice 8 on the schematic (30 samples at
        typical, ``signoff sim signoff/paudem.toml comparator_threshold --corner typical --samples
        30`` on 2026-12-21), against the 5 mV aimed for; 5.98 mV with the latch NMOS at 0.18 um
-       and the PMOS at 0.13 um (CI run of commit 7e1b8e1).
+       and the PMOS at 0.13 um (CI run of commit 7e1b8e1). On the extracted array 3.19 mV (CI run
+       of commit c1a8809), not comparable: each finger is extracted as its own device, and the
+       kit draws its length spread for each device whatever its size.
      - Row comparator_offset (printed, 30 samples at typical in CI); dem_offset_drop comes with
        the model (``signoff/pending``).
    * - R11
@@ -128,7 +134,8 @@ the covering bench or run stands in ``signoff/pending``.
        7e1b8e1); extracted array 1.35 / 2.62 / 0.94 ns (``signoff run signoff/flash.toml`` on
        that run's clone). With the latch of R10: schematic 0.96 / 1.36 / 0.81 ns (``signoff sim
        signoff/paudem.toml comparator_delay``, 2026-12-21), extracted 1.54 / 2.47 / 1.22 ns
-       (``signoff run signoff/flash.toml``, 2026-12-21), no wrong decision.
+       (``signoff run signoff/flash.toml``, 2026-12-21), no wrong decision; comparator_delay on the
+       extracted array in the clean-clone CI run of commit c1a8809: 1.53 / 2.47 / 1.22 ns.
      - ``comparator_delay`` at the three corners in CI; ``array_delay`` on the extracted array in
        CI (``signoff run signoff/flash.toml``).
    * - R13
@@ -152,7 +159,10 @@ the covering bench or run stands in ``signoff/pending``.
        their lowest in evaluation (a figure that includes the regeneration's own coupling). With
        the latch of R10 (runs named under R12) the gates fall by no more (526 / 462 / 593 mV,
        schematic), and regeneration at 1 mV takes 1.06 / 1.46 / 1.03 ns on the schematic and
-       1.63 / 2.35 / 1.30 ns extracted.
+       1.63 / 2.35 / 1.30 ns extracted. In the clean-clone CI run of commit c1a8809 (extracted array): falls of up to 397 / 551 /
+       467 mV, regeneration at 1 mV in 1.63 / 2.35 / 1.30 ns. Still not met: the gates fall by up
+       to 0.55 V. comparator_delay on the extracted array holds at the four crossings
+       (``doc/sweeps.rst``, slow_cold_bcs 2.74 ns), which the latch before R10 failed.
      - ``comparator_delay`` prints ``gate_drop_mv`` and ``regen_1mv_ns`` at the three corners in
        CI, and on the extracted array in ``signoff/flash.toml``.
    * - S1

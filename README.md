@@ -38,58 +38,59 @@ states with the levels; the benches drive them from pulse sources behind 200 ohm
 
 ## Results
 
-Figures from the schematic come from one run, but for the comparator rows (named below):
-`bash .ci/run` on a clean clone of commit 7e1b8e1 on 2026-12-21 (`signoff run signoff/paudem.toml`, 8 cores, with one other two-run job on the
-machine), report `build/signoff/paudem/report.json`. That run ended SIGNOFF FAIL: the three
-modulator runs had not finished after the bench's 41 minutes (they are now in
-`signoff/pending`), so make stopped before `signoff/flash.toml`. The schematic has no wire-load
-estimates in the comparator slice any more (the array is drawn); the drawn array's figures are
-extracted, from `signoff/flash.toml`'s bench as noted. No figure comes from the model, which is
-not built yet.
+The figures come from one run unless named otherwise: `bash .ci/run` on a clean clone of commit
+c1a8809 on 2026-12-21 (8 cores, no other job on the machine), which runs `signoff run
+signoff/paudem.toml` and then `signoff run signoff/flash.toml`; reports in
+`build/signoff/paudem/report.json` and `build/signoff/flash/report.json`. That run passed (exit 0,
+4255 s): SIGNOFF OPEN for `signoff/paudem.toml` (everything that failed is on the pending list),
+SIGNOFF PASS for `signoff/flash.toml`. The flash array (eight slices, their DEM gates and the ladder) is simulated from its
+extraction (capacitance only) in every comparator and modulator run; the OTAs, integrators and
+DACs are schematic with junction areas. No figure comes from the model, which is not built yet.
 
-| row (figure) | limit | typical | slow_cold | fast_hot | status |
+| row (figure) | limit | typical | slow_cold | fast_hot | source, status |
 |---|---|---|---|---|---|
-| modulator_tracking, modulator_codes, power (modulator) | <= 10 % FS, >= 7 codes, <= 5 mW | time-out | time-out | time-out | pending (run time) |
-| comparator_delay (comparator_delay.delay_ns), schematic | <= 3 ns | 0.96 | 1.36 | 0.81 | met (runs named below) |
-| array_delay (the same bench on the extracted array) | <= 3 ns | 1.54 | 2.47 | 1.22 | met (runs named below) |
-| threshold_residual (sigma of 30 samples), schematic | <= 3 mV | 0.47 mV | | | met (run named below) |
-| comparator_offset (raw, sigma of 30 samples; reported), schematic | | 4.96 mV | | | 5 mV aimed for (design review R10): met, thinly |
-| ladder_tap_error (sigma of 30 samples; reported) | | 0.14 mV | | | |
-| ota_dc_gain (ota_loop.dc_gain_db) | >= 55 dB | 65.0 | 66.7 | 61.8 | met, 2 dB over at every corner and crossing |
-| ota_phase_margin (ota_loop.pm_deg) | >= 60 deg | 69.1 | 68.3 | 65.2 | met, 3 deg over at every corner and crossing |
-| cmfb_phase_margin (ota_cmfb.cm_pm_deg) | >= 45 deg | 108.2 | 101.5 | 111.0 | met |
-| ota_startup (ota_startup.settle_us) | <= 2 us | 0.52 | 0.89 | 0.68 | met |
+| modulator_tracking (modulator.track_error_pct) | <= 10 % FS | 5.04 % | 5.90 % | 5.77 % | extracted array, met (the row holds typical; all three printed) |
+| modulator_codes (modulator.codes_seen) | >= 7 | 7 | 7 | 7 | extracted array, met |
+| power (modulator.power_mw) | <= 5 mW | 1.01 mW | 0.84 mW | 1.18 mW | extracted array, met (the row holds typical) |
+| comparator_delay (comparator_delay.delay_ns) | <= 3 ns | 1.53 | 2.47 | 1.22 | extracted array, met, no wrong decision |
+| array_delay (the same bench, `signoff/flash.toml`) | <= 3 ns | 1.54 | 2.47 | 1.22 | extracted array, met, no wrong decision; DRC clean, LVS matched, 34472 um^2, planted layout fault caught by LVS |
+| threshold_residual (sigma of 30 samples) | <= 3 mV | 1.07 mV | | | extracted array, met (mean 2.55 mV) |
+| comparator_offset (raw, sigma of 30 samples; reported) | | 3.19 mV | | | extracted array (each finger drawn as its own device: see below); 5 mV aimed for (design review R10) |
+| ladder_tap_error (sigma of 30 samples; reported) | | 0.13 mV | | | extracted array |
+| ota_dc_gain (ota_loop.dc_gain_db) | >= 55 dB | 65.0 | 66.7 | 61.8 | schematic, met, 2 dB over at every corner and crossing |
+| ota_phase_margin (ota_loop.pm_deg) | >= 60 deg | 69.1 | 68.3 | 65.2 | schematic, met, 3 deg over at every corner and crossing |
+| cmfb_phase_margin (ota_cmfb.cm_pm_deg) | >= 45 deg | 108.2 | 101.5 | 111.0 | schematic, met |
+| ota_startup (ota_startup.settle_us) | <= 2 us | 0.52 | 0.89 | 0.68 | schematic, met |
 | sndr, dem_offset_drop, model_agreement, stretch rows | | | | | model not built (pending) |
 | logic_bench, logic_reset, flow rows | | | | | not built (pending) |
 
-The comparator rows and array_delay come from the slice whose latch was resized for raw offset
-(design review R10), in runs of 2026-12-21: `signoff sim signoff/paudem.toml
-comparator_threshold --corner typical --samples 30` (threshold_residual, comparator_offset,
-ladder_tap_error; schematic), `signoff sim signoff/paudem.toml comparator_delay --corner CORNER`
-(schematic, no wrong decision), and `signoff run signoff/flash.toml` (SIGNOFF PASS: DRC clean,
-LVS matched, extraction 34472 um^2 and 5452 fF of wiring, array_delay at the three corners with
-no wrong decision, the planted layout fault caught by LVS). The delay runs also print: the held
-gates fall by up to 526 / 462 / 593 mV in evaluation (as before the resize) and regenerate at
-1 mV in 1.06 / 1.46 / 1.03 ns (typical / slow_cold / fast_hot; extracted 1.63 / 2.35 / 1.30 ns);
-slice power 5.7 / 4.3 / 7.9 uW (schematic). Printed by the CI run of commit 7e1b8e1: smallest
-OTA saturation margin 110 / 121 / 78 mV; slice 8's threshold moves -12.8 mV for +25 mV of y2
-common mode in mismatch sample 1. The crossings (slow and hot, fast and hot at 1.08 V, passives
-against transistors) are in `doc/sweeps.rst` (`make crossings`; not rerun with the resized
-latch).
+Also printed by that run: the held gates fall by up to 397 / 551 / 467 mV in evaluation and
+regenerate at 1 mV in 1.63 / 2.35 / 1.30 ns (typical / slow_cold / fast_hot, extracted); slice
+power 11.9 / 9.4 / 15.9 uW (extracted); smallest OTA saturation margin 110 / 121 / 78 mV; slice
+8's threshold moves -15.1 mV on average for +25 mV of y2 common mode; the modulator's on-die
+REFP - REFN 0.799 V at each corner. The offset and residual on the extracted array are not the
+schematic's: Magic extracts each finger of the input devices (four of 3.5 um) and of the latch
+NMOS (six of 2 um) as its own device, and the kit draws its length spread (2 nm) for each device
+whatever its size, so the extracted array's modelled offset is smaller than that of the same
+devices drawn whole.
 
-The last modulator figures are those of the design before this change (commit 69302c9, CI run of
-2026-12-21): tracking 4.78 % FS at typical, 7 codes at every corner, 0.91 mW.
+The raw offset aimed for in design review R10 (5 mV) was met on the schematic before the array
+was drawn into the top: 4.96 mV at slice 8, with threshold_residual 0.47 mV (`signoff sim
+signoff/paudem.toml comparator_threshold --corner typical --samples 30`, commit a2d42a2 with the
+flash schematic, 2026-12-21). The crossings (slow and hot, fast and hot at 1.08 V, passives
+against transistors) are in `doc/sweeps.rst`: the OTA rows and comparator_delay on the extracted
+array hold at all four.
 
 ![codes against input, typical](doc/modulator_typical.png)
 
 The plot (generated by `doc/plot_modulator.py`) shows the code level v[n], the input two clocks
-earlier and the 8-sample mean of the codes over the measured clocks, from the schematic of commit
-69302c9 at typical.
+earlier and the 8-sample mean of the codes over the measured clocks, from the modulator run at
+typical in the CI run named above (extracted flash array).
 
 ## Commands
 
 The main job, the modulator at typical (prints its power, on-die REFP - REFN, the tracking error
-and the codes seen, in about 25 minutes; the per-clock table is left in the run folder as
+and the codes seen, in about 45 minutes; the per-clock table is left in the run folder as
 `modulator.txt`):
 
     make main
@@ -107,14 +108,15 @@ sweeps outside CI (`doc/sweeps.rst` has their results).
 
 ## Run time of the modulator bench (design review R8, R9)
 
-The 288-clock modulator run is the longest. With the design of commit 69302c9 the three runs took
-1633 s (typical), 1593 s (slow_cold) and 1550 s (fast_hot) in a clean-clone CI run of commit
-ba9d7bb (5.4 to 5.7 s a clock, 8 runs sharing 8 cores), and the bench's `minutes` was set to 41.
-With the resized comparator slice and the OTA of this commit, all three runs were stopped by that
-limit (41 minutes, more than 8.5 s a clock) in the CI run of commit 7e1b8e1, whose spec check took
-2928 s; the cause is not profiled yet (design review R9). A modulator run with the extracted
-array in place of the flash schematic, at typical on an earlier layout, had not finished after
-40 minutes either, when it was stopped. The other benches take 1 to 8 minutes a run.
+The 288-clock modulator run is the longest. In the CI run named under Results, with the extracted
+array in the deck, the three runs took 2752 s (typical), 2608 s (slow_cold) and 2704 s
+(fast_hot), 9.1 to 9.6 s a clock over the 288 clocks and the start-up, eight runs sharing 8
+cores, with no "timestep too small"; the spec check of `signoff/paudem.toml` took 3627 s and the whole of CI 4255 s. The bench's `minutes` is 69, 1.5 times the
+slowest of those runs (it was 65 in that run, from scratch runs). The extracted array costs about
+1.7 times the schematic flash's time a step: Magic extracts each finger as a device and the two
+dummy slices are simulated too, 1120 MOS in the array (a 32-clock run at typical: 330 s
+extracted, 196 s with the flash schematic). The 30-sample threshold run takes about 10 minutes a
+sample on the extracted array in CI; the other benches take 1 to 15 minutes a run.
 
 ## Tools
 
