@@ -9,9 +9,7 @@
 * (the held gates on their inputs, the latch reset), high from 0.3 to 3.4 ns (an evaluation,
 * which leaves the common source nodes low), low for a 34.7 ns reset (the source nodes rise by
 * leakage as they do between two decisions, which sets the gates' kick at slow_cold), and
-* rises again at about 38.1 ns; the run ends at 41 ns. (An operating point with clkc high
-* leaves the held gates floating, and with the larger slice the solver often needed its
-* transient fall-back, up to 13 minutes a sample at slow_cold.) Each decision gives
+* rises again at about 38.1 ns; the run ends at 41 ns. Each decision gives
 *   - its sign: the latch's state at the end (op low = y2 above the trip point at r = 0);
 *   - a value for interpolation: the latch's differential (on - op, sign-corrected for r)
 *     when its common mode has fallen to 0.6 vdd, early in the regeneration, where it is

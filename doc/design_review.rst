@@ -159,8 +159,8 @@ the covering bench or run stands in ``signoff/pending``.
        their lowest in evaluation (a figure that includes the regeneration's own coupling). With
        the latch of R10 (runs named under R12) the gates fall by no more (526 / 462 / 593 mV,
        schematic), and regeneration at 1 mV takes 1.06 / 1.46 / 1.03 ns on the schematic and
-       1.63 / 2.35 / 1.30 ns extracted. In the clean-clone CI run of commit c1a8809 (extracted array): falls of up to 397 / 551 /
-       467 mV, regeneration at 1 mV in 1.63 / 2.35 / 1.30 ns. Still not met: the gates fall by up
+       1.63 / 2.35 / 1.30 ns extracted. In the clean-clone CI run of commit c1a8809 (extracted
+       array): falls of up to 397 / 551 / 467 mV, regeneration at 1 mV in 1.63 / 2.35 / 1.30 ns. Still not met: the gates fall by up
        to 0.55 V. comparator_delay on the extracted array holds at the four crossings
        (``doc/sweeps.rst``, slow_cold_bcs 2.74 ns), which the latch before R10 failed.
      - ``comparator_delay`` prints ``gate_drop_mv`` and ``regen_1mv_ns`` at the three corners in

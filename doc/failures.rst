@@ -250,7 +250,7 @@ Flash layout
   schematic the same 32 clocks took 330 s: about as many iterations (19974), 5368 equations, and
   1.7 times the device evaluation a step, since Magic extracts each finger as a device and the
   two dummy slices are simulated too (1120 MOS in the extracted array). Fix: the bench's minutes
-  from the extracted runs (65).
+  from the extracted runs (69, 1.5 times the slowest of the CI run of commit c1a8809).
 - **Comparator resize for raw offset and the held gates' kick** (schematic, slice 8, typical,
   scratch runs of `comparator_threshold` with one device shifted by 10 mV, 2026-12-21):
   - Wider input TGs (2.5 um, with 9.4 um inputs) left slice 8 7.5 mV off in both DEM states, and

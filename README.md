@@ -43,8 +43,8 @@ c1a8809 on 2026-12-21 (8 cores, no other job on the machine), which runs `signof
 signoff/paudem.toml` and then `signoff run signoff/flash.toml`; reports in
 `build/signoff/paudem/report.json` and `build/signoff/flash/report.json`. That run passed (exit 0,
 4255 s): SIGNOFF OPEN for `signoff/paudem.toml` (everything that failed is on the pending list),
-SIGNOFF PASS for `signoff/flash.toml`. The flash array (eight slices, their DEM gates and the ladder) is simulated from its
-extraction (capacitance only) in every comparator and modulator run; the OTAs, integrators and
+SIGNOFF PASS for `signoff/flash.toml`. The flash array (eight slices, their DEM gates and the
+ladder) is simulated from its extraction (capacitance only) in every comparator and modulator run; the OTAs, integrators and
 DACs are schematic with junction areas. No figure comes from the model, which is not built yet.
 
 | row (figure) | limit | typical | slow_cold | fast_hot | source, status |
@@ -76,8 +76,8 @@ devices drawn whole.
 
 The raw offset aimed for in design review R10 (5 mV) was met on the schematic before the array
 was drawn into the top: 4.96 mV at slice 8, with threshold_residual 0.47 mV (`signoff sim
-signoff/paudem.toml comparator_threshold --corner typical --samples 30`, commit a2d42a2 with the
-flash schematic, 2026-12-21). The crossings (slow and hot, fast and hot at 1.08 V, passives
+signoff/paudem.toml comparator_threshold --corner typical --samples 30`, branch commit c7d33c1
+with the flash schematic, 2026-12-21). The crossings (slow and hot, fast and hot at 1.08 V, passives
 against transistors) are in `doc/sweeps.rst`: the OTA rows and comparator_delay on the extracted
 array hold at all four.
 
@@ -111,7 +111,8 @@ sweeps outside CI (`doc/sweeps.rst` has their results).
 The 288-clock modulator run is the longest. In the CI run named under Results, with the extracted
 array in the deck, the three runs took 2752 s (typical), 2608 s (slow_cold) and 2704 s
 (fast_hot), 9.1 to 9.6 s a clock over the 288 clocks and the start-up, eight runs sharing 8
-cores, with no "timestep too small"; the spec check of `signoff/paudem.toml` took 3627 s and the whole of CI 4255 s. The bench's `minutes` is 69, 1.5 times the
+cores, with no "timestep too small"; the spec check of `signoff/paudem.toml` took 3627 s and
+the whole of CI 4255 s. The bench's `minutes` is 69, 1.5 times the
 slowest of those runs (it was 65 in that run, from scratch runs). The extracted array costs about
 1.7 times the schematic flash's time a step: Magic extracts each finger as a device and the two
 dummy slices are simulated too, 1120 MOS in the array (a 32-clock run at typical: 330 s
