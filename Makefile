@@ -6,6 +6,7 @@
 #   make gds                               the flash array's layout, build/gds/flash.gds
 #   make pilot                             the timed 32-clock modulator pilot at slow_cold
 #   make rtl                               the Icarus model of the DEM generator
+#   make logic                             the DEM generator's self-checking bench and reset test
 #   make sweeps, make crossings            the design review's runs and the crossings, outside CI
 
 SHELL := /bin/bash
@@ -16,7 +17,7 @@ BENCH ?= modulator
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: main sim check test signoff rtl gds pilot sweeps crossings clean
+.PHONY: main sim check test signoff rtl logic gds pilot sweeps crossings clean
 
 main: rtl
 	signoff sim $(CONFIG) modulator --corner typical
@@ -44,6 +45,10 @@ rtl: build/rtl/dem_gen.vvp
 build/rtl/dem_gen.vvp: rtl/dem_gen.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# the bench compiles the RTL with its testbenches itself
+logic:
+	signoff sim $(CONFIG) dem_logic --corner typical
 
 # The flash array drawn from the kit's PCells (KLayout's Python).
 gds: build/gds/flash.gds
