@@ -105,6 +105,10 @@ Clock generator, DEM generator and DAC
   initialised rst_n to 0 in its declaration, which makes no edge for the asynchronous reset; the
   RTL was right. Fix: drive rst_n to 0 as an event. The reset test still to be written must do
   the same.
+- **The first cut of the reset test read 12 unknown outputs on the correct RTL.** Cause: Icarus
+  13's ``$isunknown`` returns 1 for a known vector shifted by a variable amount (``r >> i``), which
+  the test used to pick each output bit. Fix: each bit compared with 0 and with 1 (``!==``); the
+  test now reads 0, and 8 or 4 with the LFSR's or the code's reset taken out.
 
 Modulator bench
 ---------------

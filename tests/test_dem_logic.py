@@ -25,6 +25,7 @@ BUGS = {
     "state_not_reset": ("if (!rst_n) state <= SEED;", "if (1'b0) state <= SEED;"),
     "slices_equal": (R_OUT, "assign r = {8{state[0]}};"),
     "slices_biased": (R_OUT, "assign r = state[LEAP-1:0] | state[2*LEAP-1:LEAP];"),
+    "seed_zero": ("SEED = 23'h5A3C96;", "SEED = 23'h000000;"),
 }
 
 
@@ -139,6 +140,16 @@ def test_biased_slices_are_caught_by_their_means(runs):
     # each bit the OR of two: ones three quarters of the time
     checks = failed_checks(runs["slices_biased"])
     assert checks["mean"] == 8
+
+
+def test_zero_seed_is_caught_by_every_sequence_check(runs):
+    # the register stays at zero: 2^16 states seen, all but the first again; every slice the
+    # same constant, so every pair agrees at every shift (28 pairs, 65 shifts)
+    checks = failed_checks(runs["seed_zero"])
+    assert checks["repeat"] == 65535
+    assert checks["copy"] == 28 * 65
+    assert checks["mean"] == 8
+    assert checks["r"] > 0
 
 
 def no_figure(result):
