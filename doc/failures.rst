@@ -108,7 +108,7 @@ Clock generator, DEM generator and DAC
 - **The first cut of the reset test read 12 unknown outputs on the correct RTL.** Cause: Icarus
   13's ``$isunknown`` returns 1 for a known vector shifted by a variable amount (``r >> i``), which
   the test used to pick each output bit. Fix: each bit compared with 0 and with 1 (``!==``); the
-  test now reads 0, and 8 or 4 with the LFSR's or the code's reset taken out.
+  test now reads 0, and 8 with the LFSR's reset taken out, 4 with the code's made synchronous.
 
 Modulator bench
 ---------------
