@@ -6,6 +6,7 @@
 #   make gds                               the flash array's layout, build/gds/flash.gds
 #   make pilot                             the timed 32-clock modulator pilot at slow_cold
 #   make rtl                               the Icarus model of the DEM generator
+#   make flow                              the DEM generator through the stock ORFS flow, build/flow/dem_flow
 #   make sweeps, make crossings            the design review's runs and the crossings, outside CI
 
 SHELL := /bin/bash
@@ -16,7 +17,7 @@ BENCH ?= modulator
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: main sim check test signoff rtl gds pilot sweeps crossings clean
+.PHONY: main sim check test signoff rtl flow gds pilot sweeps crossings clean
 
 main: rtl
 	signoff sim $(CONFIG) modulator --corner typical
@@ -44,6 +45,11 @@ rtl: build/rtl/dem_gen.vvp
 build/rtl/dem_gen.vvp: rtl/dem_gen.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# The DEM generator through the stock ORFS flow on ihp-sg13g2 (flow/dem_flow.py): violations and
+# the worst slack of the slow and fast corners.
+flow:
+	$(PYTHON) flow/dem_flow.py
 
 # The flash array drawn from the kit's PCells (KLayout's Python).
 gds: build/gds/flash.gds
