@@ -7,6 +7,7 @@
 #   make pilot                             the timed 32-clock modulator pilot at slow_cold
 #   make rtl                               the Icarus model of the DEM generator
 #   make logic                             the DEM generator's self-checking bench and reset test
+#   make flow                              the DEM generator through the stock ORFS flow, build/flow/dem_flow
 #   make sweeps, make crossings            the design review's runs and the crossings, outside CI
 
 SHELL := /bin/bash
@@ -17,7 +18,7 @@ BENCH ?= modulator
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: main sim check test signoff rtl logic gds pilot sweeps crossings clean
+.PHONY: main sim check test signoff rtl logic flow gds pilot sweeps crossings clean
 
 main: rtl
 	signoff sim $(CONFIG) modulator --corner typical
@@ -49,6 +50,11 @@ build/rtl/dem_gen.vvp: rtl/dem_gen.sv
 # the bench compiles the RTL with its testbenches itself
 logic:
 	signoff sim $(CONFIG) dem_logic --corner typical
+
+# The DEM generator through the stock ORFS flow on ihp-sg13g2 (flow/dem_flow.py): violations and
+# the worst slack of the slow and fast corners.
+flow:
+	$(PYTHON) flow/dem_flow.py
 
 # The flash array drawn from the kit's PCells (KLayout's Python).
 gds: build/gds/flash.gds
