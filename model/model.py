@@ -121,8 +121,6 @@ def run(params_file, build_dir, log=None, **plusargs):
     """Run the model; return its codes as an int array. plusargs: n, skip, amp, fin_bin, dc, dem,
     scale, seed_noise, seed_dem, burst_start, burst_len, burst_amp."""
     vvp = build(build_dir)
-    if not Path(params_file).is_file():
-        raise ModelError(f"no params file {params_file}")
     fd, out = tempfile.mkstemp(suffix=".codes", dir=build_dir)
     os.close(fd)
     try:
@@ -130,7 +128,7 @@ def run(params_file, build_dir, log=None, **plusargs):
         args += [f"+{k}={v}" for k, v in plusargs.items()]
         res = subprocess.run(args, capture_output=True, text=True)
         text = res.stdout + res.stderr
-        if res.returncode != 0 or "FATAL" in text or "fatal" in text.lower():
+        if res.returncode != 0 or any(l.startswith("FATAL") for l in text.splitlines()):
             raise ModelError("model run failed:\n" + text)
         if log is not None:
             log.extend(text.splitlines())
@@ -166,45 +164,43 @@ def power_spectrum(x):
     return spec
 
 
-def _lobe(k, nbins):
-    return [j for j in range(k - LOBE, k + LOBE + 1) if 0 <= j < nbins]
-
-
 def figures_from_spectrum(spec, n, fin_bin, band_bin):
-    """sndr_db, sfdr_db and the powers from a power spectrum of an n-sample record."""
-    band = np.arange(0, band_bin + 1)
-    signal_bins = set(_lobe(fin_bin, len(spec)))
-    dc_bins = set(range(0, LOBE + 1))
-    noise_bins = [k for k in band if k not in signal_bins and k not in dc_bins]
+    """sndr_db, sfdr_db and the powers from a power spectrum of an n-sample record. Signal: the
+    tone's bin +-2 (Hann main lobe); noise: every other bin of the band but DC's (0 to 2); a spur:
+    the power in +-1 bin (a coherent tone's whole lobe) around any other in-band bin."""
+    signal_bins = set(range(fin_bin - LOBE, fin_bin + LOBE + 1))
+    noise_bins = np.array([k for k in range(LOBE + 1, band_bin + 1) if k not in signal_bins])
     signal = float(np.sum(spec[sorted(signal_bins)]))
     noise = float(np.sum(spec[noise_bins]))
-    # spurs: each harmonic's lobe in the band (aliased), and every other in-band bin's lobe
-    spurs = {}
+    inside = np.zeros(len(spec))
+    inside[noise_bins] = spec[noise_bins]
+    spurs = inside[noise_bins - 1] + inside[noise_bins] + inside[noise_bins + 1]
+    worst = int(noise_bins[np.argmax(spurs)])
+    harmonics = {}
     for h in range(2, HARMONICS + 1):
         k = (h * fin_bin) % n
-        k = min(k, n - k)
-        if k <= band_bin and k not in signal_bins and k not in dc_bins:
-            spurs[f"h{h}"] = float(np.sum(spec[[j for j in _lobe(k, len(spec)) if j not in dc_bins]]))
-    other = [k for k in noise_bins]
-    lobes = [float(np.sum(spec[[j for j in _lobe(k, len(spec)) if j in other]])) for k in other]
-    worst_other = max(lobes) if lobes else 0.0
-    worst = max(list(spurs.values()) + [worst_other])
+        k = min(k, n - k)                 # aliased
+        if k in noise_bins:
+            harmonics[h] = float(inside[k - 1] + inside[k] + inside[k + 1])
     return {
         "sndr_db": 10 * math.log10(signal / noise),
-        "sfdr_db": 10 * math.log10(signal / worst) if worst > 0 else math.inf,
+        "sfdr_db": 10 * math.log10(signal / float(np.max(spurs))),
         "signal_power": signal,
         "noise_power": noise,
-        "worst_spur_power": worst,
-        "harmonic_powers": spurs,
+        "worst_spur_bin": worst,
+        "harmonic_powers": harmonics,
     }
 
 
-def spectrum_figures(codes, fs=16e6, osr=32, levels=9, fin_bin=FIN_BIN):
-    """Spectrum figures of one record of codes (already past start-up), Hann window."""
-    x = to_volts(codes, levels)
+def signal_figures(x, osr=32, fin_bin=FIN_BIN):
+    """Spectrum figures of one record of a signal (already past start-up), Hann window."""
     n = len(x)
-    band_bin = int(n / (2 * osr))        # fs / (2 osr) in bins
-    return figures_from_spectrum(power_spectrum(x), n, fin_bin, band_bin)
+    return figures_from_spectrum(power_spectrum(x), n, fin_bin, n // (2 * osr))
+
+
+def spectrum_figures(codes, osr=32, levels=9, fin_bin=FIN_BIN):
+    """Spectrum figures of one record of codes (already past start-up), in units of full scale."""
+    return signal_figures(to_volts(codes, levels), osr, fin_bin)
 
 
 def _one(params_file, build_dir, seed_pair, plusargs):
@@ -222,7 +218,7 @@ def averaged(params_file, build_dir, seeds=SEEDS, n=N_FFT, skip=SKIP, fin_bin=FI
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         records = list(pool.map(lambda s: _one(params_file, build_dir, s, args), seeds))
     spec = np.mean([power_spectrum(to_volts(c, levels)) for c in records], axis=0)
-    out = figures_from_spectrum(spec, n, fin_bin, int(n / (2 * osr)))
+    out = figures_from_spectrum(spec, n, fin_bin, n // (2 * int(osr)))
     out["seeds"] = len(seeds)
     return out
 
