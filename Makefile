@@ -7,6 +7,8 @@
 #   make pilot                             the timed 32-clock modulator pilot at slow_cold
 #   make rtl                               the Icarus model of the DEM generator
 #   make sweeps, make crossings            the design review's runs and the crossings, outside CI
+#   make model-sweeps MODEL_PARAMS=FILE    the model's level, DEM-drop and overload sweeps, outside CI
+#   make model-plots MODEL_PARAMS=FILE     the model's plots in doc/
 
 SHELL := /bin/bash
 CONFIG := signoff/paudem.toml
@@ -16,7 +18,7 @@ BENCH ?= modulator
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: main sim check test signoff rtl gds pilot sweeps crossings clean
+.PHONY: main sim check test signoff rtl gds pilot sweeps crossings model-sweeps model-plots clean
 
 main: rtl
 	signoff sim $(CONFIG) modulator --corner typical
@@ -75,6 +77,26 @@ CROSSINGS := slow_hot,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 crossings: rtl
 	signoff sim sweeps/crossings.toml ota_loop ota_cmfb ota_startup comparator_delay \
 	  --corner $(CROSSINGS) -j 2 --out build/sweeps/crossings
+
+# The real-number model's sweeps (design review R2, R7, R13), outside CI. MODEL_PARAMS: a params
+# file from a block run; by default the ideal loop with drawn offsets (raw sigma 5 mV), 0.6 V
+# swings and 100 uV of input noise a sample.
+MODEL_DIR := build/model-sweeps
+MODEL_PARAMS ?= $(MODEL_DIR)/synthetic.params
+
+$(MODEL_DIR)/synthetic.params: model/ideal.params model/model.py
+	@mkdir -p $(@D)
+	$(PYTHON) model/model.py synthetic $< $@ 5e-3 0.6 100e-6
+
+model-sweeps: $(MODEL_PARAMS)
+	@mkdir -p $(MODEL_DIR)
+	set -o pipefail; $(PYTHON) model/sweeps.py level $(MODEL_PARAMS) $(MODEL_DIR) | tee $(MODEL_DIR)/level.txt
+	set -o pipefail; $(PYTHON) model/sweeps.py drop $(MODEL_PARAMS) $(MODEL_DIR) | tee $(MODEL_DIR)/drop.txt
+	set -o pipefail; $(PYTHON) model/sweeps.py overload $(MODEL_PARAMS) $(MODEL_DIR) | tee $(MODEL_DIR)/overload.txt
+
+model-plots: $(MODEL_PARAMS)
+	$(PYTHON) doc/plot_model.py spectrum $(MODEL_PARAMS) $(MODEL_DIR) doc/model_spectrum.png
+	$(PYTHON) doc/plot_model.py level $(MODEL_DIR)/level.txt doc/model_sndr_level.png
 
 clean:
 	rm -rf build

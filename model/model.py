@@ -3,6 +3,7 @@
     python3 model/model.py figures PARAMS BUILD_DIR
     python3 model/model.py mean_code PARAMS BUILD_DIR [DC]
     python3 model/model.py ideal_params [LEVELS] > FILE
+    python3 model/model.py synthetic BASE OUT [RAW_SIGMA [SWING [SIGMA_IN]]]
 """
 import math
 import os
@@ -78,10 +79,12 @@ def ideal_params(levels=9):
         "sigma_in 0             # input-referred noise, V rms a sample",
     ]
     lsb = vref / nk                     # y2 between thresholds, quantizer gain 2
+    lines += ["# slice k: ladder tap, trip points with r_k = 0 and 1 (V of y2), delay (s)"]
     for k in range(1, nk + 1):
         tap = (2 * k - levels) * lsb / 2
         lines += [f"tap{k} {tap:.6g}", f"trip0_{k} {tap:.6g}", f"trip1_{k} {tap:.6g}",
                   f"delay{k} 0"]
+    lines += ["# DAC units, p and n sides (F): c1 for integrator 1, c2 for integrator 2"]
     for k in range(1, nk + 1):
         c1 = 1e-12 / nk                 # cs1 / (levels - 1): full scale vref
         c2 = 0.5e-12 / nk               # cs2 / 2: f = 1/2
@@ -97,7 +100,41 @@ def write_params(base, out, **changes):
             raise ModelError(f"{base}: no parameter {name!r}")
     values.update(changes)
     text = f"# made by model/model.py write_params from {base}\n"
-    text += "".join(f"{k} {v!r}\n" for k, v in values.items())
+    text += "".join(f"{k} {float(v)!r}\n" for k, v in values.items())
+    Path(out).write_text(text)
+    return out
+
+
+def offsets_of(params_file):
+    """Each slice's raw offset (trip0 - trip1) / 2 and residual (trip0 + trip1) / 2 - tap."""
+    p = read_params(params_file)
+    nk = int(p["levels"]) - 1
+    raw = np.array([(p[f"trip0_{k}"] - p[f"trip1_{k}"]) / 2 for k in range(1, nk + 1)])
+    res = np.array([(p[f"trip0_{k}"] + p[f"trip1_{k}"]) / 2 - p[f"tap{k}"] for k in range(1, nk + 1)])
+    return raw, res
+
+
+def raw_sigma(params_file):
+    """RMS of the slices' raw offsets."""
+    raw, _ = offsets_of(params_file)
+    return float(np.sqrt(np.mean(raw ** 2)))
+
+
+def synthetic(base, out, raw_sigma=5e-3, residual_sigma=1e-3, seed=1, **changes):
+    """A params file with drawn comparator offsets (NumPy generator, fixed seed): trip0 and trip1 at
+    tap + residual +- raw."""
+    p = read_params(base)
+    rng = np.random.default_rng(seed)
+    nk = int(p["levels"]) - 1
+    raw = rng.normal(0.0, raw_sigma, nk)
+    res = rng.normal(0.0, residual_sigma, nk)
+    for k in range(1, nk + 1):
+        changes[f"trip0_{k}"] = p[f"tap{k}"] + res[k - 1] + raw[k - 1]
+        changes[f"trip1_{k}"] = p[f"tap{k}"] + res[k - 1] - raw[k - 1]
+    write_params(base, out, **changes)
+    text = Path(out).read_text().replace(
+        "write_params", f"synthetic (raw sigma {raw_sigma:g} V, residual sigma "
+        f"{residual_sigma:g} V, seed {seed}{''.join(f', {k} {v:g}' for k, v in changes.items() if not k.startswith('trip'))})", 1)
     Path(out).write_text(text)
     return out
 
@@ -261,6 +298,12 @@ def mean_code(params_file, build_dir, dc, clocks=256, start=32, seed_noise=1, se
 def main(argv):
     if len(argv) >= 1 and argv[0] == "ideal_params":
         sys.stdout.write(ideal_params(int(argv[1]) if len(argv) > 1 else 9))
+        return 0
+    if len(argv) >= 3 and argv[0] == "synthetic":
+        extra = {"swing1": float(argv[4]), "swing2": float(argv[4])} if len(argv) > 4 else {}
+        if len(argv) > 5:
+            extra["sigma_in"] = float(argv[5])
+        synthetic(argv[1], argv[2], raw_sigma=float(argv[3]) if len(argv) > 3 else 5e-3, **extra)
         return 0
     if len(argv) >= 3 and argv[0] == "figures":
         for name, value in figures(argv[1], argv[2]).items():

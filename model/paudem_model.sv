@@ -1,5 +1,4 @@
-// PAUDEM real-number loop model: two delaying SC integrators, an (levels-1)-comparator flash with
-// comparator-offset DEM, two capacitor DACs, in charge form. Parameters from +params=FILE.
+// paudem loop, real-number model
 
 `timescale 1ns / 1ps
 
