@@ -9,9 +9,9 @@
 * from a bridge: nothing in the IP reads them.
 *
 * Timing: r steps when p2 falls (61 ns in the cycle) and must settle before
-* clkc rises in the next cycle (64.5 ns). Every bridge and the co-simulation have 0.1 ns delays and
-* edges set here (XSPICE defaults them to 1 ns), so r's settling is the drivers' own: the input
-* bridge 0.1 ns, d_cosim 0.1 ns, the output bridge's 0.1 ns ramp, then sg13g2_buf_4 into the slices.
+* clkc rises in the next cycle (64.5 ns). The bridges have 0.1 ns delays and edges set here
+* (XSPICE defaults them to 1 ns); d_cosim's output delay is the routed block's, p2's fall to r at
+* the slow corner with the 5 % derate (0.83 ns, dem_flow); then sg13g2_buf_4 into the slices.
 *
 * Bit order: d_cosim maps a Verilog vector most significant bit first, module ports in order:
 * inputs clk, rst_n, d[8:1]; outputs r[8:1], code[3:0].
@@ -27,10 +27,10 @@ ain [p2 rst_n d8 d7 d6 d5 d4 d3 d2 d1]
 + [dclk drst dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1] dem_adc
 .model dem_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
 
-* The logic: Icarus through ngspice's ivlng shim; the output delay is 0.1 ns (default 1 ns).
+* The logic: Icarus through ngspice's ivlng shim, with the routed delay.
 adem [dclk drst dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1]
 + [dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dc3 dc2 dc1 dc0] dem_vvp
-.model dem_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dem_gen.vvp"] delay=0.1n
+.model dem_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dem_gen.vvp"] delay=0.83n
 
 * Digital to analog: rail-to-rail ramps of 0.1 ns into the drivers' inputs. The complement is taken
 * in the digital domain, so r and rb pass through equal drivers and cross together.

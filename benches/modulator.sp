@@ -16,6 +16,8 @@ PAUDEM modulator: whole top on transistors, DEM generator co-simulated, -6 dBFS 
 .param fin=125k
 * input and OTA1 common mode shift (make sweeps)
 .param vcm_shift=0
+* differential DC input added to the sine (agreement)
+.param vdc=0
 
 * ---- supplies and references: ramp from 0 together, no forced operating point ----
 .param tramp=150n
@@ -40,8 +42,8 @@ ib2 ibias2 0 10u
 rib2 ibias2 0 10meg
 
 * ---- input: differential sine about vcm behind 100 ohm a side ----
-vinp inp_src vcm_src sin(0 {amp/2} {fin})
-vinn inn_src vcm_src sin(0 {-amp/2} {fin})
+vinp inp_src vcm_src sin({vdc/2} {amp/2} {fin})
+vinn inn_src vcm_src sin({-vdc/2} {-amp/2} {fin})
 rinp inp_src inp 100
 rinn inn_src inn 100
 
