@@ -75,11 +75,16 @@ pilot: rtl
 # R4: each OTA's bias at -10 % and +10 %, at the two extreme corners.
 # R6: the modulator with VCM (input and OTA1 common mode) 25 mV high, at slow_cold.
 # R7: the modulator at -3 dBFS and 0 dBFS (0.566 V and 0.8 V peak) at slow_cold.
+# R2, R7, R13: the model bench at every corner and sample, then the model's sweeps and plots on
+# the run with the lowest SNDR.
 sweeps: rtl
 	signoff sim $(CONFIG) ota_loop --corner slow_cold --at ibias=9u,11u --out build/sweeps/ibias_slow_cold
 	signoff sim $(CONFIG) ota_loop --corner fast_hot --at ibias=9u,11u --out build/sweeps/ibias_fast_hot
 	signoff sim $(CONFIG) modulator --corner slow_cold --at vcm_shift=0.025 --out build/sweeps/vcm_shift
 	signoff sim $(CONFIG) modulator --corner slow_cold --at amp=0.566,0.8 --out build/sweeps/overload
+	signoff sim $(CONFIG) model --corner typical,slow_cold,fast_hot --samples 3 -j 3 --out build/sweeps/model
+	$(MAKE) model-sweeps model-plots \
+	  MODEL_PARAMS=$$($(PYTHON) model/sweeps.py worst build/sweeps/model/spec/model/*)
 
 # The crossings of the specification's ranges (sweeps/crossings.toml): slow and hot, fast and hot
 # at the lowest supply, slow transistors with fast passives, fast transistors

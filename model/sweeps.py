@@ -3,6 +3,8 @@
     python3 model/sweeps.py level PARAMS BUILD_DIR [SEEDS]     SNDR against input level
     python3 model/sweeps.py drop PARAMS BUILD_DIR [SEEDS]      DEM drop against raw offset sigma
     python3 model/sweeps.py overload PARAMS BUILD_DIR          recovery after a +3 dBFS burst
+    python3 model/sweeps.py worst RUN_FOLDER...                the model bench run with the lowest
+                                                               SNDR: its params file
 """
 import sys
 from pathlib import Path
@@ -84,7 +86,25 @@ def overload(params_file, build_dir):
     return recovery
 
 
+def worst(folders):
+    """The params file of the model bench run (signoff run folder) with the lowest sndr_db."""
+    found = []
+    for folder in folders:
+        log = Path(folder) / "command.log"
+        values = [l.split("=")[1] for l in log.read_text().splitlines()
+                  if l.startswith("sndr_db = ")] if log.is_file() else []
+        if len(values) != 1:
+            sys.exit(f"{folder}: no single sndr_db in its command.log")
+        found.append((float(values[0]), Path(folder) / "model.params"))
+    if not found:
+        sys.exit("worst: no run folders")
+    return min(found)[1]
+
+
 def main(argv):
+    if len(argv) >= 2 and argv[0] == "worst":
+        print(worst(argv[1:]))
+        return
     if len(argv) < 3 or argv[0] not in ("level", "drop", "overload"):
         sys.exit(__doc__)
     seeds = model.SEEDS[:int(argv[3])] if len(argv) > 3 else model.SEEDS

@@ -1,23 +1,6 @@
-// dem_gen: the DEM bit generator and the code adder of the PAUDEM flash quantizer.
-//
-// r[k] drives the twelve crossover gates of comparator slice k (r and its complement, through
-// drivers outside this block). The bits come from one maximal-length Fibonacci LFSR of degree 23,
-// feedback polynomial x^23 + x^18 + 1 (maximal length, from the table of taps in "Efficient Shift
-// Registers, LFSR Counters, and Long Pseudo-Random Sequence Generators", Xilinx application note
-// XAPP 052, table 3; checked primitive: x^(2^23-1) = 1 and neither x^((2^23-1)/47) nor
-// x^((2^23-1)/178481) is 1 modulo the polynomial). Period 2^23 - 1 = 8388607 clocks, against the
-// model's 2^15..2^16-sample runs.
-//
-// Each clock the register steps eight times (a leap-forward LFSR), so the eight youngest state bits
-// s[7:0] are the eight sequence bits made in this clock, and they become r[8:1]. Bit s[i] of one
-// clock equals s[i+8] of the next, so no tap among s[7:0] is a delayed copy of another: slice k sees
-// the m-sequence decimated by 8 (itself a shift of the same m-sequence, since 8 and 2^23 - 1 are
-// coprime) at an offset far from every other slice's.
-//
-// Timing: clk is the p2 phase. r steps on clk's falling edge (61 ns in the
-// cycle) and is settled before the next clkc; code[3:0] (the ones among d[8:1], the thermometer
-// code m = 0..8) is registered on clk's rising edge, while the SR outputs hold the decision.
-// Reset is asynchronous and active low, to a fixed non-zero seed and a zero code.
+// x^23 + x^18 + 1: maximal length ("Efficient Shift Registers, LFSR Counters, and Long
+// Pseudo-Random Sequence Generators", Xilinx application note XAPP 052, table 3), period 2^23 - 1.
+// Eight steps a clock: r[8:1] are the eight bits made in that clock.
 
 `timescale 1ns / 1ps
 
