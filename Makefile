@@ -14,7 +14,7 @@
 
 SHELL := /bin/bash
 CONFIG := signoff/paudem.toml
-BENCHES := comparator_delay comparator_threshold ota_loop ota_cmfb ota_startup modulator
+BENCHES := comparator_delay comparator_threshold ota_loop ota_cmfb ota_startup modulator model agreement
 CORNERS := typical slow_cold fast_hot
 BENCH ?= modulator
 CORNER ?= typical

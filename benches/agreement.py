@@ -53,7 +53,17 @@ def transistor_run(folder):
     if link.is_symlink() or link.exists():
         link.unlink()
     link.symlink_to(vvp)
-    text = text.replace("$ROOT/build/rtl/dem_gen.vvp", "./cosim.vvp")
+    # the bench part inline, its compiled logic by a link in the run folder (ngspice does not
+    # expand $ROOT, which signoff replaces in decks); the flash comes from signoff's netlist
+    cosim = (ROOT / "benches/dem_cosim.spice").read_text()
+    if "$ROOT/build/rtl/dem_gen.vvp" not in cosim:
+        raise BlockError("benches/dem_cosim.spice: no $ROOT/build/rtl/dem_gen.vvp")
+    cosim = cosim.replace("$ROOT/build/rtl/dem_gen.vvp", "./cosim.vvp")
+    for old, new in ((".include benches/dem_cosim.spice\n", cosim + "\n"),
+                     (".include cells/flash.spice\n", "")):
+        if old not in text:
+            raise BlockError(f"benches/modulator.sp: no line {old.strip()!r}")
+        text = text.replace(old, new)
     body = "\n".join(text.splitlines()[1:]).replace(".end\n", "").rstrip()
     if body.endswith(".end"):
         body = body[:-4]

@@ -68,8 +68,9 @@ rclkc clkc_src clkc 200
 rp2 p2_src p2 200
 rp2b p2b_src p2b 200
 
-* ---- DEM generator: reset until the supply is up ----
-vrst rst_src 0 pwl(0 0 {t0 + 50n} 0 {t0 + 50.1n} {vdd})
+* ---- DEM generator: reset as an event once the supply is up (high, low, high: the asynchronous
+*      reset acts on rst_n's fall), released before the first p2 ----
+vrst rst_src 0 pwl(0 0 160n 0 160.1n {vdd} 200n {vdd} 200.1n 0 {t0 + 50n} 0 {t0 + 50.1n} {vdd})
 xrstb rst_n rst_src vdd 0 sg13g2_buf_1
 xdem vdd 0 p2 rst_n d1 d2 d3 d4 d5 d6 d7 d8 r1 r2 r3 r4 r5 r6 r7 r8 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8
 + code0 code1 code2 code3 dem_cosim
@@ -86,7 +87,7 @@ xdut vdd 0 inp inn refp refn reflp refln vcm vcmi ibias1 ibias2
 * rshunt: 1 pS a node, for the supply ramp
 .option reltol=1e-3 klu rshunt=1e12
 .save v(p1e) v(p2) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(inp) v(inn)
-.save v(refp) v(refn) v(r1) v(r8) v(y1p) v(y1n) v(y2p) v(y2n)
+.save v(refp) v(refn) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(y1p) v(y1n) v(y2p) v(y2n)
 .save i(vdd) i(vrefp) i(vrefn) i(vreflp) i(vrefln) i(vvcm) i(vvcmi)
 .save v(vdd_src) v(refp_src) v(refn_src) v(reflp_src) v(refln_src) v(vcm_src) v(vcmi_src)
 .save v(p1e_src) v(p1eb_src) v(p1_src) v(p1b_src) v(clkc_src) v(p2_src) v(p2b_src)
@@ -109,6 +110,17 @@ let ptot = pvdd + pref + pcm + pph1 + pph2
 meas tran p_avg avg ptot from=$&tmeas to=$&tstop
 let power_mw = p_avg * 1000
 echo "power_mw = $&power_mw"
+* the DEM bits step: each r_k crosses vdd / 2 at least 16 times in the measured clocks, or its
+* measure fails and the run is void
+meas tran vdd_end find v(vdd_src) at=$&tstop
+let vhalf = vdd_end / 2
+let nbits = 0
+foreach k 1 2 3 4 5 6 7 8
+  meas tran rstep when v(r$k)=$&vhalf cross=16 from=$&tmeas
+  let nbits = nbits + (rstep gt tmeas)
+  unlet rstep
+end
+echo "dem_bits_stepping = $&nbits"
 * on-die refp - refn
 meas tran refp_avg avg v(refp) from=$&tmeas to=$&tstop
 meas tran refn_avg avg v(refn) from=$&tmeas to=$&tstop

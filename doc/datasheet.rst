@@ -6,12 +6,66 @@ IHP SG13G2 (1.2 V core devices, sg13_lv). It samples at 16 MHz with an oversampl
 (250 kHz band) and targets 64 dB SNDR at -6 dBFS; full scale is 0.8 V differential peak. Its flash
 quantizer uses comparator-offset dynamic element matching (DEM): transmission-gate crossovers swap
 each comparator's inputs and outputs under a pseudo-random bit, so each static offset averages out
-of the threshold.
+of the threshold. Its output is the thermometer code d1..d8; the DEM generator (synthesisable
+SystemVerilog, ``rtl/dem_gen.sv``) makes the DEM bits and registers the code's popcount.
 
-Status: on transistors at schematic level with junction areas, but for the flash array, which is
-drawn and simulated from its extraction (capacitance only) in the comparator and modulator
-benches. The figures and the run that made each are
-in the README's table of results; the real-number model is not built yet.
+Status: every analog block on transistors at schematic level with junction areas, but for the
+flash array (eight slices and the ladder), which is drawn and simulated from its extraction
+(capacitance only) in the comparator, modulator and agreement benches. The DEM generator is
+taken through the kit's stock OpenROAD flow. SNDR, SFDR and the DEM rows come from the
+real-number model with parameters from block runs at the same corner and mismatch sample.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - pin
+     - type
+     - function
+   * - vdd, vss
+     - supply
+     - 1.2 V core supply and ground
+   * - inp, inn
+     - analog in
+     - differential input around vcm; full scale 0.8 V differential peak; sampled on p1e's fall
+   * - refp, refn
+     - analog in
+     - DAC references 1.0 V and 0.2 V (full scale refp - refn), each decoupled on die with
+       4.8 pF; the benches feed each from behind 50 ohm
+   * - reflp, refln
+     - analog in
+     - ladder references 0.9 V and 0.5 V; about 110 uA through the ladder
+   * - vcm
+     - analog in
+     - 0.6 V: input common mode, the first integrator's output common mode, DAC reset level
+   * - vcmi
+     - analog in
+     - 0.25 V: the OTAs' input (summing-node) common mode
+   * - ibias1, ibias2
+     - bias
+     - 10 uA each, drawn out of the pin, for OTA1 and OTA2
+   * - p1e, p1eb, p1, p1b, p2, p2b, clkc
+     - clock in
+     - the phases and complements (timing below), rail to rail
+   * - r1..r8, rb1..rb8
+     - digital in
+     - DEM bit of slice k and its complement; each from its own driver (an sg13g2_buf_4 in the
+       benches, about 8 fF of gates a pin), r and rb crossing together
+   * - d1..d8, db1..db8
+     - digital out
+     - thermometer code (d_k = 1 when y2 is above slice k's threshold) and complements; valid
+       from clkc's rise plus the comparator delay until the next clkc; d_k also drives the DEM
+       generator's input
+   * - y1p, y1n, y2p, y2n
+     - analog out
+     - integrator outputs, for observation only: do not load
+   * - dem_gen: clk, rst_n, d[8:1], r[8:1], code[3:0]
+     - logic
+     - clk is p2; r steps on its fall; code (ones among d) is registered on its rise; rst_n
+       asynchronous, active low, to a fixed non-zero seed
 
 Operating conditions
 --------------------
@@ -59,6 +113,12 @@ load: 1.5 ns of non-overlap between p1 falling and p2 rising and between p2 fall
 rising, p1e leading p1 by 0.3 ns on both edges, each complement switching with its phase. No
 narrower non-overlap, slower edge or weaker driver has been simulated.
 
+The DEM bits must settle between p2's fall and the next clkc: the DEM generator's routed output
+(``dem_flow``, 5 % derate) needs 0.83 ns from p2's fall at the slow corner and 0.35 ns at the fast
+one, inside a 1.6 ns budget at its pins that leaves 0.4 ns for the r / rb drivers, so r and rb
+reach the slices within 2.0 ns. The transistor benches co-simulate the RTL with that 0.83 ns
+delay.
+
 Loop
 ----
 
@@ -80,6 +140,56 @@ sheet mismatch near 0.4 %. With 50 ohm reference sources the ends drop 5.5 mV ea
 t8 - t1 is 340.6 mV at typical and the thresholds follow the taps. Each slice's input gates are
 held (their transmission gates off) while it decides, so a decision puts no kickback on the taps; the taps
 recharge the held gates through about 6 kohm after clkc falls, within the reset.
+
+Loop model
+----------
+
+``model/paudem_model.sv`` is a real-number SystemVerilog model of the loop, run in Icarus
+(``model/model.py`` drives it and computes the spectra). It follows the loop's charge equations:
+each integrator with its OTA's finite gain (the leakage from charge conservation with the summing
+node at -y/A0), linear settling over the 29.7 ns integrating phase with the integrator's measured
+loop unity-gain frequency, and clipping at its measured output swing; eight comparators with
+their measured tap pairs and trip points in both DEM states, the DEM bits from the same LFSR as
+``rtl/dem_gen.sv``; both DACs with every unit's measured p- and n-side capacitance and the on-die
+refp - refn; input-referred noise as seeded white noise. The number of levels, the oversampling
+ratio, the input level and frequency, DEM on or held and the offsets' scale are its parameters.
+
+The model bench (``benches/model.py``) fills the model's parameters from block runs at its
+corner and mismatch sample, in about four minutes:
+
+- each OTA in its integrator (the circuit of ``ota_loop``), nulled for the sample's offset: DC
+  gain and loop unity-gain frequency in the integrating phase, output swing (where the
+  incremental gain has halved), input-referred noise density (``.noise``);
+- the eight comparator slices on the schematic (``cells/comp_slice.spice``, one deck, each on its
+  own y2, one ladder): trip points in both DEM states by a search, the tap pairs, the delay at
+  10 mV overdrive;
+- both DACs and the integrators' capacitors by AC, and on-die refp - refn while the DACs switch.
+
+Noise is an estimate, since ngspice has no periodic noise analysis and its devices are silent in
+transient: kT/C of the first integrator's sampling and DAC capacitors, 4 k T (Cs + Cdac) / Cs^2 a
+sample, and OTA1's ``.noise`` density carried to the input by (Cs + Cdac + Cp) / Cs: its white
+part sampled over the loop's noise bandwidth (pi / 2) fu, its flicker excess in the band spread
+as white noise of the same in-band power. The comparator slices are schematic here, not the
+extracted array: the extracted array's offsets read low (each finger its own device, and the
+kit draws a length spread for each), and the schematic's are larger, so offsets three times the
+schematic's are the harder case.
+
+SNDR and SFDR use a coherent tone at 30.76 kHz (bin 63 of 2^15 samples after 512 start-up
+samples), a Hann window and the 250 kHz band; each SNDR is taken from the in-band noise power
+averaged over eight noise and DEM seed pairs, the same pairs with and without offsets.
+
+DEM generator
+-------------
+
+``rtl/dem_gen.sv``: a degree-23 LFSR (x^23 + x^18 + 1) stepped eight times a clock on p2's fall,
+its eight newest bits the DEM bits r[8:1]; each slice sees the sequence decimated by 8, offsets of
+one m-sequence at least 2^20 - 1 clocks apart; and the registered popcount of d as a 4-bit code.
+``dem_logic`` checks it in Icarus against a bit-serial reference: every d pattern on the right
+edge, r over 65538 clocks on the right edge, no repeated state within 2^16 clocks, no two slices
+alike or shifted copies within +-32 clocks over a 4096-clock window (5 sigma of a fair coin), each
+slice's ones within 4 sigma of half, and a reset asserted and released between clock edges from
+an unknown start. ``dem_flow`` takes it through the kit's stock OpenROAD flow (ORFS, ihp-sg13g2
+platform) with the slow and fast corners and a 5 % derate.
 
 Changes from the published loop
 -------------------------------

@@ -33,8 +33,9 @@ the covering bench or run stands in ``signoff/pending``.
        (3.5 dB loss at 3 sigma).
      - blocks dem_offset_drop
      - Input devices sized for a raw sigma of 6 mV or less (L of at least 0.25 um).
-     - Row comparator_offset (``comparator_threshold``); row dem_offset_drop and the sweep of the
-       loss against raw sigma come with the model (not built yet).
+     - Row comparator_offset (``comparator_threshold``); row dem_offset_drop (``model``, three
+       samples at each corner in CI); ``make sweeps`` runs the model's loss against raw sigma
+       (``doc/sweeps.rst``).
    * - R3
      - At slow_cold the inner slices (4, 5) trip with every gate near threshold: 3 to 35 ns
        before regeneration, while a bench timing only slice 8 would pass.
@@ -57,7 +58,7 @@ the covering bench or run stands in ``signoff/pending``.
      - Separate ladder references REFLP and REFLN; the model takes on-die REFP - REFN from the
        loaded top.
      - The modulator bench prints ``ref_span_v`` (on-die REFP - REFN); ``agreement`` at 0.2 V
-       DC is not built yet.
+       DC in CI feeds the model the on-die span of its own transistor run.
    * - R6
      - The outer slices' thresholds follow y2's common-mode error (about twice the error); +50 mV
        at slow_cold takes the quantizer gain past the loop's stable bound.
@@ -71,8 +72,9 @@ the covering bench or run stands in ``signoff/pending``.
        diverges after overload where the transistors recover.
      - costs margin; blocks full scale
      - g1 = 1/4 (Ci1 = 4 pF), g2 = 2 (Ci2 = 0.5 pF), DAC2 of 62.5 fF units.
-     - ``make sweeps`` runs ``modulator`` at -3 and 0 dBFS at slow_cold; the model's clipping and
-       overload recovery come with the model (not built yet).
+     - ``make sweeps`` runs ``modulator`` at -3 and 0 dBFS at slow_cold; the model clips each
+       integrator at the swing its bench measures, and ``make sweeps`` runs its recovery from a
+       +3 dBFS burst (``doc/sweeps.rst``).
    * - R8
      - The 288-clock transistor run was estimated at 10 to 98 minutes; four of them and the
        agreement command overrun the 30-minute CI aim.
@@ -80,7 +82,8 @@ the covering bench or run stands in ``signoff/pending``.
      - A timed 32-clock pilot set each long bench's minutes at first; long runs start first
        (the locked rows' order). The phase generator of kit cells that this plan chose was
        dropped under R9.
-     - ``make pilot``; the full runs' times are in the README with the run that made them.
+     - ``make pilot``; the full runs' times are in the README with the run that made them;
+       ``agreement`` feeds the model from nominal block runs only, no searches.
    * - R9
      - The 288-clock modulator run took 22 s a clock (105 minutes at slow_cold and fast_hot) and
        stopped with "timestep too small" at clock 141 at typical; CI took 117 of its 120 minutes
@@ -113,8 +116,8 @@ the covering bench or run stands in ``signoff/pending``.
        and the PMOS at 0.13 um (CI run of commit 7e1b8e1). On the extracted array 3.19 mV (CI run
        of commit c1a8809), not comparable: each finger is extracted as its own device, and the
        kit draws its length spread for each device whatever its size.
-     - Row comparator_offset (printed, 30 samples at typical in CI); dem_offset_drop comes with
-       the model (``signoff/pending``).
+     - Row comparator_offset (printed, 30 samples at typical in CI); row dem_offset_drop
+       (``model``, three samples at each corner in CI).
    * - R11
      - OTA margins at fast_hot: DC gain 1.5 dB and phase margin 1.2 deg over the rows (0.7 deg
        with the bias 10 % low); the crossings were not run.
@@ -139,13 +142,19 @@ the covering bench or run stands in ``signoff/pending``.
      - ``comparator_delay`` at the three corners in CI; ``array_delay`` on the extracted array in
        CI (``signoff run signoff/flash.toml``).
    * - R13
-     - The DEM drop from one 2^15-sample model record scatters by about 0.4 dB, so nine figures
-       would all pass with a probability of about 0.3.
+     - The DEM drop from one 2^15-sample model record is noisy: with the same seed in both runs,
+       one changed decision decorrelates the quantization noise, and the drop scatters with a
+       sigma of about 0.4 dB, so nine figures (three samples at three corners) would all pass
+       with a probability of about 0.3.
      - blocks dem_offset_drop by chance
-     - The model bench averages the in-band noise over at least 8 noise and DEM seeds, the same
-       seeds with and without offsets.
-     - Row dem_offset_drop and the sweep of the drop against raw sigma: the model is not built
-       yet (``signoff/pending``).
+     - The model bench takes each SNDR from the in-band noise power averaged over eight noise and
+       DEM seed pairs, the same pairs in the offset-free and the offset runs
+       (``model/model.py``). The nine drops still spread from -0.41 to +0.17 dB (model bench
+       runs of commit e649ab8 at the three corners, three samples each): part of it is the
+       seeds' scatter, part the offsets' dither lowering the DAC units' harmonics
+       (``doc/failures.rst``).
+     - Row dem_offset_drop (``model``); ``make sweeps`` runs the drop against raw sigma
+       (``doc/sweeps.rst``).
    * - R14
      - While a slice evaluates, its four held input gates float on about 30 fF and fall by 0.30
        to 0.41 V when the tails turn on, so the pairs evaluate near cut-off: small decisions
@@ -173,7 +182,10 @@ the covering bench or run stands in ``signoff/pending``.
      - The DEM flow must hold p2's fall to r and rb at the slices within 2.0 ns at the slow
        corner, with real load and derate, counted in setup slack; co-simulation then uses the
        routed delay.
-     - Not built yet: ``dem_flow`` (its pending row carries the constraint).
+     - ``dem_flow`` in CI: the SDC requires r at the block's pins 1.6 ns after p2's fall, leaving
+       0.4 ns for the r / rb drivers (an sg13g2_buf_4 takes 0.36 ns at the slow corner with
+       8 fF), counted in setup slack; rb's driver path is taken as equal to r's. The transistor
+       benches co-simulate the RTL with the routed 0.83 ns (slow corner).
    * - S2
      - One 10 uA bias port feeding two OTAs each designed for 10 uA gives each about 5 uA: OTA2
        settles for 2.1 time constants instead of 4.2, and OTA benches fed 10 uA each would not

@@ -103,12 +103,13 @@ Clock generator, DEM generator and DAC
   while p1e still holds the top plate (4 uV).
 - **The DEM generator's state stayed unknown in a scratch Icarus test.** Cause: the test bench
   initialised rst_n to 0 in its declaration, which makes no edge for the asynchronous reset; the
-  RTL was right. Fix: drive rst_n to 0 as an event. The reset test still to be written must do
-  the same.
+  RTL was right. Fix: drive rst_n to 0 as an event; the reset test (``dem_logic``) does.
 - **The first cut of the reset test read 12 unknown outputs on the correct RTL.** Cause: Icarus
   13's ``$isunknown`` returns 1 for a known vector shifted by a variable amount (``r >> i``), which
   the test used to pick each output bit. Fix: each bit compared with 0 and with 1 (``!==``); the
   test now reads 0, and 8 with the LFSR's reset taken out, 4 with the code's made synchronous.
+- **The model's check of its DEM bits against the RTL read r as unknown.** Cause: the same: rst_n
+  low from time 0 with no edge. Fix: the test bench drives a falling edge on rst_n.
 
 Modulator bench
 ---------------
@@ -156,6 +157,23 @@ Modulator bench
   timing); DAC units switched through series pairs, 12 devices a unit; KLU. The three corners
   then took 1433 to 1480 s each (about 5 s a clock), run side by side with ``signoff sim``
   on 2026-12-21.
+
+- **The DEM bits never stepped in the transistor modulator runs** up to commit 0a1babd, the
+  clean-clone CI run of commit c1a8809 included: r1..r8 stayed at 0 V, so those runs had the DEM
+  bit held. Cause: the reset source rose once from 0, so rst_n was low from time 0 with no falling
+  edge; the asynchronous reset never acted, the LFSR stayed unknown, and the co-simulation's
+  unknown outputs reached the drivers as 0. Nothing failed: the modulator works with the bit held.
+  Found when the agreement bench's first transistor run logged "mismatched XSPICE/co-simulator
+  input counts: 10/0" (its own fault: it included ``benches/dem_cosim.spice`` whose
+  ``$ROOT`` path ngspice does not expand, so the logic was never loaded) and a cut copy of the CI
+  deck, with the path right, still showed r at 0 over 14 clocks. Fix: the reset is an event
+  after the supply ramp (high at 160 ns, low at 200 ns, high before the first p2), r toggles in
+  the cut deck; the deck now voids its run unless every r_k crosses mid-supply at least 16 times
+  in the measured clocks (``dem_bits_stepping``), and the agreement bench inlines the bench part
+  with a link to the compiled logic.
+- **A plain 1-bit Icarus module gave constant outputs through d_cosim** in a scratch test while
+  looking for the cause above. Cause: the module had no timescale (1 s units). Fix: none needed
+  in the project: ``rtl/dem_gen.sv`` has ``timescale 1ns / 1ps``.
 
 Flash layout
 ------------
@@ -328,3 +346,24 @@ Flash layout
   the 150 ns and 100 ns ramps passed at slow_cold and fast_hot too. Cause: a Newton failure while
   the latches and logic come up with the supply, device not identified. Fix: a 150 ns supply
   ramp (the phases still start at 250 ns).
+
+Loop model and its bench
+------------------------
+
+- **A short model record gave 72 dB where the ideal loop gives 76 dB.** Cause: a tone at bin 16
+  of 8192 samples makes the quantization error periodic, so its power falls on the harmonics.
+  Fix: an odd tone bin, coprime with the record (63 of 32768, 30.76 kHz).
+- **The DEM drop scattered to -0.18 dB in the model's first sweep.** Cause: with no input noise
+  every seed gives the same offset-free record, so averaging over seeds did nothing for it. Fix:
+  the sweep's parameters carry input noise; the bench always does (the measured estimate).
+- **OTA1's gain read 36 dB in the model bench at slow_cold, sample 2** (67 dB at the other
+  samples). Cause: the bench's loop rig sets the summing nodes' DC level through chokes, so the
+  OTA runs open loop at DC, and the sample's input offset (1.8 mV) drove its outputs towards a
+  rail. Fix: each OTA is nulled first (a DC sweep of its input source, the input that zeroes its
+  output held through the AC and .noise runs); the three samples then read 66.7 to 67.1 dB.
+- **The drop with offsets is negative at some corners and samples** (to -0.41 dB, slow_cold
+  sample 1, offsets three times the measured): the offset-laden loop's SNDR is higher than the
+  offset-free one's. Cause: not a failure of the model; the drawn offsets, with DEM running,
+  dither the codes and lower the DAC units' harmonics (that sample has the lowest SFDR, 73 dB)
+  by more than their noise costs. signoff fails a lone maximum met only by being negative, so
+  the bench lists its two drops as printed (``as_printed``); the row's limit is unchanged.

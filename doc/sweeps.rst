@@ -140,3 +140,65 @@ its threshold, decided wrong in clock 8 and its outputs moved only in a later cl
 was printed; its held pair-B gate (the 0.525 V tap) fell by up to 554 mV as the tails turned on.
 What the bcs passives changed in slice 8 was not traced. The slice before the array was drawn
 (commit 69302c9, schematic) failed the same crossing with 4 wrong decisions at slices 1 and 8.
+
+Loop model: level, DEM drop against raw offset, overload (design review R2, R7, R13)
+------------------------------------------------------------------------------------
+
+``make sweeps`` runs the model bench at the three corners with three samples each, takes the
+parameters of the run with the lowest SNDR, and runs the model's sweeps and plots on them
+(``make model-sweeps model-plots``). Recorded here: the model bench runs of commit e649ab8
+(``signoff sim signoff/paudem.toml model --corner typical,slow_cold,fast_hot --samples 3``,
+2026-12-21), lowest SNDR at fast_hot sample 1 (66.95 dB), then ``make model-sweeps model-plots
+MODEL_PARAMS=build/mdl/all/spec/model/fast_hot_sample_1/model.params``. All figures are the
+model's, with that run's block parameters (OTAs, DACs and slices from the schematic), each SNDR
+averaged over the eight noise and DEM seed pairs.
+
+SNDR and SFDR against input level (offsets as measured, DEM running), ``doc/model_sndr_level.png``:
+
+======  ========  ========
+dBFS    SNDR dB   SFDR dB
+======  ========  ========
+-60     12.9      24.7
+-48     25.1      39.5
+-36     38.6      55.4
+-30     44.7      62.5
+-24     50.6      67.8
+-18     56.7      74.3
+-12     62.2      73.0
+-9      64.8      72.0
+-6      67.0      72.9
+-3      69.5      76.3
+0       54.5      58.4
+======  ========  ========
+
+Peak SNDR 69.5 dB at -3 dBFS; at 0 dBFS the first integrator clips at its measured swing
+(0.81 V differential at fast_hot) and SNDR falls to 54.5 dB. The -6 dBFS point here is 0.401 V
+peak (0.8 x 10^(-6/20)), the bench's 0.4 V.
+
+DEM drop against raw offset sigma (the sample's offsets scaled; raw sigma 3.21 mV as measured;
+offset-free SNDR 67.00 dB), DEM running and held:
+
+=============  ===========  ============
+raw sigma mV   drop on dB   drop held dB
+=============  ===========  ============
+1.0            -0.06        0.02
+2.0            -0.00        0.01
+3.0            -0.06        0.04
+4.0            -0.07        -0.03
+5.0            0.08         0.06
+6.0            0.04         0.07
+8.0            0.05         0.11
+10.0           -0.07        0.07
+12.0           -0.04        0.07
+15.0           -0.11        0.27
+=============  ===========  ============
+
+Up to 15 mV of raw sigma (4.7 times this sample's) the drop stays within 0.3 dB, with DEM
+running or held, close to the seeds' scatter: in this second-order, 9-level loop the
+comparators' offsets enter at the quantizer and are shaped with the quantization error, which
+fits what was measured; the cause was not separated further. The row's three-times case (9.6 mV here) is far inside the
+1 dB. The design review's estimate of 0.8 to 1.9 dB at 24 to 30 mV was not run here.
+
+Overload: 300 clocks at +3 dBFS in a -6 dBFS run (``model/sweeps.py overload``): y1 and y2 clip
+at 0.81 and 0.78 V during the burst (0.25 and 0.34 V at -6 dBFS before it) and are back within
+20 % of their earlier ranges 7 clocks after it ends.
