@@ -49,12 +49,14 @@ rinn inn_src inn 100
 
 * ---- phases: one clock period, 0.2 ns edges behind a driver's 200 ohm ----
 * they start once the supply is up; 50 % points from each clock's start:
-* p1e 0.0 / 29.5, p1 0.3 / 29.8, clkc 2.0 / 29.8, p2 31.3 / 61.0 ns
+* p1e 0.0 / 29.5, p1 0.3 / 29.8, clkc 8.0 / 29.8, p2 31.3 / 61.0 ns; clkc rises late enough for
+* the held gates to settle after a DEM swap (r steps after p2 falls)
 .param t0={4 * tclk}
+.param tclkc=8.0n
 .param tedge=0.2n
 vp1e p1e_src 0 pulse(0 {vdd} {t0 - tedge/2} {tedge} {tedge} {29.5n - tedge} {tclk})
 vp1 p1_src 0 pulse(0 {vdd} {t0 + 0.3n - tedge/2} {tedge} {tedge} {29.5n - tedge} {tclk})
-vclkc clkc_src 0 pulse(0 {vdd} {t0 + 2.0n - tedge/2} {tedge} {tedge} {27.8n - tedge} {tclk})
+vclkc clkc_src 0 pulse(0 {vdd} {t0 + tclkc - tedge/2} {tedge} {tedge} {29.8n - tclkc - tedge} {tclk})
 vp2 p2_src 0 pulse(0 {vdd} {t0 + 31.3n - tedge/2} {tedge} {tedge} {29.7n - tedge} {tclk})
 * complements: the supply less the phase
 ep1eb p1eb_src 0 vdd_src p1e_src 1

@@ -171,6 +171,17 @@ Modulator bench
   the cut deck; the deck now voids its run unless every r_k crosses mid-supply at least 16 times
   in the measured clocks (``dem_bits_stepping``), and the agreement bench inlines the bench part
   with a link to the compiled logic.
+- **With the DEM bits stepping, the modulator lost track at slow_cold**: tracking error 68.5 %
+  of full scale, codes scattered about 4 whatever the input (codes 1 to 7 still seen), in the
+  clean-clone CI run of commit 17ccb90 (stopped by hand after it). Cause: a DEM swap puts the
+  other input on each held gate (up to a few hundred mV on the outer slices) through the
+  tracking transmission gates, and at 1.08 V and -40 C their resistance with the input pairs'
+  gate capacitance leaves too much of the step when clkc rose 2.0 ns into the clock, about
+  1.5 ns after the bits settle. The comparator benches hold r still around their decisions and
+  did not see it. Fix: clkc rises 8.0 ns into the clock (falls at 29.8 ns as before). 80-clock
+  runs (``signoff sim signoff/paudem.toml modulator --at clocks=80``): tracking over the 48
+  measured clocks 4.3 / 4.6 / 3.9 % at typical / slow_cold / fast_hot with clkc at 8 ns, 59.5 %
+  at slow_cold with it at 2 ns.
 - **A plain 1-bit Icarus module gave constant outputs through d_cosim** in a scratch test while
   looking for the cause above. Cause: the module had no timescale (1 s units). Fix: none needed
   in the project: ``rtl/dem_gen.sv`` has ``timescale 1ns / 1ps``.

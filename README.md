@@ -10,8 +10,12 @@ averages out of its threshold. Every analog block is on transistors (schematic l
 junction areas), the DEM generator is synthesisable SystemVerilog co-simulated with the
 transistors, each transistor row of the specification has its bench, and the flash array (eight
 slices and the ladder) is drawn by `layout/flash.py`, signed off in `signoff/flash.toml`, and
-simulated extracted in every comparator bench and in the whole modulator. The real-number model,
-the logic's own bench and flow, and two planted faults are not built yet (`signoff/pending`).
+simulated extracted in every comparator bench and in the whole modulator. A real-number
+SystemVerilog model of the loop (`model/`) takes its parameters from block runs at each corner
+and mismatch sample and gives the SNDR, SFDR and DEM rows; it agrees with the transistors on the
+mean code at a DC input. The DEM generator has its own Icarus bench and reset test and goes
+through the kit's stock OpenROAD flow (`flow/`). Four planted faults (circuit, model, layout,
+logic) are in `tests/faults/`.
 
 ## Block diagram
 
@@ -101,10 +105,13 @@ What CI runs, the project's tests and then `signoff run signoff/paudem.toml` and
     make check
 
 One bench at one corner: `make sim BENCH=ota_loop CORNER=slow_cold` (benches: comparator_delay,
-comparator_threshold, ota_loop, ota_cmfb, ota_startup, modulator; corners: typical, slow_cold,
-fast_hot; any other name stops with an error that lists the right ones). `make pilot` times a
-32-clock modulator run at slow_cold; `make sweeps` and `make crossings` run the design review's
-sweeps outside CI (`doc/sweeps.rst` has their results).
+comparator_threshold, ota_loop, ota_cmfb, ota_startup, modulator, model, agreement; corners:
+typical, slow_cold, fast_hot; any other name stops with an error that lists the right ones).
+`make logic` runs the DEM generator's bench and reset test, `make flow` its flow. `make pilot`
+times a 32-clock modulator run at slow_cold; `make sweeps` and `make crossings` run the design
+review's sweeps outside CI, the model's sweeps and plots among them (`doc/sweeps.rst` has their
+results); `make model-sweeps model-plots MODEL_PARAMS=FILE` runs the model's alone on a
+parameter file that the model bench wrote.
 
 ## Run time of the modulator bench (design review R8, R9)
 
@@ -123,9 +130,11 @@ sample on the extracted array in CI; the other benches take 1 to 15 minutes a ru
 
 The project needs, on the machine: `signoff` (the project's sign-off; it builds nothing and
 judges the benches against the locked limits), ngspice 45 with its XSPICE code models and the
-ivlng bridge for d_cosim, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with
-pytest, KLayout with its Python module (`PYTHON_EXE`, for `layout/flash.py`), Magic and Netgen
-(signoff's DRC, LVS and extraction), and GNU make. `.ci/run` installs what comes from the package registries (make, pytest)
+ivlng bridge for d_cosim, Icarus Verilog (the RTL, its bench and the loop model), the IHP SG13G2
+kit under `PDK_ROOT`, Python 3 with NumPy and pytest (matplotlib for the plots), KLayout with its
+Python module (`PYTHON_EXE`, for `layout/flash.py`), Magic and Netgen (signoff's DRC, LVS and
+extraction), OpenROAD and Yosys with OpenROAD-flow-scripts in `FLOW_HOME` (the DEM generator's
+flow), and GNU make. `.ci/run` installs what comes from the package registries (make, pytest)
 and stops with a clear message if a machine tool is missing. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that
 failed is on the pending list, which CI prints.
@@ -134,12 +143,18 @@ failed is on the pending list, which CI prints.
 
 - `cells/`: one subcircuit a file: the leaf cells `ota`, `dac`, `comp_slice`, `ladder`, and the
   levels above, `integrator`, `flash` and the top `paudem`, which the decks include.
-- `rtl/dem_gen.sv`: the DEM generator.
+- `rtl/dem_gen.sv`: the DEM generator; `flow/`: its stock ORFS flow script, configuration and
+  SDC.
+- `model/`: the real-number loop model (`paudem_model.sv`), its driver and spectrum code
+  (`model.py`) and sweeps (`sweeps.py`).
 - `benches/`: the ngspice decks, the bench part `dem_cosim.spice` (the DEM generator in Icarus
-  through d_cosim, driving the slices through kit cells), and `tracking.py` (the modulator's
-  tracking measurement).
+  through d_cosim, driving the slices through kit cells), `tracking.py` (the modulator's
+  tracking measurement), the model bench (`model.py`, its block runs in `model_blocks.py` with
+  their circuit parts `model_slices.spice` and `model_dac.spice`), the agreement bench
+  (`agreement.py`) and the DEM generator's bench (`dem_logic.sh` and its test benches).
 - `signoff/`: `paudem.toml` (cells, benches, settings), `paudem.limits.toml` and
   `flash.limits.toml` (the locked limits, equal copies; the flash array's configuration comes
   with its layout), `pending`.
-- `tests/`: tests of the project's own measurement code, with their inputs in `tests/cases/`.
+- `tests/`: tests of the project's own measurement code, with their inputs in `tests/cases/`,
+  and the planted faults in `tests/faults/`.
 - `doc/`: datasheet, design review table, failure notes, sweep results.
