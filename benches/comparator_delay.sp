@@ -6,7 +6,8 @@
 *   (0.7 V) behind 1 kohm a side, with 0.3 pF a side for OTA2's output node;
 * - reflp / refln from 0.9 V / 0.5 V sources behind 50 ohm;
 * - clkc from a pulse source through a kit sg13g2_buf_4, rising at about 2.0 ns of each
-*   62.5 ns clock and falling at about 29.8 ns (the datasheet's timing);
+*   62.5 ns clock and falling at about 29.8 ns (the datasheet has clkc rise at 8.0 ns; the delay
+*   from clkc does not depend on it, and r changes only twice in the run);
 * - r_k / rb_k through a kit sg13g2_buf_2 / sg13g2_inv_2 for each slice from one source,
 *   changing 1.5 ns before a clock period ends (after p2 falls);
 * - each d_k and db_k loaded by the gates of both DACs' decision switches (one 2u/0.13u PMOS

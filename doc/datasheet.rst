@@ -13,7 +13,8 @@ Status: every analog block on transistors at schematic level with junction areas
 flash array (eight slices and the ladder), which is drawn and simulated from its extraction
 (capacitance only) in the comparator, modulator and agreement benches. The DEM generator is
 taken through the kit's stock OpenROAD flow. SNDR, SFDR and the DEM rows come from the
-real-number model with parameters from block runs at the same corner and mismatch sample.
+real-number model with parameters from block runs at the same corner and mismatch sample. Every
+row of the specification is met in the CI run below; the SNDR stretch goal (70 dB) is not.
 
 Pins
 ----
@@ -100,8 +101,9 @@ Clock timing (one 62.5 ns period)
 event                      time (ns)    what happens
 =========================  ===========  =====================================================
 p1e rises, p1 rises        0.0, 0.3     integrators sample; DAC units reset to VCM
-clkc rises                 2.0          comparators decide on y2; outputs valid within 3 ns
-p1e falls, p1 falls        29.5, 29.8   bottom-plate sampling: the early phase opens first
+clkc rises                 8.0          comparators decide on y2; outputs valid within 3 ns
+p1e falls, p1 falls        29.5, 29.8   bottom-plate sampling: the early phase opens first;
+                                        clkc falls with p1: comparators reset, SR holds
 p2 rises                   31.3         integration; DAC units to REFP or REFN by d
 p2 falls                   61.0         the DEM generator steps r
 =========================  ===========  =====================================================
@@ -113,11 +115,14 @@ load: 1.5 ns of non-overlap between p1 falling and p2 rising and between p2 fall
 rising, p1e leading p1 by 0.3 ns on both edges, each complement switching with its phase. No
 narrower non-overlap, slower edge or weaker driver has been simulated.
 
-The DEM bits must settle between p2's fall and the next clkc: the DEM generator's routed output
-(``dem_flow``, 5 % derate) needs 0.83 ns from p2's fall at the slow corner and 0.35 ns at the fast
-one, inside a 1.6 ns budget at its pins that leaves 0.4 ns for the r / rb drivers, so r and rb
-reach the slices within 2.0 ns. The transistor benches co-simulate the RTL with that 0.83 ns
-delay.
+The DEM bits step after p2 falls, while nothing uses d, and must reach the slices within 2.0 ns:
+the DEM generator's routed output (``dem_flow``, 5 % derate) needs 0.83 ns from p2's fall at the
+slow corner and 0.35 ns at the fast one, inside a 1.6 ns budget at its pins that leaves 0.4 ns
+for the r / rb drivers. After a DEM swap each slice's held gates take the other input through
+their transmission gates, which at 1.08 V and -40 C needs several nanoseconds: clkc must not rise
+earlier than 8.0 ns into the clock (at 2.0 ns the modulator lost track at slow_cold,
+``doc/failures.rst``). The transistor benches co-simulate the RTL with the 0.83 ns delay; the
+comparator benches decide 2 ns into their clocks, with r changing only twice in a run.
 
 Loop
 ----
@@ -140,6 +145,152 @@ sheet mismatch near 0.4 %. With 50 ohm reference sources the ends drop 5.5 mV ea
 t8 - t1 is 340.6 mV at typical and the thresholds follow the taps. Each slice's input gates are
 held (their transmission gates off) while it decides, so a decision puts no kickback on the taps; the taps
 recharge the held gates through about 6 kohm after clkc falls, within the reset.
+
+Results
+-------
+
+From one run: the clean-clone CI run of commit ef7a911 on 2026-12-21 (``bash .ci/run``: the
+project's tests, ``signoff run signoff/paudem.toml``, ``signoff run signoff/flash.toml``). Source:
+*extracted*, the flash array from its layout (capacitance only) with the rest schematic;
+*schematic*, every block from its cell with junction areas; *model*, the loop model with block
+parameters from the schematic at that corner and mismatch sample (three samples a corner, the
+worst given); *RTL* and *routed*, the DEM generator. Noise in the model rows is an estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 10 28
+
+   * - figure
+     - limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - source
+   * - tracking error of the 8-sample code mean, 256 clocks, -6 dBFS at 125 kHz (% FS)
+     - <= 10 (typical)
+     - 5.68
+     - 4.74
+     - 5.64
+     - extracted, DEM bits stepping
+   * - codes 1 to 7 seen
+     - 7
+     - 7
+     - 7
+     - 7
+     - extracted
+   * - power, supply, references and phase loads (mW)
+     - <= 5 (typical)
+     - 1.05
+     - 0.87
+     - 1.23
+     - extracted
+   * - mean code, transistors against model, 0.2 V DC (% FS)
+     - <= 0.5
+     - 0.098
+     -
+     -
+     - extracted against model, nominal devices
+   * - SNDR, 250 kHz band, -6 dBFS (dB)
+     - >= 64
+     - 68.2
+     - 68.8
+     - 66.9
+     - model
+   * - SNDR, stretch (dB)
+     - >= 70
+     - 68.2
+     - 68.8
+     - 66.9
+     - model; missed at 5 of 9 samples
+   * - SFDR, stretch (dB)
+     - >= 72
+     - 73.3
+     - 73.4
+     - 72.9
+     - model
+   * - SNDR loss, offsets three times the measured, DEM running (dB)
+     - <= 1
+     - 0.09
+     - 0.09
+     - 0.17
+     - model (largest of three; nine from -0.41 to 0.17)
+   * - the same, DEM bit held (dB)
+     - reported
+     - 0.43
+     - 0.45
+     - 0.28
+     - model (largest of three)
+   * - comparator delay, 10 mV overdrive, worst slice, both DEM states (ns)
+     - <= 3
+     - 1.53
+     - 2.47
+     - 1.22
+     - extracted
+   * - residual threshold error, sigma of 30 samples (mV)
+     - <= 3
+     - 1.07
+     -
+     -
+     - extracted
+   * - raw comparator offset, sigma of 30 samples (mV)
+     - reported
+     - 3.19
+     -
+     -
+     - extracted (4.96 on the schematic, see Flash quantizer)
+   * - ladder tap error, sigma of 30 samples (mV)
+     - reported
+     - 0.13
+     -
+     -
+     - extracted
+   * - OTA DC gain in the integrators, lower (dB)
+     - >= 55
+     - 65.0
+     - 66.7
+     - 61.8
+     - schematic
+   * - integrator loop phase margin, worst (deg)
+     - >= 60
+     - 69.1
+     - 68.3
+     - 65.2
+     - schematic
+   * - CMFB phase margin, worst (deg)
+     - >= 45
+     - 108.2
+     - 101.5
+     - 111.0
+     - schematic
+   * - start-up, supply ramp end to output CM within 10 mV (us)
+     - <= 2
+     - 0.52
+     - 0.89
+     - 0.68
+     - schematic
+   * - DEM generator bench failures, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     -
+     -
+     - RTL (Icarus)
+   * - DEM generator flow: violations, setup and hold slack (ns)
+     - 0, >= 0, >= 0
+     - 0, 0.77, 0.12
+     -
+     -
+     - routed, slow and fast corners, 5 % derate
+   * - flash array delay (ns); area (um^2)
+     - <= 3
+     - 1.54
+     - 2.47
+     - 1.22
+     - extracted; 34472 um^2, DRC clean, LVS matched
+
+The planted faults were caught in the same run: a Miller capacitor on the wrong node
+(ota_phase_margin), the LFSR's feedback tap one bit off (logic_bench), DAC unit 5 with a fixed
+125 fF instead of the cell's unit (sndr: 40.97 to 41.14 dB at the nine corners and samples), and a missing via
+to a ladder tap (LVS, ``signoff/flash.toml``).
 
 Loop model
 ----------
@@ -212,16 +363,41 @@ delta-sigma ADCs", Fogleman, Galton and Jensen). PAUDEM differs as follows.
   and the outer thresholds would follow a common-mode error.
 - Nine levels at 16 MHz and OSR 32 instead of 33 levels at audio rates; 1.2 V supply.
 
-Main curve
-----------
+What the technique buys in this loop, from the model (``doc/sweeps.rst``): with nine levels and
+second-order shaping the comparators' offsets are shaped with the quantization error, so with
+the offsets as drawn, or scaled up to 15 mV of raw sigma, the SNDR with the DEM bit held is
+within 0.3 dB of the SNDR with it running, and no offset spur shows in the band. DEM keeps each
+threshold's mean at its tap whatever the offsets; its margin against larger offsets (the
+published loop's 33 levels, or minimum-size comparators) was not run here.
+
+Main curves
+-----------
+
+.. image:: model_spectrum.png
+
+The model's output spectrum at -6 dBFS (30.76 kHz) with the comparator offsets scaled to three
+times the measured ones, DEM running and held, one noise and DEM seed pair, with the block
+parameters of the model bench run with the lowest SNDR (fast_hot, sample 1, of the model bench
+runs of commit e649ab8). The two traces lie on each other: in this second-order 9-level loop the
+comparators' offsets enter at the quantizer and are shaped with its error, so at this size they
+leave no spur in the band for the DEM to remove. The band's largest spurs are the DAC units'
+harmonics: with every unit set to the mean of this sample's units the model gives 87.4 dB SFDR
+and 69.0 dB SNDR against 72.9 and 67.0 dB as drawn (a scratch model run on the same parameters,
+eight seed pairs). Generated by ``doc/plot_model.py`` (``make sweeps``).
+
+.. image:: model_sndr_level.png
+
+The model's SNDR and SFDR against input level, same parameters, offsets as measured, DEM
+running, eight seed pairs a point: 67.0 dB at -6 dBFS, 69.5 dB at -3 dBFS, 54.5 dB at 0 dBFS where
+the first integrator clips (``doc/sweeps.rst``). Generated by ``doc/plot_model.py``.
 
 .. image:: modulator_typical.png
 
-Codes against input at typical (-6 dBFS, 125 kHz), with the flash array extracted and the rest
-schematic: the code level, the input two clocks earlier and the 8-sample mean of the codes over
-the 256 measured clocks, from the modulator run at typical of the clean-clone CI run of commit
-c1a8809 on 2026-12-21 (tracking error 5.04 % of full scale). Generated by
-``doc/plot_modulator.py``.
+Codes against input on transistors at typical (-6 dBFS, 125 kHz), with the flash array extracted,
+the rest schematic and the DEM bits stepping: the code level, the input two clocks earlier and
+the 8-sample mean of the codes over the 256 measured clocks, from the modulator run at typical of
+the clean-clone CI run of commit ef7a911 on 2026-12-21 (tracking error 5.68 % of full scale).
+Generated by ``doc/plot_modulator.py``.
 
 Flash layout
 ------------
@@ -249,8 +425,9 @@ LVS. Wiring of slice 4 in that run's extracted netlist (the sum of the extracted
 each net, fF): held gates ga1 17.38, ga2 17.34, gb1 17.76, gb2 17.81; xp 18.61, xn 18.61; op
 26.92, on 26.82; q 27.72, qb 22.90; clkd 35.20; ck1 17.19.
 
-The row array_delay is met at all three corners in that run (``comparator_delay`` on the
-extracted array, the DACs that load d and db from their schematic): all 272 decisions at 10 mV
+The row array_delay (``comparator_delay`` on the extracted array, the DACs that load d and db
+from their schematic) is met at all three corners in that run, and again in the clean-clone CI
+run of commit ef7a911 (1.54 / 2.47 / 1.22 ns, the same area): all 272 decisions at 10 mV
 overdrive are right at each corner. Delay (clkc to the later of d and db, worst slice, both DEM
 states) 2.47 ns at slow_cold, 1.54 ns at typical and 1.22 ns at fast_hot; the held gates fell by
 up to 550, 397 and 468 mV; regeneration at 1 mV took 2.35, 1.63 and 1.30 ns; the flash drew 9.4,

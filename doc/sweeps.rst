@@ -202,3 +202,8 @@ fits what was measured; the cause was not separated further. The row's three-tim
 Overload: 300 clocks at +3 dBFS in a -6 dBFS run (``model/sweeps.py overload``): y1 and y2 clip
 at 0.81 and 0.78 V during the burst (0.25 and 0.34 V at -6 dBFS before it) and are back within
 20 % of their earlier ranges 7 clocks after it ends.
+
+The same parameters with every DAC unit set to the mean of the sample's units (a scratch model
+run, eight seed pairs): SNDR 68.95 dB, SFDR 87.43 dB, against 66.95 and 72.95 dB with the units
+as measured. The DAC units' mismatch, which the thermometer DAC passes to the output as
+distortion (no unit shuffling), sets the SFDR here and costs this sample 2 dB of SNDR.

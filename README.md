@@ -43,53 +43,73 @@ states with the levels; the benches drive them from pulse sources behind 200 ohm
 ## Results
 
 The figures come from one run unless named otherwise: `bash .ci/run` on a clean clone of commit
-c1a8809 on 2026-12-21 (8 cores, no other job on the machine), which runs `signoff run
-signoff/paudem.toml` and then `signoff run signoff/flash.toml`; reports in
+ef7a911 on 2026-12-21 (8 cores, no other job on the machine), which runs the project's tests,
+`signoff run signoff/paudem.toml` and then `signoff run signoff/flash.toml`; reports in
 `build/signoff/paudem/report.json` and `build/signoff/flash/report.json`. That run passed (exit 0,
-4255 s): SIGNOFF OPEN for `signoff/paudem.toml` (everything that failed is on the pending list),
-SIGNOFF PASS for `signoff/flash.toml`. The flash array (eight slices, their DEM gates and the
-ladder) is simulated from its extraction (capacitance only) in every comparator and modulator run; the OTAs, integrators and
-DACs are schematic with junction areas. No figure comes from the model, which is not built yet.
+4435 s): SIGNOFF PASS for `signoff/paudem.toml` and for `signoff/flash.toml`, with
+`signoff/pending` empty. The flash array (eight
+slices, their DEM gates and the ladder) is simulated from its extraction (capacitance only) in
+every comparator, modulator and agreement run; the OTAs, integrators and DACs are schematic with
+junction areas; the model's rows come from the model with parameters from block runs on the
+schematic (the comparator slices from their cell, not the extracted array: see the datasheet).
 
 | row (figure) | limit | typical | slow_cold | fast_hot | source, status |
 |---|---|---|---|---|---|
-| modulator_tracking (modulator.track_error_pct) | <= 10 % FS | 5.04 % | 5.90 % | 5.77 % | extracted array, met (the row holds typical; all three printed) |
+| modulator_tracking (modulator.track_error_pct) | <= 10 % FS | 5.68 % | 4.74 % | 5.64 % | extracted array, DEM bits stepping, met (the row holds typical; all three printed) |
 | modulator_codes (modulator.codes_seen) | >= 7 | 7 | 7 | 7 | extracted array, met |
-| power (modulator.power_mw) | <= 5 mW | 1.01 mW | 0.84 mW | 1.18 mW | extracted array, met (the row holds typical) |
+| power (modulator.power_mw) | <= 5 mW | 1.05 mW | 0.87 mW | 1.23 mW | extracted array, met (the row holds typical) |
+| model_agreement (agreement.mean_code_error_pct) | <= 0.5 % FS | 0.098 % | | | transistors (extracted array) against the model from nominal block runs, 0.2 V DC: mean codes 4.9961 and 5.0000, met |
 | comparator_delay (comparator_delay.delay_ns) | <= 3 ns | 1.53 | 2.47 | 1.22 | extracted array, met, no wrong decision |
-| array_delay (the same bench, `signoff/flash.toml`) | <= 3 ns | 1.54 | 2.47 | 1.22 | extracted array, met, no wrong decision; DRC clean, LVS matched, 34472 um^2, planted layout fault caught by LVS |
 | threshold_residual (sigma of 30 samples) | <= 3 mV | 1.07 mV | | | extracted array, met (mean 2.55 mV) |
 | comparator_offset (raw, sigma of 30 samples; reported) | | 3.19 mV | | | extracted array (each finger drawn as its own device: see below); 5 mV aimed for (design review R10) |
 | ladder_tap_error (sigma of 30 samples; reported) | | 0.13 mV | | | extracted array |
-| ota_dc_gain (ota_loop.dc_gain_db) | >= 55 dB | 65.0 | 66.7 | 61.8 | schematic, met, 2 dB over at every corner and crossing |
-| ota_phase_margin (ota_loop.pm_deg) | >= 60 deg | 69.1 | 68.3 | 65.2 | schematic, met, 3 deg over at every corner and crossing |
+| ota_dc_gain (ota_loop.dc_gain_db) | >= 55 dB | 65.0 | 66.7 | 61.8 | schematic, met |
+| ota_phase_margin (ota_loop.pm_deg) | >= 60 deg | 69.1 | 68.3 | 65.2 | schematic, met |
 | cmfb_phase_margin (ota_cmfb.cm_pm_deg) | >= 45 deg | 108.2 | 101.5 | 111.0 | schematic, met |
 | ota_startup (ota_startup.settle_us) | <= 2 us | 0.52 | 0.89 | 0.68 | schematic, met |
-| sndr, dem_offset_drop, model_agreement, stretch rows | | | | | model not built (pending) |
-| logic_bench, logic_reset, flow rows | | | | | not built (pending) |
+| sndr (model.sndr_db, worst of 3 samples) | >= 64 dB | 68.2 | 68.8 | 66.9 | model, met; worst fast_hot sample 1 |
+| sndr_stretch (stretch) | >= 70 dB | 68.2 | 68.8 | 66.9 | model, missed at 5 of 9 samples (printed, gates nothing) |
+| sfdr_stretch (model.sfdr_db, stretch) | >= 72 dB | 73.3 | 73.4 | 72.9 | model, met |
+| dem_offset_drop (model.dem_drop_db, worst of 3) | <= 1 dB | 0.09 | 0.09 | 0.17 | model, offsets three times the measured, met (9 values from -0.41 to 0.17) |
+| held_bit_drop (model.held_drop_db; reported) | | 0.43 | 0.45 | 0.28 | model, the largest of 3 samples |
+| logic_bench (dem_logic.failures) | 0 | 0 | | | RTL in Icarus, met |
+| logic_reset (dem_logic.unknown_outputs) | 0 | 0 | | | RTL in Icarus, met |
+| flow_violations (dem_flow.violations) | 0 | 0 | | | routed, stock ORFS flow, met |
+| flow_setup_slack (dem_flow.setup_slack_ns) | >= 0 ns | 0.77 | | | slow and fast corners, 5 % derate, met (includes p2's fall to r within the 2.0 ns budget) |
+| flow_hold_slack (dem_flow.hold_slack_ns) | >= 0 ns | 0.12 | | | slow and fast corners, 5 % derate, met |
+| array_delay (the delay bench, `signoff/flash.toml`) | <= 3 ns | 1.54 | 2.47 | 1.22 | extracted array, met, no wrong decision; DRC clean, LVS matched, planted layout fault caught by LVS |
 
 Also printed by that run: the held gates fall by up to 397 / 551 / 467 mV in evaluation and
 regenerate at 1 mV in 1.63 / 2.35 / 1.30 ns (typical / slow_cold / fast_hot, extracted); slice
 power 11.9 / 9.4 / 15.9 uW (extracted); smallest OTA saturation margin 110 / 121 / 78 mV; slice
 8's threshold moves -15.1 mV on average for +25 mV of y2 common mode; the modulator's on-die
-REFP - REFN 0.799 V at each corner. The offset and residual on the extracted array are not the
-schematic's: Magic extracts each finger of the input devices (four of 3.5 um) and of the latch
-NMOS (six of 2 um) as its own device, and the kit draws its length spread (2 nm) for each device
-whatever its size, so the extracted array's modelled offset is smaller than that of the same
-devices drawn whole.
+REFP - REFN 0.799 V at each corner, every DEM bit stepping (`dem_bits_stepping = 8`). The model
+bench's block runs gave OTA gains of 61.7 to 67.1 dB, loop unity-gain frequencies of 41 to 50 MHz
+(OTA1), swings of 0.64 to 0.82 V (OTA1) and 0.45 to 0.78 V (OTA2), input-referred in-band noise of
+69 / 59 / 91 uV (kT/C 32 / 27 / 37 uV of it), raw slice offsets of 3.0 to 3.8 mV rms over the
+eight slices and slice delays of at most 1.36 ns (schematic). The offset and residual on the
+extracted array are not the schematic's: Magic extracts each finger of the input devices (four
+of 3.5 um) and of the latch NMOS (six of 2 um) as its own device, and the kit draws its length
+spread (2 nm) for each device whatever its size, so the extracted array's modelled offset is
+smaller than that of the same devices drawn whole.
+
+Transistor modulator runs before commit 17ccb90, the CI run of commit c1a8809 among them, ran
+with the DEM bits held at 0: the DEM generator was never reset (`doc/failures.rst`). The figures
+above are the first with the bits stepping.
 
 The raw offset aimed for in design review R10 (5 mV) was met on the schematic before the array
 was drawn into the top: 4.96 mV at slice 8, with threshold_residual 0.47 mV (`signoff sim
 signoff/paudem.toml comparator_threshold --corner typical --samples 30`, branch commit c7d33c1
 with the flash schematic, 2026-12-21). The crossings (slow and hot, fast and hot at 1.08 V, passives
 against transistors) are in `doc/sweeps.rst`: the OTA rows and comparator_delay on the extracted
-array hold at all four.
+array hold at all four. The model's sweeps (SNDR against level, the DEM drop against raw offset,
+overload recovery) are there too.
 
 ![codes against input, typical](doc/modulator_typical.png)
 
 The plot (generated by `doc/plot_modulator.py`) shows the code level v[n], the input two clocks
 earlier and the 8-sample mean of the codes over the measured clocks, from the modulator run at
-typical in the CI run named above (extracted flash array).
+typical in the CI run named above (extracted flash array, DEM bits stepping).
 
 ## Commands
 
@@ -113,18 +133,21 @@ review's sweeps outside CI, the model's sweeps and plots among them (`doc/sweeps
 results); `make model-sweeps model-plots MODEL_PARAMS=FILE` runs the model's alone on a
 parameter file that the model bench wrote.
 
-## Run time of the modulator bench (design review R8, R9)
+## Run time (design review R8, R9)
 
-The 288-clock modulator run is the longest. In the CI run named under Results, with the extracted
-array in the deck, the three runs took 2752 s (typical), 2608 s (slow_cold) and 2704 s
-(fast_hot), 9.1 to 9.6 s a clock over the 288 clocks and the start-up, eight runs sharing 8
-cores, with no "timestep too small"; the spec check of `signoff/paudem.toml` took 3627 s and
-the whole of CI 4255 s. The bench's `minutes` is 69, 1.5 times the
-slowest of those runs (it was 65 in that run, from scratch runs). The extracted array costs about
-1.7 times the schematic flash's time a step: Magic extracts each finger as a device and the two
-dummy slices are simulated too, 1120 MOS in the array (a 32-clock run at typical: 330 s
-extracted, 196 s with the flash schematic). The 30-sample threshold run takes about 10 minutes a
-sample on the extracted array in CI; the other benches take 1 to 15 minutes a run.
+The 288-clock transistor runs are the longest. In the CI run named under Results, with the
+extracted array in the deck and the DEM bits stepping, the three modulator runs took 2500 s
+(typical), 2499 s (slow_cold) and 2520 s (fast_hot), 8.7 s a clock over the 288 clocks and the
+start-up, and the agreement bench 2521 s (its transistor run is the same deck at a DC input),
+with eight runs sharing 8 cores and no "timestep too small". The spec check of
+`signoff/paudem.toml` took 3242 s and its three planted faults 761 s (the model's fault reruns
+the model bench at all nine corners and samples); the whole of CI took 4435 s (exit 0; SIGNOFF PASS for both configurations). The
+benches' `minutes` are 69 for both long runs, 1.5 times the slowest modulator run of the CI run
+of commit c1a8809. The model bench takes 2.3 to 2.9 minutes a run in CI (its block runs, then the
+model over eight seed pairs and four configurations), the 30-sample threshold run about
+10 minutes a sample on the extracted array, the DEM generator's flow 54 s and its bench 3 s.
+The extracted array costs about 1.7 times the schematic flash's time a step: Magic extracts each
+finger as a device and the two dummy slices are simulated too, 1120 MOS in the array.
 
 ## Tools
 
