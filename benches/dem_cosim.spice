@@ -9,7 +9,7 @@
 * from a bridge: nothing in the IP reads them.
 *
 * Timing: r steps when p2 falls (61 ns in the cycle) and must settle before
-* clkc rises in the next cycle (64.5 ns). The bridges have 0.1 ns delays and edges set here
+* clkc rises in the next cycle (8.0 ns into it). The bridges have 0.1 ns delays and edges set here
 * (XSPICE defaults them to 1 ns); d_cosim's output delay is the routed block's, p2's fall to r at
 * the slow corner with the 5 % derate (0.83 ns, dem_flow); then sg13g2_buf_4 into the slices.
 *

@@ -15,6 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
+import tracking
+
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
@@ -149,7 +151,7 @@ def _decisions(folder, cases, tag):
 
 def _latch_value(table, k, rsign, vdd):
     """Sign-corrected latch differential of slice k when its common mode falls to 0.6 vdd in
-    the decision (positive: y2 above the trip point), and the decision's sign."""
+    the decision (positive: y2 above the trip point), at least 1 uV with the decision's sign."""
     t = table["time"]
     op, on = table[f"v(xm{k}.xs.op)"], table[f"v(xm{k}.xs.on)"]
     dl = (on - op) * rsign
@@ -261,12 +263,10 @@ def slices(folder):
 
 
 def _crossing(t, v, level, after, rising):
-    for i in range(1, len(t)):
-        if t[i] <= after:
-            continue
-        a, b = v[i - 1] - level, v[i] - level
-        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
-            return t[i - 1] + (t[i] - t[i - 1]) * a / (a - b)
+    """The first crossing after `after` (benches/tracking.py finds them)."""
+    found = next((x for x in tracking.crossings(t, v, level, rising) if x > after), None)
+    if found is not None:
+        return found
     raise BlockError(f"no {'rising' if rising else 'falling'} crossing of {level:.3f} V after {after * 1e9:.1f} ns")
 
 
@@ -410,7 +410,6 @@ def dacs(folder, clocks=12):
     # the switching run: a code a clock, set by pwl on each bit
     codes = [(4 + 5 * n) % 9 for n in range(clocks)]
     tclk = 62.5e-9
-    control.append("alter vrefp ac = 0")
     control += ["alter @vp1[pulse] = [ 0 $vddv 0.1n 0.2n 0.2n 29.5n 62.5n ]",
                 "alter @vp1b[pulse] = [ $vddv 0 0.1n 0.2n 0.2n 29.5n 62.5n ]",
                 "alter @vp2[pulse] = [ 0 $vddv 31.1n 0.2n 0.2n 29.5n 62.5n ]",
