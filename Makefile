@@ -1,6 +1,7 @@
 # PAUDEM: build, simulate and check.
 #
-#   make main                              the modulator at typical: codes and tracking error
+#   make main                              the modulator at typical: codes and tracking error, with
+#                                          the simulated clock every 32 clocks while it runs
 #   make sim BENCH=ota_loop CORNER=slow_cold  one bench at one corner
 #   make check                             what CI runs: the project's tests, then signoff whole
 #   make gds                               the flash array's layout, build/gds/flash.gds
@@ -22,10 +23,13 @@ PYTHON ?= python3
 
 .PHONY: main sim check test signoff rtl logic flow gds pilot sweeps crossings model-sweeps model-plots clean
 
-main: rtl
-	signoff sim $(CONFIG) modulator --corner typical
+# the run's log is followed for the co-simulation's progress lines
+main: rtl gds
+	@signoff sim $(CONFIG) modulator --corner typical --out build/main & pid=$$!; \
+	  tail -F -n +1 --pid=$$pid build/main/spec/modulator/typical/run.log 2>/dev/null \
+	  | grep --line-buffered '^modulator: clock'; wait $$pid
 
-sim: rtl
+sim: rtl gds
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) \
 	  echo "make sim: no bench '$(BENCH)'; the benches are: $(BENCHES)" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) \
@@ -42,15 +46,16 @@ signoff: rtl gds
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	  signoff run signoff/flash.toml || status=$$?; exit $$status
 
-# The DEM generator as Icarus compiles it for ngspice's d_cosim (simulation="ivlng").
-rtl: build/rtl/dem_gen.vvp
+# The DEM generator as Icarus compiles it for ngspice's d_cosim (simulation="ivlng"), inside the
+# bench's wrapper that reports progress.
+rtl: build/rtl/dem_cosim.vvp
 
-build/rtl/dem_gen.vvp: rtl/dem_gen.sv
+build/rtl/dem_cosim.vvp: rtl/dem_gen.sv benches/dem_cosim_top.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s dem_cosim_top -o $@ $^
 
 # the bench compiles the RTL with its testbenches itself
-logic:
+logic: gds
 	signoff sim $(CONFIG) dem_logic --corner typical
 
 # The DEM generator through the stock ORFS flow on ihp-sg13g2 (flow/dem_flow.py): violations and
@@ -66,7 +71,7 @@ build/gds/flash.gds: layout/flash.py
 
 # A 32-clock run of the modulator at slow_cold, timed; too short for the tracking measurement, so
 # its figures are not judged.
-pilot: rtl
+pilot: rtl gds
 	@start=$$(date +%s); signoff sim $(CONFIG) modulator --corner slow_cold --at clocks=32 \
 	  --out build/pilot; end=$$(date +%s); echo "pilot: 32 clocks at slow_cold took $$((end - start)) s;" \
 	  "288 clocks extrapolate to $$(( (end - start) * 288 / 32 )) s"
@@ -77,7 +82,7 @@ pilot: rtl
 # R7: the modulator at -3 dBFS and 0 dBFS (0.566 V and 0.8 V peak) at slow_cold.
 # R2, R7, R13: the model bench at every corner and sample, then the model's sweeps and plots on
 # the run with the lowest SNDR.
-sweeps: rtl
+sweeps: rtl gds
 	signoff sim $(CONFIG) ota_loop --corner slow_cold --at ibias=9u,11u --out build/sweeps/ibias_slow_cold
 	signoff sim $(CONFIG) ota_loop --corner fast_hot --at ibias=9u,11u --out build/sweeps/ibias_fast_hot
 	signoff sim $(CONFIG) modulator --corner slow_cold --at vcm_shift=0.025 --out build/sweeps/vcm_shift
@@ -90,7 +95,7 @@ sweeps: rtl
 # at the lowest supply, slow transistors with fast passives, fast transistors
 # with slow passives; each block's short benches at each.
 CROSSINGS := slow_hot,fast_hot_low,slow_cold_bcs,fast_hot_wcs
-crossings: rtl
+crossings: rtl gds
 	signoff sim sweeps/crossings.toml ota_loop ota_cmfb ota_startup comparator_delay \
 	  --corner $(CROSSINGS) -j 2 --out build/sweeps/crossings
 

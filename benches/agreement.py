@@ -46,7 +46,7 @@ def transistor_run(folder):
         if old not in text:
             raise BlockError(f"benches/modulator.sp: no line {old.strip()!r}")
         text = text.replace(old, new)
-    vvp = ROOT / "build/rtl/dem_gen.vvp"
+    vvp = ROOT / "build/rtl/dem_cosim.vvp"
     if not vvp.is_file():
         raise BlockError(f"{vvp} is missing (make rtl)")
     link = folder / "cosim.vvp"
@@ -56,9 +56,9 @@ def transistor_run(folder):
     # the bench part inline, its compiled logic by a link in the run folder (ngspice does not
     # expand $ROOT, which signoff replaces in decks); the flash comes from signoff's netlist
     cosim = (ROOT / "benches/dem_cosim.spice").read_text()
-    if "$ROOT/build/rtl/dem_gen.vvp" not in cosim:
-        raise BlockError("benches/dem_cosim.spice: no $ROOT/build/rtl/dem_gen.vvp")
-    cosim = cosim.replace("$ROOT/build/rtl/dem_gen.vvp", "./cosim.vvp")
+    if "$ROOT/build/rtl/dem_cosim.vvp" not in cosim:
+        raise BlockError("benches/dem_cosim.spice: no $ROOT/build/rtl/dem_cosim.vvp")
+    cosim = cosim.replace("$ROOT/build/rtl/dem_cosim.vvp", "./cosim.vvp")
     for old, new in ((".include benches/dem_cosim.spice\n", cosim + "\n"),
                      (".include cells/flash.spice\n", "")):
         if old not in text:

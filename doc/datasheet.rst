@@ -57,9 +57,11 @@ Pins
        benches, about 8 fF of gates a pin), r and rb crossing together
    * - d1..d8, db1..db8
      - digital out
-     - thermometer code (d_k = 1 when y2 is above slice k's threshold) and complements; valid
-       from clkc's rise plus the comparator delay until the next clkc; d_k also drives the DEM
-       generator's input
+     - thermometer code (d_k = 1 when y2 is above slice k's threshold) and complements, for the
+       DACs and the DEM generator; valid only from clkc's rise plus the comparator delay (about
+       11 ns) to p2's fall (61 ns): from r's step (about 61.8 ns) until the next decision the
+       output crossover shows the held decision swapped, so about half the bits read inverted.
+       The product's output is ``code``, registered on p2's rise
    * - y1p, y1n, y2p, y2n
      - analog out
      - integrator outputs, for observation only: do not load
@@ -101,11 +103,14 @@ Clock timing (one 62.5 ns period)
 event                      time (ns)    what happens
 =========================  ===========  =====================================================
 p1e rises, p1 rises        0.0, 0.3     integrators sample; DAC units reset to VCM
-clkc rises                 8.0          comparators decide on y2; outputs valid within 3 ns
+clkc rises                 8.0          comparators decide on y2; d valid within 3 ns, until
+                                        p2 falls
 p1e falls, p1 falls        29.5, 29.8   bottom-plate sampling: the early phase opens first;
                                         clkc falls with p1: comparators reset, SR holds
-p2 rises                   31.3         integration; DAC units to REFP or REFN by d
-p2 falls                   61.0         the DEM generator steps r
+p2 rises                   31.3         integration; DAC units to REFP or REFN by d; the
+                                        DEM generator registers code
+p2 falls                   61.0         the DEM generator steps r; d no longer valid (from
+                                        about 61.8 ns d reads swapped until the next clkc)
 =========================  ===========  =====================================================
 
 The phases and their complements come from the user's clock circuit, not from the IP. Times

@@ -11,11 +11,11 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
 set_timing_derate -early -cell_delay -net_delay 0.95
 set_timing_derate -late -cell_delay -net_delay 1.05
 
-# d: valid 5.0 ns into the cycle, held until clkc rises 2.0 ns into the next
+# d: valid 11.0 ns into the cycle (clkc at 8.0 ns and 3 ns), held until p2 falls at 61.0 ns
 set d_ports [get_ports {d[*]}]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X $d_ports
-set_input_delay -clock clk -max [expr {$clk_period - $p2_rise + 5.0}] $d_ports
-set_input_delay -clock clk -min [expr {$clk_period - $p2_rise + 2.0}] $d_ports
+set_input_delay -clock clk -max [expr {$clk_period - $p2_rise + 11.0}] $d_ports
+set_input_delay -clock clk -min [expr {$p2_fall - $p2_rise}] $d_ports
 
 # r at the slices within 2.0 ns of p2's fall, counted from the clk port.
 # driver: sg13g2_buf_4 into 8 fF, slow, 0.6 ns in, derated: 0.36 ns of a 0.4 ns share.
