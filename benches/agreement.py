@@ -3,17 +3,20 @@
 
     python3 benches/agreement.py        (under signoff, at typical with nominal devices)
 
-The transistor run is benches/modulator.sp as it stands, with the sine off and a 0.2 V
-differential DC input; its codes are read as benches/tracking.py reads them, and its on-die
-refp - refn is the one it prints. The model is fed from nominal block runs only
-(benches/model_blocks.py, no searches): each slice's threshold is its tap pair at the
-operating point, and the noise is off (the transistors are silent in transient). The model
-then runs the same clocks: as many start-up clocks as the transistor run had whole clocks
-before its 256 measured ones, then 256. Prints
+The transistor run is benches/modulator.sp with the sine off and a 0.13 V differential DC input,
+between two code levels (mean code 4.65), so that the idle pattern is more than one code; its
+codes are read as benches/tracking.py reads them, and its on-die refp - refn is the one it
+prints. The model is fed from nominal block runs only (benches/model_blocks.py, no searches):
+each slice's threshold is its tap pair at the operating point, and the noise is off (the
+transistors are silent in transient). The model then runs the same clocks: as many start-up
+clocks as the transistor run had whole clocks before its 256 measured ones, then 256.
 
-    mean_code_error_pct   |mean code (transistors) - mean code (model)| in % of full scale
-                          (a code step is 0.2 V, full scale 0.8 V)
-and both mean codes. Any failed run or missing figure exits with status 1 and prints nothing.
+    mean_code_error_pct     |mean code (transistors) - mean code (model)|, % of full scale
+                            (a code step is 0.2 V, full scale 0.8 V): integrator 1's charge
+                            balance, Cs1 against DAC1 and the reference span
+    histogram_distance_pct  half the summed |difference| of the two code histograms, in %:
+                            the idle pattern's spread, which integrator 2 and the quantizer set
+Any failed run or missing figure exits with status 1 and prints no figure.
 """
 import os
 import re
@@ -31,13 +34,55 @@ import tracking                 # noqa: E402
 from model import ModelError    # noqa: E402
 from model_blocks import BlockError  # noqa: E402
 
-DC_INPUT = 0.2                   # V, differential
+DC_INPUT = 0.13                  # V differential: mean code 4.65, off a level
+LEVELS = 9
 CODE_STEP_PCT = 0.2 / 0.8 * 100  # one code in % of full scale
 MEASURED = tracking.MEASURED_CLOCKS
 
 
+class AgreementError(Exception):
+    """The code streams can't be compared."""
+
+
+def code_histogram(codes, levels=LEVELS):
+    """Each code's share of a code stream; a code that is not an integer from 0 to levels - 1
+    fails."""
+    if len(codes) == 0:
+        raise AgreementError("no codes")
+    counts = [0] * levels
+    for code in codes:
+        try:
+            whole = int(code) == code and not isinstance(code, (bool, str))
+        except (TypeError, ValueError, OverflowError):
+            whole = False
+        if not whole or not 0 <= code < levels:
+            raise AgreementError(f"code {code!r} is not one of 0 to {levels - 1}")
+        counts[int(code)] += 1
+    return [count / len(codes) for count in counts]
+
+
+def histogram_distance_pct(first, second, levels=LEVELS):
+    """Total variation distance of two code streams' histograms, in %."""
+    a, b = code_histogram(first, levels), code_histogram(second, levels)
+    return 50.0 * sum(abs(x - y) for x, y in zip(a, b))
+
+
+def mean_code_error_pct(first, second):
+    """|difference of the mean codes| in % of full scale."""
+    for codes in (first, second):
+        code_histogram(codes)
+    return abs(sum(first) / len(first) - sum(second) / len(second)) * CODE_STEP_PCT
+
+
+def model_codes(params, build_dir, start, clocks=MEASURED, dc=DC_INPUT):
+    """The model's codes over `clocks` clocks after `start` start-up clocks at a DC input, DEM
+    on from the RTL's seed, the thresholds as measured."""
+    return [int(code) for code in loop.run(params, build_dir, n=clocks, skip=start, dc=dc, dem=1,
+                                           scale=1, seed_noise=1, seed_dem=loop.DEM_SEED_RTL)]
+
+
 def transistor_run(folder):
-    """Mean code over the measured clocks, the start-up clocks before them, on-die refp - refn."""
+    """Codes of the measured clocks, the start-up clocks before them, on-die refp - refn."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = (ROOT / "benches/modulator.sp").read_text()
@@ -76,20 +121,21 @@ def transistor_run(folder):
         raise BlockError(f"agreement: {error}") from None
     if len(codes) < MEASURED + 8:
         raise BlockError(f"agreement: {len(codes)} whole clocks, {MEASURED + 8} needed")
-    measured = codes[-MEASURED:]
-    return sum(measured) / MEASURED, len(codes) - MEASURED, span
+    return codes[-MEASURED:], len(codes) - MEASURED, span
 
 
-def nominal_parameters(folder, span):
-    """Model parameters from nominal block runs: OTAs, DACs, the slices' taps (no search)."""
+def nominal_parameters(folder):
+    """Model parameters from nominal block runs: OTAs, DACs, the slices' taps (no search); the
+    reference span comes from the transistor run."""
     folder = Path(folder)
     ota = blocks.otas(folder / "otas")
+    slew = blocks.slews(folder / "slews", {k: ota[f"null{k}"] for k in (1, 2)})
     dac = blocks.dacs(folder / "dacs")
     taps = blocks.taps(folder / "taps")
-    values = {"vref": span, "cs1": dac["cs1"], "ci1": dac["ci1"], "cs2": dac["cs2"],
+    values = {"cs1": dac["cs1"], "ci1": dac["ci1"], "cs2": dac["cs2"],
               "ci2": dac["ci2"], "a0_1": ota["a0_1"], "a0_2": ota["a0_2"], "fu1": ota["fu1"],
               "fu2": ota["fu2"], "swing1": ota["swing1"], "swing2": ota["swing2"],
-              "sigma_in": 0.0}
+              "sr1": slew["sr1"], "sr2": slew["sr2"], "sigma_in": 0.0}
     for k in blocks.SLICES:
         for name in ("tap", "trip0_", "trip1_"):
             values[f"{name}{k}"] = taps[k] / 1000
@@ -105,24 +151,31 @@ def main():
         return 1
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     try:
-        values = {}
-        blocks_dir = run_dir / "blocks"
-        tr_mean, start, span = transistor_run(run_dir / "transistors")
-        values = nominal_parameters(blocks_dir, span)
+        values = nominal_parameters(run_dir / "blocks")
+        loop.build(run_dir / "model_build")
+        transistors, start, span = transistor_run(run_dir / "transistors")
+        values["vref"] = span
         base = run_dir / "ideal.params"
-        base.write_text(loop.ideal_params(9))
+        base.write_text(loop.ideal_params(LEVELS))
         params = run_dir / "model.params"
         loop.write_params(base, params, **values)
-        model_mean = loop.mean_code(params, run_dir / "model_build", DC_INPUT,
-                                    clocks=MEASURED, start=start)
-    except (BlockError, ModelError, KeyError, ValueError, OSError) as error:
+        model = model_codes(params, run_dir / "model_build", start)
+        mean_error = mean_code_error_pct(transistors, model)
+        distance = histogram_distance_pct(transistors, model)
+    except (AgreementError, BlockError, ModelError, KeyError, ValueError, OSError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
-    print(f"transistor_mean_code = {tr_mean:.5f}")
-    print(f"model_mean_code = {model_mean:.5f}")
+    for name, codes in (("transistors", transistors), ("model", model)):
+        counts = " ".join(str(codes.count(m)) for m in range(LEVELS))
+        print(f"codes 0 to 8, {name}: {counts}")
+    print(f"transistor_mean_code = {sum(transistors) / len(transistors):.5f}")
+    print(f"model_mean_code = {sum(model) / len(model):.5f}")
     print(f"startup_clocks = {start}")
     print(f"ref_span_v = {span:.5f}")
-    print(f"mean_code_error_pct = {abs(tr_mean - model_mean) * CODE_STEP_PCT:.4f}")
+    print(f"sr1_v_per_us = {values['sr1'] / 1e6:.2f}")
+    print(f"sr2_v_per_us = {values['sr2'] / 1e6:.2f}")
+    print(f"mean_code_error_pct = {mean_error:.4f}")
+    print(f"histogram_distance_pct = {distance:.2f}")
     return 0
 
 

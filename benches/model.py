@@ -3,15 +3,16 @@
 
     python3 benches/model.py            (under signoff: SIGNOFF_HEADER, _NETLIST, _DIR, _TEMP)
 
-Block runs (benches/model_blocks.py): each OTA's gain, loop unity-gain frequency, swing and
-noise density in its integrator; the eight slices' trip points in both DEM states, their taps
+Block runs (benches/model_blocks.py): each OTA's gain, loop unity-gain frequency, swing, slew
+rate and noise density in its integrator; the eight slices' trip points in both DEM states, their taps
 and delays; every DAC unit's capacitance, the integrators' capacitors and on-die refp - refn.
 They fill the model's parameter file (model.params in the run folder), and the model
 (model/model.py) gives the figures at -6 dBFS:
 
     sndr_db, sfdr_db   the measured comparators (offset scale 1), DEM on
-    dem_drop_db        SNDR with offset-free comparators less SNDR with the offsets scaled 3 times,
-                       DEM on
+    dem_drop_db        SNDR with offset-free comparators less SNDR with the offsets scaled to an
+                       rms of three times the extracted raw-offset sigma (model.py,
+                       EXTRACTED_OFFSET_SIGMA), DEM on; dem_test_rms_mv is that rms
     held_drop_db       the same with the DEM bit held
 each from the in-band noise power averaged over the model's eight noise and DEM seeds, the
 same seeds in every configuration.
@@ -67,13 +68,14 @@ def noise_sigma(ota, dac, temp_c):
     return math.sqrt(ota_var + ktc_var), ota_var, ktc_var
 
 
-def parameters(ota, sl, dac, sigma):
+def parameters(ota, sl, dac, sigma, slew):
     """The model's parameters from the block runs (SI units, differential volts)."""
     values = {"vref": dac["ref_span"],
               "cs1": dac["cs1"], "ci1": dac["ci1"], "cs2": dac["cs2"], "ci2": dac["ci2"],
               "cp1": CP[1], "cp2": CP[2],
               "a0_1": ota["a0_1"], "a0_2": ota["a0_2"], "fu1": ota["fu1"], "fu2": ota["fu2"],
-              "swing1": ota["swing1"], "swing2": ota["swing2"], "sigma_in": sigma}
+              "swing1": ota["swing1"], "swing2": ota["swing2"], "sigma_in": sigma,
+              "sr1": slew["sr1"], "sr2": slew["sr2"]}
     for k in blocks.SLICES:
         values[f"tap{k}"] = sl["taps"][k] / 1000
         values[f"trip0_{k}"] = sl["trip0"][k] / 1000
@@ -93,13 +95,14 @@ def main():
     try:
         temp_c = float(os.environ["SIGNOFF_TEMP"])
         ota = blocks.otas(run_dir / "otas")
+        slew = blocks.slews(run_dir / "slews", {k: ota[f"null{k}"] for k in (1, 2)})
         dac = blocks.dacs(run_dir / "dacs")
         sl = blocks.slices(run_dir / "slices")
         sigma, ota_var, ktc_var = noise_sigma(ota, dac, temp_c)
         base = run_dir / "ideal.params"
         base.write_text(loop.ideal_params(9))
         params = run_dir / "model.params"
-        loop.write_params(base, params, **parameters(ota, sl, dac, sigma))
+        loop.write_params(base, params, **parameters(ota, sl, dac, sigma, slew))
         result = loop.figures(params, run_dir / "model_build")
     except (blocks.BlockError, loop.ModelError, KeyError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -110,6 +113,8 @@ def main():
     print(f"ota2_gain_db = {20 * math.log10(ota['a0_2']):.2f}")
     print(f"fu1_mhz = {ota['fu1'] / 1e6:.2f}")
     print(f"fu2_mhz = {ota['fu2'] / 1e6:.2f}")
+    print(f"sr1_v_per_us = {slew['sr1'] / 1e6:.2f}")
+    print(f"sr2_v_per_us = {slew['sr2'] / 1e6:.2f}")
     print(f"swing1_v = {ota['swing1']:.4f}")
     print(f"swing2_v = {ota['swing2']:.4f}")
     print(f"sigma_in_uv = {sigma * 1e6:.2f}")
@@ -122,6 +127,8 @@ def main():
     print(f"slice_residual_max_mv = {max(abs(r) for r in residuals):.3f}")
     print(f"slice_delay_max_ns = {max(sl['delay_ns'].values()):.3f}")
     print(f"search_rounds = {sl['rounds']}")
+    print(f"dem_test_rms_mv = {result['dem_test_rms_mv']:.3f}")
+    print(f"dem_test_scale = {result['dem_test_scale']:.3f}")
     for name in ("sndr_db", "sfdr_db", "dem_drop_db", "held_drop_db"):
         print(f"{name} = {result[name]:.3f}")
     return 0

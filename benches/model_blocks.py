@@ -437,3 +437,76 @@ def dacs(folder, clocks=12):
             result[f"c{dac}p_{k}"] = values[f"i{dac}p_{k}"] - values[f"i{dac}p_0"]
             result[f"c{dac}n_{k}"] = values[f"i{dac}n_0"] - values[f"i{dac}n_{k}"]
     return result
+
+
+# ---- OTAs in their integrators: slew rate ----
+
+SLEW_STEP = 0.4          # V differential at the OTA input: the pair fully steered
+SLEW_EDGES = (2e-9, 62e-9)
+SLEW_STOP = 122e-9
+
+
+def slews(folder, nulls):
+    """Each OTA's differential output slew rate (V/s) in its integrator at p2, the phases static:
+    a step of SLEW_STEP on the loop's injection sources at the OTA's input, up and then down,
+    with the input null of otas() held; the slower of the two directions."""
+    folder = Path(folder)
+    _, circuit = _ota_loop_parts()
+    start, back = SLEW_EDGES
+    for k in (1, 2):
+        for side, sign, base in (("p", 1, nulls[k]), ("n", -1, 0.0)):
+            old = f"vt{k}{side} g{k}{side} s{k}{side} dc 0 ac 0\n"
+            if old not in circuit:
+                raise BlockError(f"benches/ota_loop.sp: no line {old.strip()!r}")
+            high = base + sign * SLEW_STEP / 2
+            new = (f"vt{k}{side} g{k}{side} s{k}{side} dc 0 ac 0 pulse({base:.9g} {high:.9g} "
+                   f"{start:.4g} 0.1n 0.1n {back - start - 0.1e-9:.4g} 1)\n")
+            circuit = circuit.replace(old, new)
+    control = f"""
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+op
+let vv = v(vdds)
+set vddv = "$&vv"
+alter vph1 dc = 0
+alter vph1b dc = $vddv
+alter vph2 dc = $vddv
+alter vph2b dc = 0
+destroy all
+tran 0.02n {SLEW_STOP:.4g} 0 0.05n
+wrdata slew.txt v(y1p) v(y1n) v(y2p) v(y2n)
+.endc
+"""
+    ngspice(folder, "model block run: OTA slew", circuit + control, [STDCELLS])
+    table = read_wrdata(folder / "slew.txt")
+    t = table["time"]
+    return {f"sr{k}": slew_rate(t, table[f"v(y{k}p)"] - table[f"v(y{k}n)"], SLEW_EDGES)
+            for k in (1, 2)}
+
+
+def slew_rate(t, v, edges, low=0.2, high=0.6):
+    """Slew rate (V/s) of a step response: after each edge, the slope between the output's first
+    crossings of `low` and `high` of its way from its value at the edge to its value at the next
+    edge (or the end); the smaller of the edges' slopes."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if len(t) < 10 or len(t) != len(v) or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
+        raise BlockError("slew: garbled waveform")
+    ends = list(edges[1:]) + [t[-1]]
+    rates = []
+    for edge, end in zip(edges, ends):
+        if not t[0] <= edge < end <= t[-1]:
+            raise BlockError(f"slew: no waveform from {edge * 1e9:.1f} to {end * 1e9:.1f} ns")
+        v0 = float(np.interp(edge, t, v))
+        step = float(np.interp(end, t, v)) - v0
+        if abs(step) < 1e-3:
+            raise BlockError(f"slew: the output does not move after {edge * 1e9:.1f} ns")
+        rising = step > 0
+        ta = _crossing(t, v, v0 + low * step, edge, rising)
+        tb = _crossing(t, v, v0 + high * step, edge, rising)
+        if not ta < tb <= end:
+            raise BlockError(f"slew: the step after {edge * 1e9:.1f} ns does not settle before the next")
+        rates.append((high - low) * abs(step) / (tb - ta))
+    return min(rates)

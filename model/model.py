@@ -28,6 +28,10 @@ DEM_SEED_RTL = 0x5A3C96       # rtl/dem_gen.sv's reset state
 SEEDS = [(1, DEM_SEED_RTL), (2, 0x1B2E5F), (3, 0x6C0D31), (4, 0x23F0A7),
          (5, 0x4E91C2), (6, 0x0F5B38), (7, 0x7A6D14), (8, 0x31C7E9)]
 JOBS = 2
+# comparator_threshold's raw-offset sigma: 30 samples on the extracted array at typical, in the
+# clean-clone CI run of commit ef7a911
+EXTRACTED_OFFSET_SIGMA = 3.19e-3
+DEM_TEST_SIGMAS = 3
 
 
 class ModelError(RuntimeError):
@@ -118,6 +122,14 @@ def raw_sigma(params_file):
     """RMS of the slices' raw offsets."""
     raw, _ = offsets_of(params_file)
     return float(np.sqrt(np.mean(raw ** 2)))
+
+
+def dem_test_scale(params_file, rms=DEM_TEST_SIGMAS * EXTRACTED_OFFSET_SIGMA):
+    """The offset scale that brings this sample's eight raw offsets to an rms of `rms`."""
+    own = raw_sigma(params_file)
+    if not own > 0:
+        raise ModelError(f"{params_file}: no raw comparator offset to scale")
+    return rms / own
 
 
 def synthetic(base, out, raw_sigma=5e-3, residual_sigma=1e-3, seed=1, **changes):
@@ -271,18 +283,21 @@ def figures(params_file, build_dir, seeds=SEEDS):
     log = []
     run(params_file, build_dir, log=log, n=1, dc=0, dem=1, scale=1)
     slow = int([l for l in log if l.startswith("slow_comparators")][0].split("=")[1])
+    scale = dem_test_scale(params_file)
     base = averaged(params_file, build_dir, seeds, amp=amp, dem=1, scale=1)
     free = averaged(params_file, build_dir, seeds, amp=amp, dem=1, scale=0)
-    on3 = averaged(params_file, build_dir, seeds, amp=amp, dem=1, scale=3)
-    held3 = averaged(params_file, build_dir, seeds, amp=amp, dem=0, scale=3)
+    on = averaged(params_file, build_dir, seeds, amp=amp, dem=1, scale=scale)
+    held = averaged(params_file, build_dir, seeds, amp=amp, dem=0, scale=scale)
     return {
         "sndr_db": base["sndr_db"],
         "sfdr_db": base["sfdr_db"],
         "sndr_free_db": free["sndr_db"],
-        "sndr_scale3_db": on3["sndr_db"],
-        "sndr_scale3_held_db": held3["sndr_db"],
-        "dem_drop_db": free["sndr_db"] - on3["sndr_db"],
-        "held_drop_db": free["sndr_db"] - held3["sndr_db"],
+        "sndr_dem_test_db": on["sndr_db"],
+        "sndr_dem_test_held_db": held["sndr_db"],
+        "dem_drop_db": free["sndr_db"] - on["sndr_db"],
+        "held_drop_db": free["sndr_db"] - held["sndr_db"],
+        "dem_test_scale": scale,
+        "dem_test_rms_mv": scale * raw_sigma(params_file) * 1e3,
         "slow_comparators": slow,
     }
 
