@@ -490,7 +490,8 @@ wrdata slew.txt v(y1p) v(y1n) v(y2p) v(y2n)
 def slew_rate(t, v, edges, low=0.2, high=0.6):
     """Slew rate (V/s) of a step response: after each edge, the slope between the output's first
     crossings of `low` and `high` of its way from its value at the edge to its value at the next
-    edge (or the end); the smaller of the edges' slopes."""
+    edge (or the end), where it must have settled within 2 % for 5 ns; the smaller of the edges'
+    slopes."""
     t, v = np.asarray(t, float), np.asarray(v, float)
     if len(t) < 10 or len(t) != len(v) or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
         raise BlockError("slew: garbled waveform")
@@ -503,10 +504,12 @@ def slew_rate(t, v, edges, low=0.2, high=0.6):
         step = float(np.interp(end, t, v)) - v0
         if abs(step) < 1e-3:
             raise BlockError(f"slew: the output does not move after {edge * 1e9:.1f} ns")
+        if abs(float(np.interp(end - 5e-9, t, v)) - v0 - step) > 0.02 * abs(step):
+            raise BlockError(f"slew: the step after {edge * 1e9:.1f} ns does not settle before the next")
         rising = step > 0
         ta = _crossing(t, v, v0 + low * step, edge, rising)
         tb = _crossing(t, v, v0 + high * step, edge, rising)
         if not ta < tb <= end:
-            raise BlockError(f"slew: the step after {edge * 1e9:.1f} ns does not settle before the next")
+            raise BlockError(f"slew: no {low:.0%} to {high:.0%} rise after {edge * 1e9:.1f} ns")
         rates.append((high - low) * abs(step) / (tb - ta))
     return min(rates)

@@ -266,3 +266,102 @@ def test_missing_parameter_fails(build, name):
 def test_missing_run_setting_fails(build):
     with pytest.raises(model.ModelError, match="no \\+scale"):
         model.run(IDEAL, build, n=4, dc=0, dem=1)
+
+
+# ---- settling and slew of one integrating phase ----
+
+TINT = 29.7e-9
+E = math.e
+
+
+def first_y1(folder, u, **changes):
+    """y1 after the first clock from rest at a DC input u: the trace's second row."""
+    p = params(folder, "step.params", **changes)
+    rows = trace(folder, p, n=2, dc=u, dem=1, scale=1)
+    assert int(rows[0][1]) == 4            # y2 = 0: code 4, the DACs' charge is zero
+    return float(rows[1][4])
+
+
+def charge_step(u, a0=1e9, cp=0.0):
+    """y1's full step from rest, from integrator 1's charge: (ci + ctot / a0) y = cs u, with
+    ctot = cs + cdac + ci + cp = 6 pF + cp."""
+    cs, ci = 1e-12, 4e-12
+    return cs * u / (ci + (cs + 1e-12 + ci + cp) / a0)
+
+
+@pytest.mark.parametrize("a0, cp", [(1e9, 0.0), (100.0, 0.3e-12)])
+def test_one_time_constant_of_settling(build, a0, cp):
+    # fu = 1 / (2 pi tint): the phase is one time constant long; g1 = 1/4, so 0.05 (1 - 1/e)
+    fu = 1 / (2 * math.pi * TINT)
+    got = first_y1(build, 0.2, fu1=fu, a0_1=a0, cp1=cp)
+    assert got == pytest.approx(charge_step(0.2, a0, cp) * (1 - 1 / E), rel=1e-6)
+    if a0 > 1e8:
+        assert got == pytest.approx(0.05 * (1 - 1 / E), rel=1e-6)
+
+
+def test_settling_of_three_time_constants(build):
+    fu = 3 / (2 * math.pi * TINT)
+    got = first_y1(build, -0.2, fu1=fu)
+    assert got == pytest.approx(-0.05 * (1 - E ** -3), rel=1e-6)
+
+
+def test_slew_for_the_whole_phase(build):
+    # tau = 2 ns, 1 V/us: sr tau = 2 mV against a 50 mV step; the slew lasts 48 ns > tint
+    fu = 1 / (2 * math.pi * 2e-9)
+    assert first_y1(build, 0.2, fu1=fu, sr1=1e6) == pytest.approx(1e6 * TINT, rel=1e-6)
+    assert first_y1(build, -0.2, fu1=fu, sr1=1e6) == pytest.approx(-1e6 * TINT, rel=1e-6)
+
+
+@pytest.mark.parametrize("u", [0.2, -0.2])
+def test_slew_then_linear_settling(build, u):
+    # tau = 10 ns, 2 V/us: slew until the error is sr tau = 20 mV, at t0 = 50 mV / sr - tau
+    # = 15 ns, then the error decays from 20 mV for the remaining 14.7 ns
+    tau, sr = 10e-9, 2e6
+    step = charge_step(u)
+    t0 = abs(step) / sr - tau
+    expected = step - math.copysign(sr * tau * math.exp(-(TINT - t0) / tau), u)
+    got = first_y1(build, u, fu1=1 / (2 * math.pi * tau), sr1=sr)
+    assert got == pytest.approx(expected, rel=1e-6)
+    assert abs(got) == pytest.approx(0.045401, abs=2e-6)
+    # unlimited: the linear step
+    linear = first_y1(build, u, fu1=1 / (2 * math.pi * tau), sr1=0)
+    assert linear == pytest.approx(step * (1 - math.exp(-TINT / tau)), rel=1e-6)
+
+
+def test_small_step_does_not_slew(build):
+    # sr tau = 0.2 V, above the 50 mV step: the linear step
+    tau = 10e-9
+    got = first_y1(build, 0.2, fu1=1 / (2 * math.pi * tau), sr1=20e6)
+    assert got == pytest.approx(charge_step(0.2) * (1 - math.exp(-TINT / tau)), rel=1e-6)
+
+
+# ---- the DEM test's offset scale ----
+
+def test_dem_test_scale_known_answer(build):
+    # raw offsets +-2 mV on every slice: rms 2 mV, scaled to 3 x 3.19 mV
+    p = offsets(build, "scale2.params", [0.002, -0.002] * 4)
+    assert model.dem_test_scale(p) == pytest.approx(3 * 3.19 / 2, rel=1e-9)
+    p = offsets(build, "scale8.params", [0.008, 0.0] * 4)
+    assert model.dem_test_scale(p) == pytest.approx(3 * 3.19 / (8 / math.sqrt(2)), rel=1e-9)
+
+
+def test_dem_test_scale_fails_without_offsets(build):
+    with pytest.raises(model.ModelError, match="no raw comparator offset"):
+        model.dem_test_scale(IDEAL)
+
+
+def test_figures_run_the_dem_test_at_its_rms(build, monkeypatch):
+    p = offsets(build, "scale5.params", [0.005, -0.004, 0.003, -0.006, 0.002, -0.001, 0.004, -0.005])
+    calls = []
+
+    def fake(params_file, build_dir, seeds=model.SEEDS, **kw):
+        calls.append(kw)
+        return {"sndr_db": 60.0 + kw["scale"], "sfdr_db": 70.0}
+    monkeypatch.setattr(model, "averaged", fake)
+    f = model.figures(p, build)
+    rms = math.sqrt(np.mean(np.array([5, 4, 3, 6, 2, 1, 4, 5]) ** 2)) * 1e-3
+    runs = sorted((c["dem"], c["scale"]) for c in calls)
+    assert [dem for dem, _ in runs] == [0, 1, 1, 1]
+    assert [scale for _, scale in runs] == pytest.approx([9.57e-3 / rms, 0, 1, 9.57e-3 / rms])
+    assert f["dem_test_rms_mv"] == pytest.approx(9.57, rel=1e-9)
+    assert f["dem_drop_db"] == pytest.approx(-9.57e-3 / rms, rel=1e-9)

@@ -131,3 +131,65 @@ def test_noise_known_answer():
     _, with_flicker, _ = model_bench.noise_sigma(ota, dac, 27.0)
     excess = 1e-11 * math.log(model_bench.BAND / 1e3)
     assert with_flicker - ota_var == pytest.approx(k1 ** 2 * 32 * excess, rel=0.05)
+
+
+def slewed_step(t, edge, y0, step, sr, tau):
+    """Slew at sr until the error is sr tau, then settle with tau (the model's step)."""
+    t0 = abs(step) / sr - tau
+    dt = np.clip(t - edge, 0, None)
+    ramp = y0 + np.sign(step) * sr * dt
+    tail = y0 + step - np.sign(step) * sr * tau * np.exp(-(dt - t0) / tau)
+    return np.where(dt < t0, ramp, tail)
+
+
+def two_edges(sr_up, sr_down, tau=3e-9):
+    t = np.linspace(0, 122e-9, 6101)
+    up = slewed_step(t, 2e-9, 0.0, 0.6, sr_up, tau)
+    down = slewed_step(t, 62e-9, 0.6, -0.6, sr_down, tau)
+    return t, np.where(t < 62e-9, up, down)
+
+
+def test_slew_rate_known_answer():
+    # 50 V/us with sr tau = 0.15 V: the ramp covers 20 to 60 % of the 0.6 V step
+    t, v = two_edges(50e6, 50e6)
+    assert blocks.slew_rate(t, v, blocks.SLEW_EDGES) == pytest.approx(50e6, rel=0.01)
+    assert blocks.slew_rate(t, -v, blocks.SLEW_EDGES) == pytest.approx(50e6, rel=0.01)
+
+
+@pytest.mark.parametrize("up, down", [(40e6, 80e6), (80e6, 40e6)])
+def test_slew_rate_takes_the_slower_edge(up, down):
+    t, v = two_edges(up, down)
+    assert blocks.slew_rate(t, v, blocks.SLEW_EDGES) == pytest.approx(40e6, rel=0.01)
+
+
+def test_slew_rate_garbled_waveforms_fail():
+    t, v = two_edges(50e6, 50e6)
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(blocks.BlockError, match="garbled"):
+        blocks.slew_rate(t, bad, blocks.SLEW_EDGES)
+    with pytest.raises(blocks.BlockError, match="garbled"):
+        blocks.slew_rate(t[::-1], v, blocks.SLEW_EDGES)
+    with pytest.raises(blocks.BlockError, match="garbled"):
+        blocks.slew_rate(t[:5], v[:5], blocks.SLEW_EDGES)
+    with pytest.raises(blocks.BlockError, match="does not move"):
+        blocks.slew_rate(t, np.zeros_like(t), blocks.SLEW_EDGES)
+    with pytest.raises(blocks.BlockError, match="no waveform"):
+        blocks.slew_rate(t[t < 50e-9], v[t < 50e-9], blocks.SLEW_EDGES)
+    # too slow to pass 60 % before the next edge
+    slow_t, slow_v = two_edges(5e6, 50e6)
+    with pytest.raises(blocks.BlockError, match="does not settle"):
+        blocks.slew_rate(slow_t, slow_v, blocks.SLEW_EDGES)
+
+
+def test_model_parameters_carry_the_slew_rates():
+    ota = {"a0_1": 1e3, "a0_2": 1e3, "fu1": 4e7, "fu2": 3e7, "swing1": 0.8, "swing2": 0.8}
+    dac = {"ref_span": 0.8, "cs1": 1e-12, "ci1": 4e-12, "cs2": 1e-12, "ci2": 0.5e-12}
+    for d in (1, 2):
+        for side in "pn":
+            for k in blocks.SLICES:
+                dac[f"c{d}{side}_{k}"] = 1e-13
+    sl = {"taps": {k: 0.0 for k in blocks.SLICES}, "trip0": {k: 0.0 for k in blocks.SLICES},
+          "trip1": {k: 0.0 for k in blocks.SLICES}, "delay_ns": {k: 1.0 for k in blocks.SLICES}}
+    values = model_bench.parameters(ota, sl, dac, 1e-4, {"sr1": 55e6, "sr2": 99e6})
+    assert (values["sr1"], values["sr2"]) == (55e6, 99e6)
