@@ -1,26 +1,12 @@
 #!/usr/bin/env python3
-"""The agreement bench: the transistor modulator against the loop model, at a DC input.
+"""The agreement bench: the transistor modulator against the loop model at a DC input, at
+typical with nominal devices (run under signoff).
 
-    python3 benches/agreement.py        (under signoff, at typical with nominal devices)
-
-The transistor run is benches/modulator.sp with the sine off and a 0.13 V differential DC input,
-between two code levels (mean code 4.65), so that the idle pattern is more than one code; its
-codes are read as benches/tracking.py reads them, and its on-die refp - refn is the one it
-prints. The model is fed from nominal block runs only (benches/model_blocks.py, no searches):
-each slice's threshold is its tap pair at the operating point, and the noise is off (the
-transistors are silent in transient). The model then runs the same clocks: as many start-up
-clocks as the transistor run had whole clocks before its 256 measured ones, then 256.
-
-    mean_code_error_pct     |mean code (transistors) - mean code (model)|, % of full scale
-                            (a code step is 0.2 V, full scale 0.8 V): integrator 1's charge
-                            balance, Cs1 against DAC1 and the reference span
-    histogram_distance_pct  half the summed |difference| of the two code histograms, in %:
-                            the idle pattern's spread, which integrator 2 and the quantizer set
-Any failed run or missing figure exits with status 1 and prints no figure.
+The transistor run is benches/modulator.sp with the sine off and a DC input between two code
+levels; the model is fed from nominal block runs (no searches: each slice's threshold is its tap
+pair), silent as the transistors are in transient, and runs the same clocks.
 """
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -62,13 +48,14 @@ def code_histogram(codes, levels=LEVELS):
 
 
 def histogram_distance_pct(first, second, levels=LEVELS):
-    """Total variation distance of two code streams' histograms, in %."""
+    """Total variation distance of two code streams' histograms, in %: half the summed
+    |difference| of the codes' shares."""
     a, b = code_histogram(first, levels), code_histogram(second, levels)
     return 50.0 * sum(abs(x - y) for x, y in zip(a, b))
 
 
 def mean_code_error_pct(first, second):
-    """|difference of the mean codes| in % of full scale."""
+    """|difference of the mean codes| in % of full scale (a code is 0.2 V of 0.8 V)."""
     for codes in (first, second):
         code_histogram(codes)
     return abs(sum(first) / len(first) - sum(second) / len(second)) * CODE_STEP_PCT
@@ -174,7 +161,9 @@ def main():
     print(f"ref_span_v = {span:.5f}")
     print(f"sr1_v_per_us = {values['sr1'] / 1e6:.2f}")
     print(f"sr2_v_per_us = {values['sr2'] / 1e6:.2f}")
+    # integrator 1's charge balance: Cs1 against DAC1 and the span
     print(f"mean_code_error_pct = {mean_error:.4f}")
+    # the idle pattern's spread: integrator 2, the quantizer, the settling
     print(f"histogram_distance_pct = {distance:.2f}")
     return 0
 

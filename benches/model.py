@@ -1,31 +1,8 @@
 #!/usr/bin/env python3
-"""The model bench: block runs at this corner and sample, then the loop model.
-
-    python3 benches/model.py            (under signoff: SIGNOFF_HEADER, _NETLIST, _DIR, _TEMP)
-
-Block runs (benches/model_blocks.py): each OTA's gain, loop unity-gain frequency, swing, slew
-rate and noise density in its integrator; the eight slices' trip points in both DEM states, their taps
-and delays; every DAC unit's capacitance, the integrators' capacitors and on-die refp - refn.
-They fill the model's parameter file (model.params in the run folder), and the model
-(model/model.py) gives the figures at -6 dBFS:
-
-    sndr_db, sfdr_db   the measured comparators (offset scale 1), DEM on
-    dem_drop_db        SNDR with offset-free comparators less SNDR with the offsets scaled to an
-                       rms of three times the extracted raw-offset sigma (model.py,
-                       EXTRACTED_OFFSET_SIGMA), DEM on; dem_test_rms_mv is that rms
-    held_drop_db       the same with the DEM bit held
-each from the in-band noise power averaged over the model's eight noise and DEM seeds, the
-same seeds in every configuration.
-
-Noise (an estimate: ngspice has no periodic noise analysis): white at the input, sigma_in a
-sample, from
-  - kT/C of the first integrator's sampling and DAC capacitors, 4 k T (cs1 + cdac1) / cs1^2
-    (a switch and capacitor sample kT/C whatever the switch's resistance);
-  - OTA1's input-referred density S(f) from .noise, carried to the input by
-    k1 = (cs1 + cdac1 + cp1) / cs1: its white part S_w sampled over the loop's noise
-    bandwidth (pi / 2) fu1, and its excess over S_w in the band (flicker), spread as white noise
-    of OSR times that power.
-Any failed block run or model run exits with status 1 and prints no figure.
+"""The model bench: block runs at this corner and sample (benches/model_blocks.py) fill the
+loop model's parameter file, model.params in the run folder, and the model (model/model.py) gives
+the figures at -6 dBFS, each from the in-band noise power averaged over the model's eight noise
+and DEM seeds. Run under signoff; a failed block or model run prints no figure.
 """
 import math
 import os
@@ -51,7 +28,14 @@ CP = {1: 0.3e-12, 2: 0.2e-12}
 
 
 def noise_sigma(ota, dac, temp_c):
-    """Input-referred noise, V rms a sample, and its parts (V^2 a sample)."""
+    """Input-referred noise, V rms a sample, and its parts (V^2 a sample), white at the input.
+    An estimate (ngspice has no periodic noise analysis), from
+      - kT/C of the first integrator's sampling and DAC capacitors, 4 k T (cs1 + cdac1) / cs1^2
+        (a switch and capacitor sample kT/C whatever the switch's resistance);
+      - OTA1's input-referred density S(f) from .noise, carried to the input by
+        k1 = (cs1 + cdac1 + cp1) / cs1: its white part S_w sampled over the loop's noise
+        bandwidth (pi / 2) fu1, and its excess over S_w in the band (flicker), spread as white
+        noise of OSR times that power."""
     freq, density = ota["noise1"]
     cdac1 = sum(dac[f"c1p_{k}"] + dac[f"c1n_{k}"] for k in blocks.SLICES) / 2
     cs1 = dac["cs1"]
@@ -127,10 +111,15 @@ def main():
     print(f"slice_residual_max_mv = {max(abs(r) for r in residuals):.3f}")
     print(f"slice_delay_max_ns = {max(sl['delay_ns'].values()):.3f}")
     print(f"search_rounds = {sl['rounds']}")
+    # the offsets' rms in the DEM test: three times the extracted raw-offset sigma
     print(f"dem_test_rms_mv = {result['dem_test_rms_mv']:.3f}")
     print(f"dem_test_scale = {result['dem_test_scale']:.3f}")
-    for name in ("sndr_db", "sfdr_db", "dem_drop_db", "held_drop_db"):
-        print(f"{name} = {result[name]:.3f}")
+    # the measured comparators, DEM on
+    print(f"sndr_db = {result['sndr_db']:.3f}")
+    print(f"sfdr_db = {result['sfdr_db']:.3f}")
+    # SNDR with offset-free comparators less SNDR in the DEM test, DEM on, then held
+    print(f"dem_drop_db = {result['dem_drop_db']:.3f}")
+    print(f"held_drop_db = {result['held_drop_db']:.3f}")
     return 0
 
 
