@@ -10,6 +10,7 @@
 #   make logic                             the DEM generator's self-checking bench and reset test
 #   make flow                              the DEM generator through the stock ORFS flow, build/flow/dem_flow
 #   make sweeps, make crossings            the design review's runs and the crossings, outside CI
+#   make threshold-corners [JOBS=N]        the threshold bench's 30 samples at slow_cold and fast_hot
 #   make model-sweeps MODEL_PARAMS=FILE    the model's level, DEM-drop and overload sweeps, outside CI
 #   make model-plots MODEL_PARAMS=FILE     the model's plots in doc/
 
@@ -21,7 +22,8 @@ BENCH ?= modulator
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: main sim check test signoff rtl logic flow gds pilot sweeps crossings model-sweeps model-plots clean
+.PHONY: main sim check test signoff rtl logic flow gds pilot sweeps crossings threshold-corners \
+  model-sweeps model-plots clean
 
 # the run's log is followed for the co-simulation's progress lines
 main: rtl gds
@@ -98,6 +100,13 @@ CROSSINGS := slow_hot,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 crossings: rtl gds
 	signoff sim sweeps/crossings.toml ota_loop ota_cmfb ota_startup comparator_delay \
 	  --corner $(CROSSINGS) -j 2 --out build/sweeps/crossings
+
+# The threshold bench's 30 fixed-seed samples at the two extreme corners, on the extracted array,
+# outside CI (doc/sweeps.rst): CI takes its samples at typical.
+JOBS ?= 2
+threshold-corners: rtl gds
+	signoff sim $(CONFIG) comparator_threshold --corner slow_cold,fast_hot --samples 30 -j $(JOBS) \
+	  --out build/sweeps/threshold_corners
 
 # The real-number model's sweeps (design review R2, R7, R13), outside CI. MODEL_PARAMS: a params
 # file from a block run; by default the ideal loop with drawn offsets (raw sigma 5 mV), 0.6 V
