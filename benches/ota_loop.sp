@@ -1,32 +1,19 @@
-* ota_loop: differential loop gain of both integrators in both clock phases
-*
-* Integrator 1 (Ci = 4 pF, OTA1) drives integrator 2 (Ci = 0.5 pF, OTA2), which drives the flash
-* input load. Each OTA stands beside its integrator_core so that the loop can be broken at the
-* OTA input: a series voltage source and a shunt current source there give the loop gain by
-* Tian's double injection (exact for any loading on the two sides of the break):
-*   Tv = -v(return)/v(forward) with the voltage injected, Ti = -i(return)/i(forward) with the
-*   current injected, T = (Tv Ti - 1) / (Tv + Ti + 2).
-* Phases are held static (every switch as in that phase) from kit buffers. The summing nodes and
-* the CMFB control nodes hold only capacitors, so their DC levels are set through 1e15 H chokes
-* (above 1 Hz, 1e4 times the impedance of the smallest node they touch): the summing nodes at
-* vcmi, each CMFB control node at the level its refresh capacitors converge to
-* (output CM - target + bias; ota_startup shows the running circuit converging).
-* Prints: dc_gain_db (lower OTA gain at 1 Hz, with its real loads), pm_deg (worst phase margin),
-* gbw1_mhz / gbw2_mhz (|A| x f at 2 MHz, lower of the two phases), sat_margin_mv (least
-* Vds - Vdsat of the OTAs' amplifier and bias devices, from PSP's own vdss), each stage's CM of
-* each OTA in each phase, ota_power_uw (larger OTA, from its own supply branch).
+* ota_loop: differential loop gain of both integrators, both phases, flash tracking and held
 
 .include cells/integrator.spice
+.include cells/flash.spice
 
-* ---- supplies, references (behind 50 ohm), bias sinks (10 uA with 10 Mohm) ----
+* ---- supplies, references behind 50 ohm, bias sinks ----
 vsup vdds 0 {vdd}
 rsup vdds vdd 1
 vo1 vdd vddo1 0
 vo2 vdd vddo2 0
 vcms vcms 0 0.6
 rcm vcms vcm 50
-vtcs vtcs 0 0.7
-rtc vtcs tc 50
+vrlp vrlp 0 0.9
+rrlp vrlp reflp 50
+vrln vrln 0 0.5
+rrln vrln refln 50
 vcmis vcmis 0 0.25
 rcmi vcmis vcmi 50
 * each OTA's own bias: 10 uA drawn out of its pin
@@ -55,6 +42,17 @@ xbp1e p1e a1r vdd 0 sg13g2_buf_4
 xbp1eb p1eb a1br vdd 0 sg13g2_buf_4
 xbp2 p2 a2r vdd 0 sg13g2_buf_4
 xbp2b p2b a2br vdd 0 sg13g2_buf_4
+* clkc low: gates tracking; high: held
+vck ack 0 0
+rck ack ackr 1k
+xbck clkc ackr vdd 0 sg13g2_buf_4
+* dem bit static: r low, rb high
+vr ar 0 0
+rr ar arr 1k
+vrb arb 0 {vdd}
+rrb arb arbr 1k
+xbr r arr vdd 0 sg13g2_buf_4
+xbrb rb arbr vdd 0 sg13g2_buf_4
 
 * ---- integrator 1 with OTA1 ----
 xc1 vdd 0 vcm vcmi p1 p1b p1e p1eb p2 p2b in1p in1n y1p y1n d1p d1n s1p s1n integrator_core ci=4p
@@ -64,6 +62,7 @@ vt1p g1p s1p dc 0 ac 0
 vt1n g1n s1n dc 0 ac 0
 it1p 0 g1p dc 0 ac 0
 it1n 0 g1n dc 0 ac 0
+* summing nodes at vcmi through chokes, open above 1 Hz
 l1p s1p vcmi 1e15
 l1n s1n vcmi 1e15
 * DAC1 top plates: 8 x 125 fF a side, bottoms at vcm through the reset switch
@@ -121,11 +120,14 @@ xr2pn b2p vdd vcm 0 sg13_lv_nmos w=4u l=0.3u ng=2 as=1.04p ad=0.76p ps=6.92u pd=
 xr2pp b2p 0 vcm vdd sg13_lv_pmos w=8u l=0.3u ng=4 as=2.08p ad=1.52p ps=12.44u pd=11.04u
 xr2nn b2n vdd vcm 0 sg13_lv_nmos w=4u l=0.3u ng=2 as=1.04p ad=0.76p ps=6.92u pd=5.52u
 xr2np b2n 0 vcm vdd sg13_lv_pmos w=8u l=0.3u ng=4 as=2.08p ad=1.52p ps=12.44u pd=11.04u
-* flash input load, estimate: 8 x 20 fF a side (until cells/flash.spice lands)
-xfl2p y2p 0 cparasitic c=160f
-xfl2n y2n 0 cparasitic c=160f
+* the flash on y2, ladder from reflp / refln; tc its centre tap
+xfl vdd 0 clkc r r r r r r r r rb rb rb rb rb rb rb rb y2p y2n reflp refln tc
++ q1 q2 q3 q4 q5 q6 q7 q8 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 flash
+* y2 route to the flash: wire load, estimate; removed when drawn
+xcw2p y2p 0 cparasitic c=20f
+xcw2n y2n 0 cparasitic c=20f
 
-* ---- DC levels of the CMFB control nodes (chokes, open in AC) ----
+* ---- cmfb control nodes: DC at the level their refresh converges to, open in AC ----
 bh11 h11 0 v=0.5*(v(xo1.xc.o1a)+v(xo1.xc.o1b))-v(xo1.xc.v1ref)+v(xo1.xc.vbn1)
 lh11 h11 xo1.cm1 1e15
 bh12 h12 0 v=0.5*(v(y1p)+v(y1n))-v(vcm)+v(xo1.xc.vbpr)
@@ -134,9 +136,12 @@ bh21 h21 0 v=0.5*(v(xo2.xc.o1a)+v(xo2.xc.o1b))-v(xo2.xc.v1ref)+v(xo2.xc.vbn1)
 lh21 h21 xo2.cm1 1e15
 bh22 h22 0 v=0.5*(v(y2p)+v(y2n))-v(tc)+v(xo2.xc.vbpr)
 lh22 h22 xo2.cm2 1e15
-* starting guesses for the operating point (the open differential loops have high gain)
+* starting guesses: the open loops have high gain
 .nodeset v(xo1.cm1)=0.45 v(xo1.cm2)=0.55 v(xo1.xc.o1a)=0.45 v(xo1.xc.o1b)=0.45 v(y1p)=0.6 v(y1n)=0.6
 .nodeset v(xo2.cm1)=0.45 v(xo2.cm2)=0.55 v(xo2.xc.o1a)=0.45 v(xo2.xc.o1b)=0.45 v(y2p)=0.7 v(y2n)=0.7
+
+* rshunt: 1 pS a node; the held gates have no other DC path
+.option rshunt=1e12
 
 .control
 set noaskquit
@@ -150,17 +155,27 @@ set pworst = 0
 op
 let vv = v(vdds)
 set vddv = "$&vv"
-foreach ph 1 2
-  if $ph = 1
-    alter vph1 dc = $vddv
-    alter vph1b dc = 0
-    alter vph2 dc = 0
-    alter vph2b dc = $vddv
-  else
+* states: p1 with the flash tracking, p1 with it held, p2 (tracking)
+foreach sk 1 2 3
+  if $sk = 3
+    set st = p2
     alter vph1 dc = 0
     alter vph1b dc = $vddv
     alter vph2 dc = $vddv
     alter vph2b dc = 0
+    alter vck dc = 0
+  else
+    alter vph1 dc = $vddv
+    alter vph1b dc = 0
+    alter vph2 dc = 0
+    alter vph2b dc = $vddv
+    if $sk = 2
+      set st = p1h
+      alter vck dc = $vddv
+    else
+      set st = p1
+      alter vck dc = 0
+    end
   end
   op
   * ---- common modes, power ----
@@ -168,21 +183,21 @@ foreach ph 1 2
   let o1s2 = 0.5*(v(y1p)+v(y1n))
   let o2s1 = 0.5*(v(xo2.xc.o1a)+v(xo2.xc.o1b))
   let o2s2 = 0.5*(v(y2p)+v(y2n))
-  echo "ota1_stage1_cm_p$ph = $&o1s1"
-  echo "ota1_out_cm_p$ph = $&o1s2"
-  echo "ota2_stage1_cm_p$ph = $&o2s1"
-  echo "ota2_out_cm_p$ph = $&o2s2"
+  echo "ota1_stage1_cm_$st = $&o1s1"
+  echo "ota1_out_cm_$st = $&o1s2"
+  echo "ota2_stage1_cm_$st = $&o2s1"
+  echo "ota2_out_cm_$st = $&o2s2"
   let pw1 = i(vo1)*v(vdd)*1e6
   let pw2 = i(vo2)*v(vdd)*1e6
-  echo "ota1_power_uw_p$ph = $&pw1"
-  echo "ota2_power_uw_p$ph = $&pw2"
+  echo "ota1_power_uw_$st = $&pw1"
+  echo "ota2_power_uw_$st = $&pw2"
   if pw1 > $pworst
     set pworst = "$&pw1"
   end
   if pw2 > $pworst
     set pworst = "$&pw2"
   end
-  * ---- saturation margin: |Vds| - |Vdsat| of every amplifier and bias device ----
+  * ---- saturation margin: |vds| - |vdsat| (psp's vdss) ----
   foreach o xo1 xo2
     foreach dv xmb0 xmb1 xmp2 xmb2 xmt xm1a xm1b xm6a xm6b
       let sm = (abs(@n.{$o}.xc.{$dv}.nsg13_lv_pmos[vds]) - abs(@n.{$o}.xc.{$dv}.nsg13_lv_pmos[vdss]))*1000
@@ -199,9 +214,9 @@ foreach ph 1 2
       end
     end
   end
-  * ---- loop gain of each integrator ----
+  * ---- loop gain of each integrator: tian's double injection at the break ----
+  * tv = -v(return)/v(forward), ti = -i(return)/i(forward), t = (tv ti - 1)/(tv + ti + 2)
   foreach k 1 2
-    * voltage injection
     alter vt{$k}p acmag = 0.5
     alter vt{$k}n acmag = 0.5
     alter vt{$k}n acphase = 180
@@ -211,7 +226,6 @@ foreach ph 1 2
     set vplot = $curplot
     alter vt{$k}p acmag = 0
     alter vt{$k}n acmag = 0
-    * current injection
     alter it{$k}p acmag = 0.5
     alter it{$k}n acmag = 0.5
     alter it{$k}n acphase = 180
@@ -236,15 +250,16 @@ foreach ph 1 2
     meas ac a2m find amag at=2e6
     if fu < 0 | pm < -999 | a0 < 0 | a2m < 0
       set failed = 1
-      echo "int{$k}_p{$ph}: a measure failed"
+      echo "int{$k}_$st: a measure failed"
     end
+    * a0: ota gain at 1 Hz with its real loads; gbw: |a| x f at 2 MHz
     let a0db = 20*log10(a0)
     let gbw = a2m*2
     let fum = fu/1e6
-    echo "int{$k}_p{$ph}_pm_deg = $&pm"
-    echo "int{$k}_p{$ph}_ugf_mhz = $&fum"
-    echo "int{$k}_p{$ph}_a0_db = $&a0db"
-    echo "int{$k}_p{$ph}_gbw_mhz = $&gbw"
+    echo "int{$k}_{$st}_pm_deg = $&pm"
+    echo "int{$k}_{$st}_ugf_mhz = $&fum"
+    echo "int{$k}_{$st}_a0_db = $&a0db"
+    echo "int{$k}_{$st}_gbw_mhz = $&gbw"
     if pm < $pmworst
       set pmworst = "$&pm"
     end
@@ -263,6 +278,7 @@ foreach ph 1 2
   end
 end
 echo "worst saturation margin at $satdev"
+* worst of both integrators, both phases and both flash states; gbw the lower
 if $failed = 0
   echo "dc_gain_db = $gainworst"
   echo "pm_deg = $pmworst"

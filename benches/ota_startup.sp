@@ -1,27 +1,17 @@
-* ota_startup: start-up of both integrators with the clock phases running
-*
-* The supply and the references ramp from 0 to their levels in 200 ns; the bias sinks draw their
-* 10 uA from the start. Phases come from pulse sources through kit buffers (one buffer a phase and
-* one a complement), with the fixed timing: p1e
-* 0.0-29.5 ns, p1 0.3-29.8 ns, p2 31.3-61.0 ns, period 62.5 ns. Integrator 1 (zero differential
-* input at 0.6 V behind 1 kohm) drives integrator 2, which drives the flash input load estimate;
-* each has its DAC's top plates with their bottoms at vcm through the reset switch.
-* Prints settle_us: from the end of the ramp until both output common modes stay within 10 mV of
-* their targets (0.6 V and tc = 0.7 V) to the end of the 3 us run, sampled where they are used
-* (2.0, 29.0 and 60.5 ns into each clock: the comparators' decision, the end of integrator 2's
-* sampling, the end of integration); the run must end settled. The switching spikes at the phase
-* edges (under 1 ns) are left out of the judgement and printed as cm_spike_last_clock_mv.
+* ota_startup: both integrators from a supply ramp, phases and clkc running, flash on y2
 .include cells/integrator.spice
+.include cells/flash.spice
 
 .param tramp=200n
-* (the control block below repeats the 200 ns ramp as a number)
-* ---- supply and references (references behind 50 ohm), all ramped from 0 ----
+* ---- supply and references behind 50 ohm, ramped from 0 (the control repeats tramp) ----
 vsup vdds 0 pwl(0 0 {tramp} {vdd})
 rsup vdds vdd 1
 vcms vcms 0 pwl(0 0 {tramp} 0.6)
 rcm vcms vcm 50
-vtcs vtcs 0 pwl(0 0 {tramp} 0.7)
-rtc vtcs tc 50
+vrlp vrlp 0 pwl(0 0 {tramp} 0.9)
+rrlp vrlp reflp 50
+vrln vrln 0 pwl(0 0 {tramp} 0.5)
+rrln vrln refln 50
 vcmis vcmis 0 pwl(0 0 {tramp} 0.25)
 rcmi vcmis vcmi 50
 * each OTA's own bias: 10 uA drawn out of its pin
@@ -35,24 +25,33 @@ rinp vcm in1p 1k
 rinn vcm in1n 1k
 
 * ---- phases: pulse sources behind 1 kohm into kit buffers ----
+* 50 % points: p1e 0.05 / 29.55, p1 0.35 / 29.85, clkc 8.0 / 29.8, p2 31.35 / 61.05 ns
 vp1e a1e 0 pulse(0 {vdd} 0 0.1n 0.1n 29.4n 62.5n)
 vp1eb a1eb 0 pulse({vdd} 0 0 0.1n 0.1n 29.4n 62.5n)
 vp1 a1 0 pulse(0 {vdd} 0.3n 0.1n 0.1n 29.4n 62.5n)
 vp1b a1b 0 pulse({vdd} 0 0.3n 0.1n 0.1n 29.4n 62.5n)
 vp2 a2 0 pulse(0 {vdd} 31.3n 0.1n 0.1n 29.6n 62.5n)
 vp2b a2b 0 pulse({vdd} 0 31.3n 0.1n 0.1n 29.6n 62.5n)
+vck ack 0 pulse(0 {vdd} 7.95n 0.1n 0.1n 21.7n 62.5n)
 rp1e a1e a1er 1k
 rp1eb a1eb a1ebr 1k
 rp1 a1 a1r 1k
 rp1b a1b a1br 1k
 rp2 a2 a2r 1k
 rp2b a2b a2br 1k
+rck ack ackr 1k
 xbp1e p1e a1er vdd 0 sg13g2_buf_4
 xbp1eb p1eb a1ebr vdd 0 sg13g2_buf_4
 xbp1 p1 a1r vdd 0 sg13g2_buf_4
 xbp1b p1b a1br vdd 0 sg13g2_buf_4
 xbp2 p2 a2r vdd 0 sg13g2_buf_4
 xbp2b p2b a2br vdd 0 sg13g2_buf_4
+xbck clkc ackr vdd 0 sg13g2_buf_4
+* dem bit static: r low, rb high
+rr 0 arr 1k
+rrb vdd arbr 1k
+xbr r arr vdd 0 sg13g2_buf_4
+xbrb rb arbr vdd 0 sg13g2_buf_4
 
 * ---- integrator 1 (OTA1) ----
 xi1 vdd 0 ibias1 vcm vcm vcmi p1 p1b p1e p1eb p2 p2b in1p in1n y1p y1n d1p d1n integrator
@@ -106,27 +105,33 @@ xr2pn b2p vdd vcm 0 sg13_lv_nmos w=4u l=0.3u ng=2 as=1.04p ad=0.76p ps=6.92u pd=
 xr2pp b2p 0 vcm vdd sg13_lv_pmos w=8u l=0.3u ng=4 as=2.08p ad=1.52p ps=12.44u pd=11.04u
 xr2nn b2n vdd vcm 0 sg13_lv_nmos w=4u l=0.3u ng=2 as=1.04p ad=0.76p ps=6.92u pd=5.52u
 xr2np b2n 0 vcm vdd sg13_lv_pmos w=8u l=0.3u ng=4 as=2.08p ad=1.52p ps=12.44u pd=11.04u
-* flash input load, estimate: 8 x 20 fF a side (until cells/flash.spice lands)
-xfl2p y2p 0 cparasitic c=160f
-xfl2n y2n 0 cparasitic c=160f
+* the flash on y2, ladder from reflp / refln; tc its centre tap
+xfl vdd 0 clkc r r r r r r r r rb rb rb rb rb rb rb rb y2p y2n reflp refln tc
++ q1 q2 q3 q4 q5 q6 q7 q8 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 flash
+* y2 route to the flash: wire load, estimate; removed when drawn
+xcw2p y2p 0 cparasitic c=20f
+xcw2n y2n 0 cparasitic c=20f
 
-.save v(y1p) v(y1n) v(y2p) v(y2n)
+* cm judged to 10 mV: reltol 1e-3 serves; rshunt: 1 pS a node, for the ramp
+.option reltol=1e-3 klu rshunt=1e12
+.save v(y1p) v(y1n) v(y2p) v(y2n) v(tc)
 .control
 set noaskquit
-tran 0.05n 3u 0 0.1n uic
+tran 0.25n 3u 0 1n uic
 let cm1 = 0.5*(v(y1p)+v(y1n))
 let cm2 = 0.5*(v(y2p)+v(y2n))
 let err1 = abs(cm1-0.6)
-let err2 = abs(cm2-0.7)
+let err2 = abs(cm2-v(tc))
 let errm = err1*(err1 gt err2) + err2*(err2 ge err1)
-* sample the error where the common mode is used: 2.0 ns (comparators decide on y2), 29.0 ns
-* (integrator 2 is about to sample y1) and 60.5 ns (end of integration) of each clock
+* settle_us: from the ramp's end until both output cms stay within 10 mV of their targets
+* (0.6 V, tc) at every sample to the run's end; samples where the cm is used: clkc's rise
+* (8.0 ns), integrator 2 sampling y1 (29.0 ns), the end of integration (60.5 ns)
 let viol = 0
 let tgood = 0
 let nbad = 0
 let k = 0
 while k < 48
-  foreach off 2.0e-9 29.0e-9 60.5e-9
+  foreach off 8.0e-9 29.0e-9 60.5e-9
     let tt = k*62.5e-9 + $off
     let es = -1
     meas tran es find errm at=$&tt
@@ -144,7 +149,7 @@ while k < 48
   end
   let k = k + 1
 end
-* the largest excursion in the last clock, switching spikes included (reported, not judged)
+* the last clock's largest excursion, edge spikes included, printed only
 meas tran spike max errm from=2.9375u to=3u
 let spikemv = spike*1000
 echo "cm_spike_last_clock_mv = $&spikemv"

@@ -24,6 +24,9 @@ xcrp1 refp vss cap_cmim w=40u l=40u   $ 4.8 pF a side: 0.24 ns behind 50 ohm
 xcrp2 refp vss cap_cmim w=40u l=40u
 xcrn1 refn vss cap_cmim w=40u l=40u
 xcrn2 refn vss cap_cmim w=40u l=40u
+* y1 route to integrator 2: wire load, estimate; removed when drawn
+xcwy1p y1p vss cparasitic c=20f
+xcwy1n y1n vss cparasitic c=20f
 * y2 route to the flash, about 200 um of metal2: wire load, estimate; removed when drawn
 xcwy2p y2p vss cparasitic c=20f
 xcwy2n y2n vss cparasitic c=20f
