@@ -88,7 +88,7 @@ xdut vdd 0 inp inn refp refn reflp refln vcm vcmi ibias1 ibias2
 * decisions judged here are 10 % of full scale apart: the default reltol serves
 * rshunt: 1 pS a node, for the supply ramp
 .option reltol=1e-3 klu rshunt=1e12
-.save v(p1e) v(p2) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(inp) v(inn)
+.save v(p1e) v(p2) v(clkc) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(inp) v(inn)
 .save v(refp) v(refn) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(y1p) v(y1n) v(y2p) v(y2n)
 .save i(vdd) i(vrefp) i(vrefn) i(vreflp) i(vrefln) i(vvcm) i(vvcmi)
 .save v(vdd_src) v(refp_src) v(refn_src) v(reflp_src) v(refln_src) v(vcm_src) v(vcmi_src)
@@ -128,12 +128,12 @@ meas tran refp_avg avg v(refp) from=$&tmeas to=$&tstop
 meas tran refn_avg avg v(refn) from=$&tmeas to=$&tstop
 let ref_span_v = refp_avg - refn_avg
 echo "ref_span_v = $&ref_span_v"
-* table for benches/tracking.py
-linearize v(p1e) v(p2) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(inp) v(inn)
+* table for benches/tracking.py: codes, input, and y2 against p2 and clkc
+linearize v(p1e) v(p2) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(inp) v(inn) v(clkc) v(y2p) v(y2n)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata modulator.txt v(p1e) v(p2) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(inp) v(inn)
+wrdata modulator.txt v(p1e) v(p2) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(inp) v(inn) v(clkc) v(y2p) v(y2n)
 rusage all
 .endc
 .end

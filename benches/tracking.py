@@ -16,6 +16,15 @@ and prints
                      in percent of full scale (0.8 V), with D = 2, the loop's delay (STF = z^-2)
     codes_seen       how many of the codes 1..7 appear in the measured clocks
 
+and, from y2 = y2p - y2n with clkc (the comparators' decision edge):
+
+    y2_settle_mv           largest movement (max - min) of y2 in the last 10 ns of p2
+    y2_settle_pct          that movement against the clock's step (y2 at p2's fall less y2 at its
+                           rise), the worst over the clocks whose step is at least a quarter of the
+                           largest
+    y2_clkc_shift_mv       largest |y2 at clkc's rise - y2 at the fall of p2 before it|
+    y2_clkc_shift_mean_mv  the mean of that |shift|
+
 Any missing file, column or clock, a value that is not a number, or too few clocks is an error
 (exit status 1): the figures are never printed from a partial table.
 """
@@ -31,6 +40,10 @@ START_CLOCKS = 32      # start-up clocks before the measured ones
 MEASURED_CLOCKS = 256
 RAMP_CLOCKS = 4        # start-up clocks that the supply ramp may leave malformed
 COLUMNS = ["p1e", "p2"] + [f"d{k}" for k in range(1, 9)] + ["inp", "inn"]
+Y2_COLUMNS = ["clkc", "y2p", "y2n"]
+SETTLE_WINDOW = 10e-9  # s before p2 falls
+STEP_SHARE = 0.25      # clocks judged for settling: step at least this share of the largest
+Y2_MIN_CLOCKS = 16
 
 
 class MeasureError(Exception):
@@ -155,6 +168,63 @@ def codes_seen(codes):
     return len({code for code in codes if 1 <= code <= 7})
 
 
+def window_span(time, wave, begin, end):
+    """max - min of wave over [begin, end], the ends interpolated."""
+    inside = [value_at(time, wave, begin), value_at(time, wave, end)]
+    inside += [w for t, w in zip(time, wave) if begin < t < end]
+    return max(inside) - min(inside)
+
+
+def y2_clocks(columns, vdd):
+    """(movement, step, shift) of y2 for every p2 pulse with a clkc rise after it, oldest first.
+
+    movement: max - min of y2 in the last 10 ns of p2; step: y2 at p2's fall less y2 at its rise;
+    shift: y2 at the next rise of clkc less y2 at p2's fall.
+    """
+    missing = [name for name in Y2_COLUMNS if name not in columns]
+    if missing:
+        raise MeasureError(f"the table lacks the columns {', '.join(missing)}")
+    time, half = columns["time"], vdd / 2
+    y2 = [p - n for p, n in zip(columns["y2p"], columns["y2n"])]
+    p2_up = crossings(time, columns["p2"], half, rising=True)
+    p2_down = crossings(time, columns["p2"], half, rising=False)
+    clkc_up = crossings(time, columns["clkc"], half, rising=True)
+    found = []
+    for up in p2_up:
+        down = next((t for t in p2_down if t > up), None)
+        decide = next((t for t in clkc_up if down is not None and t > down), None)
+        if decide is None:
+            break
+        if down - up < SETTLE_WINDOW:
+            raise MeasureError(f"p2 at {up:.4g} s is shorter than the settling window")
+        end = value_at(time, y2, down)
+        found.append((window_span(time, y2, down - SETTLE_WINDOW, down),
+                      end - value_at(time, y2, up),
+                      value_at(time, y2, decide) - end))
+    return found
+
+
+def y2_figures(columns, vdd, start=START_CLOCKS, measured=MEASURED_CLOCKS, ramp=RAMP_CLOCKS):
+    """The y2 figures (mV, %) over the measured clocks: the last `measured`, or in a shorter run
+    all after the start-up clocks; at least 16 are needed."""
+    found = y2_clocks(columns, vdd)
+    first = max(len(found) - measured, start - ramp)
+    used = found[first:]
+    if len(used) < Y2_MIN_CLOCKS:
+        raise MeasureError(f"{len(used)} clocks for the y2 figures, {Y2_MIN_CLOCKS} needed")
+    largest_step = max(abs(step) for _, step, _ in used)
+    if largest_step == 0:
+        raise MeasureError("y2 does not step in p2")
+    judged = [move / abs(step) for move, step, _ in used if abs(step) >= STEP_SHARE * largest_step]
+    shifts = [abs(shift) for _, _, shift in used]
+    return {"y2_settle_mv": 1e3 * max(move for move, _, _ in used),
+            "y2_settle_pct": 100 * max(judged),
+            "y2_step_mv": 1e3 * largest_step,
+            "y2_clkc_shift_mv": 1e3 * max(shifts),
+            "y2_clkc_shift_mean_mv": 1e3 * sum(shifts) / len(shifts),
+            "y2_clocks": len(used)}
+
+
 def figures(columns, vdd, start=START_CLOCKS, measured=MEASURED_CLOCKS, ramp=RAMP_CLOCKS):
     """The two figures from a whole table: the last `measured` whole clocks are the measured ones.
 
@@ -179,7 +249,15 @@ def main(argv):
         print("tracking: SIGNOFF_VDD is not set to a number", file=sys.stderr)
         return 1
     try:
-        error, seen = figures(read_table(path), vdd)
+        columns = read_table(path)
+        settling = y2_figures(columns, vdd)
+    except MeasureError as problem:
+        print(f"tracking: {problem}", file=sys.stderr)
+        return 1
+    for name, value in settling.items():
+        print(f"{name} = {value:.4f}" if name != "y2_clocks" else f"{name} = {value}")
+    try:
+        error, seen = figures(columns, vdd)
     except MeasureError as problem:
         print(f"tracking: {problem}", file=sys.stderr)
         return 1

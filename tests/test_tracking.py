@@ -233,3 +233,119 @@ def test_clocks_lost_to_the_supply_ramp_count_as_start_up(tmp_path):
     waveform_table(table, codes[:280], u[:280], 280)
     with pytest.raises(tracking.MeasureError, match="284 needed"):
         tracking.figures(tracking.read_table(table), VDD)
+
+
+# ---- y2: settling in p2 and the shift at clkc's rise ----
+
+P2_UP, P2_DOWN, CLKC_UP, CLKC_DOWN, KICK_AT = 31.3e-9, 61e-9, 8.0e-9, 29.8e-9, 0.3e-9
+
+
+def pulse(t, up, down, edge=0.2e-9):
+    """0 to 1 and back with linear edges whose midpoints are up and down."""
+    def ramp(x):
+        return min(1.0, max(0.0, x / edge + 0.5))
+    return ramp(t - up) - ramp(t - down)
+
+
+def y2_table(path, steps, kicks, tau, step=0.1e-9):
+    """y2 = y2p - y2n over len(steps) clocks: kicks[n] added at 0.3 ns of clock n (before clkc
+    rises at 8.0 ns), then in p2 an exponential approach, time constant tau, by steps[n];
+    y2 holds after p2. The shift at clkc in clock n is kicks[n], for n >= 1."""
+    clocks = len(steps)
+    rows = ["time p1e p2 clkc d1 d2 d3 d4 d5 d6 d7 d8 inp inn y2p y2n"]
+    base = 0.0
+    points = int(round(PERIOD / step))
+    for n in range(clocks):
+        for i in range(points):
+            phase = i * step
+            y = base + (kicks[n] if phase >= KICK_AT else 0.0)
+            if phase >= P2_UP:
+                y += steps[n] * (1 - math.exp(-(min(phase, P2_DOWN) - P2_UP) / tau))
+            p1e = VDD * pulse(phase, -1e-9, 29.5e-9)
+            p2 = VDD * pulse(phase, P2_UP, P2_DOWN)
+            clkc = VDD * pulse(phase, CLKC_UP, CLKC_DOWN)
+            row = [n * PERIOD + phase + 5e-9, p1e, p2, clkc] + [0.0] * 8 + [0.6, 0.6, 0.7 + y / 2, 0.7 - y / 2]
+            rows.append(" ".join(f"{x:.9g}" for x in row))
+        base += kicks[n] + steps[n] * (1 - math.exp(-(P2_DOWN - P2_UP) / tau))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def y2_of(path, **kw):
+    return tracking.y2_figures(tracking.read_table(path), VDD, start=4, measured=256, ramp=0, **kw)
+
+
+def test_y2_settling_known_answer(tmp_path):
+    tau, size = 5e-9, 0.2
+    table = tmp_path / "t.txt"
+    y2_table(table, [size * (-1) ** n for n in range(24)], [0.0] * 24, tau)
+    got = y2_of(table)
+    span = P2_DOWN - P2_UP
+    move = size * (math.exp(-(span - 10e-9) / tau) - math.exp(-span / tau))
+    assert got["y2_settle_mv"] == pytest.approx(1e3 * move, rel=1e-2)
+    assert got["y2_settle_pct"] == pytest.approx(100 * move / (size * (1 - math.exp(-span / tau))), rel=1e-2)
+    assert got["y2_step_mv"] == pytest.approx(1e3 * size * (1 - math.exp(-span / tau)), rel=1e-3)
+    assert got["y2_clkc_shift_mv"] == pytest.approx(0.0, abs=1e-6)
+    # twice the time constant: about 6 times the movement
+    y2_table(table, [size * (-1) ** n for n in range(24)], [0.0] * 24, 2 * tau)
+    assert y2_of(table)["y2_settle_mv"] > 5 * 1e3 * move
+
+
+@pytest.mark.parametrize("pattern", [(0.001, -0.003), (-0.003, 0.001)])
+def test_y2_clkc_shift_largest_and_mean_in_either_order(tmp_path, pattern):
+    table = tmp_path / "t.txt"
+    # 25 clocks: 24 with a clkc after p2, the last 20 measured, 10 of each kick
+    kicks = [pattern[n % 2] for n in range(25)]
+    y2_table(table, [0.1 * (-1) ** n for n in range(25)], kicks, 3e-9)
+    got = y2_of(table)
+    assert got["y2_clkc_shift_mv"] == pytest.approx(3.0, rel=1e-3)
+    assert got["y2_clkc_shift_mean_mv"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_y2_kick_after_clkc_is_no_shift(tmp_path):
+    # the same kicks 2 ns after clkc rises: the decision has been taken
+    global KICK_AT
+    saved, KICK_AT = KICK_AT, 10e-9
+    try:
+        table = tmp_path / "t.txt"
+        y2_table(table, [0.1 * (-1) ** n for n in range(24)], [0.004] * 24, 3e-9)
+    finally:
+        KICK_AT = saved
+    assert y2_of(table)["y2_clkc_shift_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("small_first", [True, False])
+def test_y2_settle_pct_judges_only_clocks_with_a_large_step(tmp_path, small_first):
+    # a 10 mV step with a slow tail is left out of the share, but not of the movement
+    table = tmp_path / "t.txt"
+    steps = [0.2 * (-1) ** n for n in range(24)]
+    steps[12 if small_first else 20] = 0.01
+    y2_table(table, steps, [0.0] * 24, 5e-9)
+    got = y2_of(table)
+    span = P2_DOWN - P2_UP
+    share = (math.exp(-(span - 10e-9) / 5e-9) - math.exp(-span / 5e-9)) / (1 - math.exp(-span / 5e-9))
+    assert got["y2_settle_pct"] == pytest.approx(100 * share, rel=1e-2)
+    assert got["y2_settle_mv"] == pytest.approx(200 * share * (1 - math.exp(-span / 5e-9)), rel=1e-2)
+
+
+def test_y2_missing_column_fails(tmp_path):
+    table = tmp_path / "t.txt"
+    waveform_table(table, [4] * 12, [0.0] * 12, 12)
+    with pytest.raises(tracking.MeasureError, match="clkc"):
+        y2_of(table)
+
+
+def test_y2_too_few_clocks_fail(tmp_path):
+    table = tmp_path / "t.txt"
+    y2_table(table, [0.1] * 10, [0.0] * 10, 3e-9)
+    with pytest.raises(tracking.MeasureError, match="16 needed"):
+        y2_of(table)
+
+
+def test_script_without_y2_columns_prints_nothing(tmp_path):
+    u, codes = ideal_loop(300)
+    table = tmp_path / "t.txt"
+    waveform_table(table, codes, u, 300)
+    env = dict(os.environ, SIGNOFF_VDD="1.2", SIGNOFF_DIR=str(tmp_path))
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "tracking.py"), str(table)],
+                         capture_output=True, text=True, env=env)
+    assert run.returncode == 1 and "=" not in run.stdout
