@@ -277,6 +277,11 @@ def _ota_loop_parts():
     lines = text.splitlines()
     if not lines or ".control" not in text:
         raise BlockError("benches/ota_loop.sp: no circuit and control parts")
+    # the flash on y2 comes from signoff's netlist (its extraction)
+    if ".include cells/flash.spice\n" not in text:
+        raise BlockError("benches/ota_loop.sp: no line '.include cells/flash.spice'")
+    text = text.replace(".include cells/flash.spice\n", "", 1)
+    lines = text.splitlines()
     body = "\n".join(lines[1:])          # the title line is ours
     circuit = body[:body.index(".control")]
     return body, circuit
