@@ -87,7 +87,7 @@ xcw1n y1n 0 cparasitic c=20f
 
 * ---- integrator 2 with OTA2 (its CMFB target is tc = 0.7 V) ----
 xc2 vdd 0 vcm vcmi p1 p1b p1e p1eb p2 p2b y1p y1n y2p y2n d2p d2n s2p s2n integrator_core ci=0.5p
-xo2 vdd 0 ibias2 tc p1 p1b p2 p2b s2p s2n y2p y2n c21 g21 c22 g22 ota_core n5=16 ccw=15u rzl=16u
+xo2 vdd 0 ibias2 tc p1 p1b p2 p2b s2p s2n y2p y2n c21 g21 c22 g22 ota_core n5=14 ccw=15u rzl=16u
 + rxl=0.5u
 l2p s2p vcmi 1e15
 l2n s2n vcmi 1e15

@@ -92,7 +92,7 @@ xcw1n y1n 0 cparasitic c=20f
 
 * ---- integrator 2 with OTA2 (its CMFB target is tc = 0.7 V) ----
 xc2 vdd 0 vcm vcmi p1 p1b p1e p1eb p2 p2b y1p y1n y2p y2n d2p d2n s2p s2n integrator_core ci=0.5p
-xo2 vddo2 0 ibias2 tc p1 p1b p2 p2b g2p g2n y2p y2n ota n5=16 ccw=15u rzl=16u rxl=0.5u
+xo2 vddo2 0 ibias2 tc p1 p1b p2 p2b g2p g2n y2p y2n ota n5=14 ccw=15u rzl=16u rxl=0.5u
 vt2p g2p s2p dc 0 ac 0
 vt2n g2n s2n dc 0 ac 0
 it2p 0 g2p dc 0 ac 0

@@ -83,7 +83,7 @@ xcw1n y1n 0 cparasitic c=20f
 
 * ---- integrator 2 (OTA2, output CM target tc) ----
 xi2 vdd 0 ibias2 vcm tc vcmi p1 p1b p1e p1eb p2 p2b y1p y1n y2p y2n d2p d2n integrator
-+ ci=0.5p n5=12 ccw=13u rzl=16u rxl=0.5u
++ ci=0.5p n5=14 ccw=15u rzl=16u rxl=0.5u
 * DAC2 top plates: 8 x 62.5 fF a side
 xd2p1 d2p b2p cap_cmim w=6.455u l=6.455u
 xd2p2 d2p b2p cap_cmim w=6.455u l=6.455u
@@ -113,11 +113,11 @@ xcw2p y2p 0 cparasitic c=20f
 xcw2n y2n 0 cparasitic c=20f
 
 * cm judged to 10 mV: reltol 1e-3 serves; rshunt: 1 pS a node, for the ramp
-.option reltol=1e-3 klu rshunt=1e12
+.option reltol=1e-3 rshunt=1e12
 .save v(y1p) v(y1n) v(y2p) v(y2n) v(tc)
 .control
 set noaskquit
-tran 0.25n 3u 0 1n uic
+tran 0.25n 3u uic
 let cm1 = 0.5*(v(y1p)+v(y1n))
 let cm2 = 0.5*(v(y2p)+v(y2n))
 let err1 = abs(cm1-0.6)

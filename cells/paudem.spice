@@ -9,7 +9,7 @@ xint1 vdd vss ibias1 vcm vcm vcmi p1 p1b p1e p1eb p2 p2b inp inn y1p y1n dac1p d
 + ci=4p n5=12 ccw=20u rzl=11u rxl=13.3u
 * integrator 2: ci 0.5 pF for g2 = 2; output common mode on the centre tap
 xint2 vdd vss ibias2 vcm tc vcmi p1 p1b p1e p1eb p2 p2b y1p y1n y2p y2n dac2p dac2n integrator
-+ ci=0.5p n5=16 ccw=15u rzl=16u rxl=0.5u   $ cc 338 fF, n5 16: 63 deg in p1 on the flash
++ ci=0.5p n5=14 ccw=15u rzl=16u rxl=0.5u   $ cc 338 fF, n5 14: 63 deg in p1 on the flash
 
 * DAC1: 8 x 125 fF a side = Cs1, full scale refp - refn = 0.8 V
 xdac1 vdd vss refp refn vcm p1 p1b p2 p2b d1 d2 d3 d4 d5 d6 d7 d8 db1 db2 db3 db4 db5 db6 db7 db8 dac1p dac1n dac cu=125f
