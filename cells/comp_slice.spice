@@ -59,8 +59,8 @@ xb2 xn gb2 sb vss sg13_lv_nmos w=14u l=0.5u ng=4 as=3.71p ad=2.66p ps=23.12u pd=
 * latch
 xn1 op on xp vss sg13_lv_nmos w=12u l=0.3u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u   $ 3.6 um2; l=0.3u: its length spread cancels
 xn2 on op xn vss sg13_lv_nmos w=12u l=0.3u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u   $ as xn1
-xp1 op on vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ l=0.26u: less offset from length spread; 2u: holds the winner
-xp2 on op vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ as xp1
+xp1 op on vdd vdd sg13_lv_pmos w=2u l=0.26u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u   $ l=0.26u: less offset from length spread; 2u: holds the winner; ng=2: symmetric about its drain
+xp2 on op vdd vdd sg13_lv_pmos w=2u l=0.26u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u   $ as xp1
 
 * precharge
 xr1 op clkd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ to vdd well within the reset

@@ -30,7 +30,7 @@ DEV = {
     'a1': ('n', 'xp ga1 sa', 14.0, 0.5, 4), 'a2': ('n', 'xn ga2 sa', 14.0, 0.5, 4),
     'b1': ('n', 'xp gb1 sb', 14.0, 0.5, 4), 'b2': ('n', 'xn gb2 sb', 14.0, 0.5, 4),
     'n1': ('n', 'op on xp', 12.0, 0.3, 6), 'n2': ('n', 'on op xn', 12.0, 0.3, 6),
-    'p1': ('p', 'op on vdd', 2.0, 0.26, 1), 'p2': ('p', 'on op vdd', 2.0, 0.26, 1),
+    'p1': ('p', 'op on vdd', 2.0, 0.26, 2), 'p2': ('p', 'on op vdd', 2.0, 0.26, 2),
     'r1': ('p', 'op clkd vdd', 0.6, 0.13, 1), 'r2': ('p', 'on clkd vdd', 0.6, 0.13, 1),
     'r3': ('p', 'xp clkd vdd', 0.6, 0.13, 1), 'r4': ('p', 'xn clkd vdd', 0.6, 0.13, 1),
     'bn1': ('n', 'n1 op vss', 0.8, 0.13, 1), 'bp1': ('p', 'n1 op vdd', 1.2, 0.13, 1),
@@ -66,12 +66,14 @@ EXITS = {'tp': -1, 'tn': -1, 'r': 1, 'rb': 1, 'out': 1, 'outb': 1}  # down / up
 EXIT_IMAGE = {'tp': 'tn', 'r': 'rb', 'out': 'outb'}  # an exit's mirror image
 # channel tracks, bottom to top ('' a free track): a matched pair shares a track as mirror
 # images; the held gates between quiet tracks, the four inputs all above them (an input's lane
-# and its image cross the same tracks); op and on each between two quiet full tracks, r
-# between them; q / qb apart, at the head and beside the held gates
+# and its image cross the same tracks), inp and inn each between a tap and a vss shield (the
+# same neighbours, no coupling to each other); op and on each between two quiet full tracks,
+# r between them; rb between free tracks, off clkc; q / qb apart, at the head and beside the
+# held gates
 TRACKS = ['e0', 'e1', 's1 s2', 'sa', 'sb', 'xp xn q.n', 'vss', 'ga1 ga2 qb.n', '', 'gb1 gb2',
-          'inp', 'tp', 'inn', 'tn', 'n1 n2 ck1', 'clkd', 'ops ons out outb', 'vss', '', 'op< on>',
-          '', 'r', '', 'on< op>', '', 'vdd', '', 'rb', 'clkc', 'e0b', 'e1b', 'e0m', 'e1m', 'vdd',
-          'q', '', 'qb']
+          'tp', 'inp', 'vss', 'inn', 'tn', 'n1 n2 ck1', 'clkd', 'ops ons out outb', 'vss', '',
+          'op< on>', '', 'r', '', 'on< op>', '', 'rb', '', 'vdd', 'clkc', 'e0b', 'e1b', 'e0m', 'e1m',
+          'vdd', 'q', '', 'qb']
 SHARED = ['vss', 'vdd', 'inp', 'inn', 'clkc']  # tracks across the array
 WHOLE = ['tp', 'tn', 'r', 'rb', 'e0', 'e1', 'e0b', 'e1b', 'e0m', 'e1m']  # across the slice
 FAST = {'ga1', 'ga2', 'gb1', 'gb2', 'xp', 'xn', 'op<', 'op>', 'on<', 'on>', 'n1', 'n2', 'ops',
