@@ -1,10 +1,6 @@
-"""Render the drawn flash array (generator of doc/flash_layout.png).
+"""The drawn flash array, whole and one slice magnified four times: doc/flash_layout.png.
 
     $PYTHON_EXE doc/plot_layout.py [build/gds/flash.gds] [doc/flash_layout.png]
-
-Needs the GDS that layout/flash.py writes (make gds). Top: the whole array (eight slices
-between two dummy slices, the ladder and its tap buses below); bottom: one slice, magnified
-four times. Kit layer colours.
 """
 import os
 import sys

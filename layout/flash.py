@@ -66,14 +66,14 @@ EXITS = {'tp': -1, 'tn': -1, 'r': 1, 'rb': 1, 'out': 1, 'outb': 1}  # down / up
 EXIT_IMAGE = {'tp': 'tn', 'r': 'rb', 'out': 'outb'}  # an exit's mirror image
 # channel tracks, bottom to top ('' a free track): a matched pair shares a track as mirror
 # images; the held gates between quiet tracks, the four inputs all above them (an input's lane
-# and its image cross the same tracks), inp and inn each between a tap and a vss shield (the
-# same neighbours, no coupling to each other); op and on each between two quiet full tracks,
-# r between them; rb between free tracks, off clkc; q / qb apart, at the head and beside the
-# held gates
+# and its image cross the same tracks), inp and inn each between a vss shield and a free track,
+# then a tap (the same neighbours, little coupling to each other or the taps); op and on each
+# between two quiet full tracks, r between them; rb between free tracks, off clkc; q / qb
+# apart, at the head and beside the held gates
 TRACKS = ['e0', 'e1', 's1 s2', 'sa', 'sb', 'xp xn q.n', 'vss', 'ga1 ga2 qb.n', '', 'gb1 gb2',
-          'tp', 'inp', 'vss', 'inn', 'tn', 'n1 n2 ck1', 'clkd', 'ops ons out outb', 'vss', '',
-          'op< on>', '', 'r', '', 'on< op>', '', 'rb', '', 'vdd', 'clkc', 'e0b', 'e1b', 'e0m', 'e1m',
-          'vdd', 'q', '', 'qb']
+          'tp', '', 'inp', 'vss', 'inn', '', 'tn', 'n1 n2 ck1', 'clkd', 'ops ons out outb', 'vss',
+          '', 'op< on>', '', 'r', '', 'on< op>', '', 'rb', '', 'vdd', 'clkc', 'e0b', 'e1b', 'e0m',
+          'e1m', 'vdd', 'q', '', 'qb']
 SHARED = ['vss', 'vdd', 'inp', 'inn', 'clkc']  # tracks across the array
 WHOLE = ['tp', 'tn', 'r', 'rb', 'e0', 'e1', 'e0b', 'e1b', 'e0m', 'e1m']  # across the slice
 FAST = {'ga1', 'ga2', 'gb1', 'gb2', 'xp', 'xn', 'op<', 'op>', 'on<', 'on>', 'n1', 'n2', 'ops',
