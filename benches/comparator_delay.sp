@@ -1,45 +1,7 @@
-* comparator_delay: the flash's decision delay at 10 mV overdrive, every threshold, both DEM
-* states; the held input gates' fall at clkc; regeneration at 1 mV
-*
-* The flash (cells/flash.spice, eight comp_slice and the ladder) driven as in the modulator:
-* - y2 = inp - inn from a differential PWL source around the comparators' common mode
-*   (0.7 V) behind 1 kohm a side, with 0.3 pF a side for OTA2's output node;
-* - reflp / refln from 0.9 V / 0.5 V sources behind 50 ohm;
-* - clkc from a pulse source through a kit sg13g2_buf_4, rising at about 2.0 ns of each
-*   62.5 ns clock and falling at about 29.8 ns (the datasheet has clkc rise at 8.0 ns; the delay
-*   from clkc does not depend on it, and r changes only twice in the run);
-* - r_k / rb_k through a kit sg13g2_buf_2 / sg13g2_inv_2 for each slice from one source,
-*   changing 1.5 ns before a clock period ends (after p2 falls);
-* - each d_k and db_k loaded by the gates of both DACs' decision switches (one 2u/0.13u PMOS
-*   and one 2u/0.13u NMOS a DAC, as in cells/dac.spice), plus a 10 fF wire estimate.
-* Stimulus, one decision per clock, 42 clocks: for r = 0 and then r = 1, y2 starts at
-* t1 - 100 mV (all slices 0), steps up through t_k + 10 mV (k = 1..8: slice k rises at 10 mV
-* overdrive), then down through t_k - 10 mV (k = 8..1: slice k falls at 10 mV overdrive);
-* then, at r = 1 (clocks 34..37) and again at r = 0 (38..41), t8 + 1 mV, t8 - 1 mV,
-* t5 - 1 mV, t5 + 1 mV.
-* t_k is slice k's threshold from the measured taps, t_k - t_(9-k) (ideal (2k - 9) x 50 mV):
-* the ladder's error (about -9 mV at slice 8 from its 110 uA through the 50 ohm reference
-* sources) is not the comparator's, and would otherwise eat most of the 10 mV.
-* y2 moves during p2 (35 to 37 ns of the clock before), as OTA2's output does.
-* Delay: clkc rising through vdd/2 to the SR output (after the output crossover) through
-* vdd/2, the later of d_k and db_k. Prints:
-*   delay_ns     the worst over the 8 slices, both directions, both DEM states (clocks 0..33)
-*   worst_slice  the slice where it occurs
-*   decision_errors  decisions (of the 34 x 8 at 10 mV or more) whose thermometer bit is
-*                    wrong, read 25 ns after clkc; with any, or with a delay not found within
-*                    its own clock, no other figure is printed
-*   slice_power_uw   vdd power of the flash over the run, per slice (the ladder is on reflp)
-*   gate_drop_mv     the largest fall of a held input gate (ga1, ga2, gb1, gb2 of all eight
-*                    slices, all 42 clocks) from 1.8 ns into the clock (just before clkc
-*                    rises) to its lowest between 2.0 and 29.5 ns (the evaluation);
-*                    gate_drop_slice is its slice
-*   regen_1mv_ns the worst over clocks 34..41 of clkc rising through vdd/2 to the latch's
-*                outputs |op - on| reaching vdd/2 (slices 8 and 5 at 1 mV from their
-*                measured taps; a systematic offset of the slice adds to or takes from the
-*                1 mV)
+PAUDEM flash: comparator delay at 10 mV overdrive, every threshold, both DEM states
 
 .param cm=0.7
-* threshold corrections (V): measured t_k - t_(9-k) less its ideal, set from the operating point
+* threshold corrections (V): measured t_k - t_(9-k) less its ideal, from the operating point
 .param e1=0 e2=0 e3=0 e4=0 e5=0 e6=0 e7=0 e8=0
 
 * ---- supplies and references ----
@@ -50,7 +12,11 @@ rrp  rps  reflp 50
 vrn  rns  0 0.5
 rrn  rns  refln 50
 
-* ---- y2: differential source behind 1 kohm a side ----
+* ---- y2 behind 1 kohm a side, moving 35 to 37 ns into the clock before ----
+* clocks 0..33: t1 - 100 mV, then t_k + 10 mV up (k = 1..8), t_k - 10 mV down (k = 8..1), at
+* r = 0 and at r = 1; 34..41: t8 + 1, t8 - 1, t5 - 1, t5 + 1 mV at r = 1, then at r = 0;
+* 42..47 at r = 0 and 48..53 at r = 1: t8 - 26 and t8 - 14 mV with the common mode 25 mV up,
+* t1 -+ 1 mV, t1 + 14 and t1 + 26 mV with the common mode up
 vyp yps 0 pwl(
 + 0n {cm+(-0.35+e1-0.1)/2} 35n {cm+(-0.35+e1-0.1)/2} 37n {cm+(-0.35+e1+0.01)/2} 97.5n {cm+(-0.35+e1+0.01)/2}
 + 99.5n {cm+(-0.25+e2+0.01)/2} 160n {cm+(-0.25+e2+0.01)/2} 162n {cm+(-0.15+e3+0.01)/2} 222.5n {cm+(-0.15+e3+0.01)/2}
@@ -73,7 +39,13 @@ vyp yps 0 pwl(
 + 2162n {cm+(0.35+e8-0.001)/2} 2222.5n {cm+(0.35+e8-0.001)/2} 2224.5n {cm+(0.05+e5-0.001)/2} 2285n {cm+(0.05+e5-0.001)/2}
 + 2287n {cm+(0.05+e5+0.001)/2} 2347.5n {cm+(0.05+e5+0.001)/2} 2349.5n {cm+(0.35+e8+0.001)/2} 2410n {cm+(0.35+e8+0.001)/2}
 + 2412n {cm+(0.35+e8-0.001)/2} 2472.5n {cm+(0.35+e8-0.001)/2} 2474.5n {cm+(0.05+e5-0.001)/2} 2535n {cm+(0.05+e5-0.001)/2}
-+ 2537n {cm+(0.05+e5+0.001)/2} 2597.5n {cm+(0.05+e5+0.001)/2})
++ 2537n {cm+(0.05+e5+0.001)/2} 2597.5n {cm+(0.05+e5+0.001)/2}
++ 2599.5n {cm+0.025+(0.35+e8-0.026)/2} 2660n {cm+0.025+(0.35+e8-0.026)/2} 2662n {cm+0.025+(0.35+e8-0.014)/2} 2722.5n {cm+0.025+(0.35+e8-0.014)/2}
++ 2724.5n {cm+(-0.35+e1-0.001)/2} 2785n {cm+(-0.35+e1-0.001)/2} 2787n {cm+(-0.35+e1+0.001)/2} 2847.5n {cm+(-0.35+e1+0.001)/2}
++ 2849.5n {cm+0.025+(-0.35+e1+0.014)/2} 2910n {cm+0.025+(-0.35+e1+0.014)/2} 2912n {cm+0.025+(-0.35+e1+0.026)/2} 2972.5n {cm+0.025+(-0.35+e1+0.026)/2}
++ 2974.5n {cm+0.025+(0.35+e8-0.026)/2} 3035n {cm+0.025+(0.35+e8-0.026)/2} 3037n {cm+0.025+(0.35+e8-0.014)/2} 3097.5n {cm+0.025+(0.35+e8-0.014)/2}
++ 3099.5n {cm+(-0.35+e1-0.001)/2} 3160n {cm+(-0.35+e1-0.001)/2} 3162n {cm+(-0.35+e1+0.001)/2} 3222.5n {cm+(-0.35+e1+0.001)/2}
++ 3224.5n {cm+0.025+(-0.35+e1+0.014)/2} 3285n {cm+0.025+(-0.35+e1+0.014)/2} 3287n {cm+0.025+(-0.35+e1+0.026)/2} 3347.5n {cm+0.025+(-0.35+e1+0.026)/2})
 vyn yns 0 pwl(
 + 0n {cm-(-0.35+e1-0.1)/2} 35n {cm-(-0.35+e1-0.1)/2} 37n {cm-(-0.35+e1+0.01)/2} 97.5n {cm-(-0.35+e1+0.01)/2}
 + 99.5n {cm-(-0.25+e2+0.01)/2} 160n {cm-(-0.25+e2+0.01)/2} 162n {cm-(-0.15+e3+0.01)/2} 222.5n {cm-(-0.15+e3+0.01)/2}
@@ -96,7 +68,13 @@ vyn yns 0 pwl(
 + 2162n {cm-(0.35+e8-0.001)/2} 2222.5n {cm-(0.35+e8-0.001)/2} 2224.5n {cm-(0.05+e5-0.001)/2} 2285n {cm-(0.05+e5-0.001)/2}
 + 2287n {cm-(0.05+e5+0.001)/2} 2347.5n {cm-(0.05+e5+0.001)/2} 2349.5n {cm-(0.35+e8+0.001)/2} 2410n {cm-(0.35+e8+0.001)/2}
 + 2412n {cm-(0.35+e8-0.001)/2} 2472.5n {cm-(0.35+e8-0.001)/2} 2474.5n {cm-(0.05+e5-0.001)/2} 2535n {cm-(0.05+e5-0.001)/2}
-+ 2537n {cm-(0.05+e5+0.001)/2} 2597.5n {cm-(0.05+e5+0.001)/2})
++ 2537n {cm-(0.05+e5+0.001)/2} 2597.5n {cm-(0.05+e5+0.001)/2}
++ 2599.5n {cm+0.025-(0.35+e8-0.026)/2} 2660n {cm+0.025-(0.35+e8-0.026)/2} 2662n {cm+0.025-(0.35+e8-0.014)/2} 2722.5n {cm+0.025-(0.35+e8-0.014)/2}
++ 2724.5n {cm-(-0.35+e1-0.001)/2} 2785n {cm-(-0.35+e1-0.001)/2} 2787n {cm-(-0.35+e1+0.001)/2} 2847.5n {cm-(-0.35+e1+0.001)/2}
++ 2849.5n {cm+0.025-(-0.35+e1+0.014)/2} 2910n {cm+0.025-(-0.35+e1+0.014)/2} 2912n {cm+0.025-(-0.35+e1+0.026)/2} 2972.5n {cm+0.025-(-0.35+e1+0.026)/2}
++ 2974.5n {cm+0.025-(0.35+e8-0.026)/2} 3035n {cm+0.025-(0.35+e8-0.026)/2} 3037n {cm+0.025-(0.35+e8-0.014)/2} 3097.5n {cm+0.025-(0.35+e8-0.014)/2}
++ 3099.5n {cm-(-0.35+e1-0.001)/2} 3160n {cm-(-0.35+e1-0.001)/2} 3162n {cm-(-0.35+e1+0.001)/2} 3222.5n {cm-(-0.35+e1+0.001)/2}
++ 3224.5n {cm+0.025-(-0.35+e1+0.014)/2} 3285n {cm+0.025-(-0.35+e1+0.014)/2} 3287n {cm+0.025-(-0.35+e1+0.026)/2} 3347.5n {cm+0.025-(-0.35+e1+0.026)/2})
 ryp yps inp 1k
 ryn yns inn 1k
 * load, estimate: OTA2's output node (Ci2 plate, CMFB caps, drains)
@@ -106,12 +84,12 @@ xcln inn 0 cparasitic c=300f
 * load, estimate: OTA2's CMFB sampling caps on the centre tap
 xclc tc 0 cparasitic c=100f
 
-* ---- clkc through a kit buffer ----
-vck cks 0 pulse(0 {vdd} 1.9n 100p 100p 27.7n 62.5n)
+* ---- clkc through a kit buffer: rises at 8.0 ns, falls at 29.8 ns ----
+vck cks 0 pulse(0 {vdd} 7.9n 100p 100p 21.7n 62.5n)
 xbck clkc cks vdrv 0 sg13g2_buf_4
 
-* ---- DEM bits: r = 0 for clocks 0..16, r = 1 for clocks 17..37, r = 0 for clocks 38..41 ----
-vr rs 0 pwl(0 0 1061n 0 1061.1n {vdd} 2373.5n {vdd} 2373.6n 0)
+* ---- DEM bits, 1.5 ns before a clock ends: r = 1 for clocks 17..37 and 48..53 ----
+vr rs 0 pwl(0 0 1061n 0 1061.1n {vdd} 2373.5n {vdd} 2373.6n 0 2998.5n 0 2998.6n {vdd})
 xbr1 r1 rs vdrv 0 sg13g2_buf_2
 xbr2 r2 rs vdrv 0 sg13g2_buf_2
 xbr3 r3 rs vdrv 0 sg13g2_buf_2
@@ -137,9 +115,25 @@ xflash vdd 0 clkc r1 r2 r3 r4 r5 r6 r7 r8 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 inp in
 * ---- outputs: the decision switches of both DACs (cells/dac.spice), the gates each bit drives ----
 .include benches/dac_gates.spice
 
+* ---- tail replicas of slices 8 and 1: each input pair's current, from its tail's drain and gate ----
+ea8 ra8 0 xflash.xs8.sa 0 1
+eb8 rb8x 0 xflash.xs8.sb 0 1
+eg8 rg8 0 xflash.xs8.clkd 0 1
+vma8 ra8 ma8 0
+vmb8 rb8x mb8 0
+xta8 ma8 rg8 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtb8 mb8 rg8 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+ea1 ra1 0 xflash.xs1.sa 0 1
+eb1 rb1x 0 xflash.xs1.sb 0 1
+eg1 rg1 0 xflash.xs1.clkd 0 1
+vma1 ra1 ma1 0
+vmb1 rb1x mb1 0
+xta1 ma1 rg1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtb1 mb1 rg1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 .control
-* -- each slice's threshold from the measured taps (the ladder's own error is not the
-*    comparator's): the y2 levels are moved onto it, then the circuit is rebuilt --
+* -- thresholds from the measured taps: the y2 levels follow them (the ladder's error is not the
+*    comparator's) --
 setplot const
 let vh = 0
 let ek = vector(9)
@@ -174,7 +168,8 @@ alterparam e8 = $&e
 echo threshold corrections (V): $&ek
 reset
 save v(clkc) v(vdd) i(vdd) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(db1) v(db2) v(db3) v(db4) v(db5) v(db6) v(db7) v(db8)
-save v(xflash.xs5.op) v(xflash.xs5.on) v(xflash.xs8.op) v(xflash.xs8.on)
+save v(xflash.xs1.op) v(xflash.xs1.on) v(xflash.xs5.op) v(xflash.xs5.on) v(xflash.xs8.op) v(xflash.xs8.on)
+save i(vma8) i(vmb8) i(vma1) i(vmb1)
 save v(xflash.xs1.ga1) v(xflash.xs1.ga2) v(xflash.xs1.gb1) v(xflash.xs1.gb2)
 save v(xflash.xs2.ga1) v(xflash.xs2.ga2) v(xflash.xs2.gb1) v(xflash.xs2.gb2)
 save v(xflash.xs3.ga1) v(xflash.xs3.ga2) v(xflash.xs3.gb1) v(xflash.xs3.gb2)
@@ -183,15 +178,14 @@ save v(xflash.xs5.ga1) v(xflash.xs5.ga2) v(xflash.xs5.gb1) v(xflash.xs5.gb2)
 save v(xflash.xs6.ga1) v(xflash.xs6.ga2) v(xflash.xs6.gb1) v(xflash.xs6.gb2)
 save v(xflash.xs7.ga1) v(xflash.xs7.ga2) v(xflash.xs7.gb1) v(xflash.xs7.gb2)
 save v(xflash.xs8.ga1) v(xflash.xs8.ga2) v(xflash.xs8.gb1) v(xflash.xs8.gb2)
-tran 1n 2625n
+tran 1n 3375n
 let tper = 62.5e-9
 let ncyc = 34
-* -- the thermometer bit of every decision, 25 ns after its clkc edge --
+* -- decisions: each thermometer bit of clocks 0..33, read 27 ns into its clock --
 let nerr = 0
 let nfail = 0
 let c = 0
 while c < ncyc
-  * y2 of clock c, in mV, as in the PWL above
   let s = floor(c / 17)
   let j = c - 17 * s
   if j = 0
@@ -228,7 +222,8 @@ while c < ncyc
   end
   let c = c + 1
 end
-* -- delays at 10 mV overdrive: slice k rises at clock 17 s + k and falls at clock 17 s + 17 - k --
+* -- delay_ns: clkc rising through vdd/2 to the later of d_k and db_k through vdd/2, at 10 mV
+*    overdrive; the worst of 8 slices, both directions, both DEM states (worst_slice) --
 let worst = 0
 let wslice = 0
 let s = 0
@@ -254,7 +249,7 @@ while s < 2
     let dd[1] = dr2
     let dd[2] = df1
     let dd[3] = df2
-    if vecmin(dd) < 0 | vecmax(dd) > 27e-9
+    if vecmin(dd) < 0 | vecmax(dd) > 21e-9
       let nfail = nfail + 1
       echo delay not measured within its clock: slice $&k r $&s
     end
@@ -268,9 +263,9 @@ while s < 2
   end
   let s = s + 1
 end
-* -- held gates: the largest fall of any slice's four input gates, from just before clkc rises
-*    (1.8 ns into the clock) to their lowest in the evaluation (2.0 to 29.5 ns), any clock --
-* held gates as plain vectors (the extracted array has flat names)
+* -- gate_drop_mv: the largest fall of a held input gate (ga1 ga2 gb1 gb2, every slice and
+*    clock) from 7.8 ns into the clock to its lowest from 8.0 to 29.5 ns (gate_drop_slice) --
+* as plain vectors (the extracted array has flat names)
 let g1ga1 = v(xflash.xs1.ga1)
 let g1ga2 = v(xflash.xs1.ga2)
 let g1gb1 = v(xflash.xs1.gb1)
@@ -306,9 +301,9 @@ let g8gb2 = v(xflash.xs8.gb2)
 let gdrop = -1
 let gslice = 0
 let c = 0
-while c < 42
-  let tb = c * tper + 1.8e-9
-  let te0 = c * tper + 2.0e-9
+while c < 54
+  let tb = c * tper + 7.8e-9
+  let te0 = c * tper + 8.0e-9
   let te1 = c * tper + 29.5e-9
   let k = 1
   while k <= 8
@@ -332,11 +327,16 @@ while c < 42
 end
 let gdrop = gdrop * 1e3
 echo held gates: largest fall $&gdrop mV, slice $&gslice
-* -- regeneration at 1 mV: clkc rising through vdd/2 to the latch outputs |op - on| reaching
-*    vdd/2; slice 8 (clocks 34, 35, 38, 39) and slice 5 (36, 37, 40, 41), 1 mV above and below
-*    the measured taps, r = 1 then r = 0; the worst --
-let dl5 = abs(v(xflash.xs5.op) - v(xflash.xs5.on))
-let dl8 = abs(v(xflash.xs8.op) - v(xflash.xs8.on))
+* -- regen_1mv_ns: clkc rising through vdd/2 to |op - on| reaching vdd/2, slices 8 (clocks 34,
+*    35, 38, 39) and 5 (36, 37, 40, 41) at 1 mV from their taps; the worst --
+let dl1 = v(xflash.xs1.on) - v(xflash.xs1.op)
+let dl5 = v(xflash.xs5.on) - v(xflash.xs5.op)
+let dl8 = v(xflash.xs8.on) - v(xflash.xs8.op)
+let ad1 = abs(dl1)
+let ad5 = abs(dl5)
+let ad8 = abs(dl8)
+let cl1 = (v(xflash.xs1.on) + v(xflash.xs1.op)) / 2
+let cl8 = (v(xflash.xs8.on) + v(xflash.xs8.op)) / 2
 let regen = 0
 let c = 34
 while c < 42
@@ -347,8 +347,8 @@ while c < 42
   let nc = c + 1
   let td = c * tper + 1e-9
   let tr = -1
-  meas tran tr trig v(clkc) val=$&vh rise=$&nc targ dl$&k val=$&vh rise=1 td=$&td
-  if tr <= 0 | tr > 27e-9
+  meas tran tr trig v(clkc) val=$&vh rise=$&nc targ ad$&k val=$&vh rise=1 td=$&td
+  if tr <= 0 | tr > 21e-9
     let nfail = nfail + 1
     echo regeneration not measured within its clock: clock $&c slice $&k
   end
@@ -358,6 +358,124 @@ while c < 42
   end
   let c = c + 1
 end
+* -- each clock's latch value: on - op (r = 1: op - on) when the latch's common mode falls to
+*    0.6 vdd, nearly proportional to y2 less the trip point; the pairs' charge from clkc to
+*    |op - on| = vdd/2 --
+let clks = vector(16)
+let clks[0] = 34
+let clks[1] = 35
+let clks[2] = 38
+let clks[3] = 39
+let clks[4] = 42
+let clks[5] = 43
+let clks[6] = 48
+let clks[7] = 49
+let clks[8] = 44
+let clks[9] = 45
+let clks[10] = 50
+let clks[11] = 51
+let clks[12] = 46
+let clks[13] = 47
+let clks[14] = 52
+let clks[15] = 53
+let fv = vector(16)
+let share = 100
+let sshare = 0
+let v6 = 1.2 * vh
+let i = 0
+while i < 16
+  let c = clks[i]
+  let k = 8
+  if i >= 8
+    let k = 1
+  end
+  let rsg = 1
+  if c = 34 | c = 35 | c >= 48
+    let rsg = -1
+  end
+  let nc = c + 1
+  let tck = -1
+  let tx = -1
+  let fx = 0
+  meas tran tck when v(clkc)=$&vh rise=$&nc
+  meas tran tx when cl$&k=$&v6 fall=1 td=$&tck
+  if tck < c * tper | tx < tck | tx > tck + 21e-9
+    let nfail = nfail + 1
+    echo latch value not measured: clock $&c slice $&k
+  else
+    meas tran fx find dl$&k at=$&tx
+  end
+  let fv[i] = fx * rsg
+  * pair_share_min_pct: the smaller pair's share of the tail charge from clkc to regeneration,
+  * slices 8 and 1 at 1 mV from their taps (pair_share_slice)
+  if i < 4 | (i >= 8 & i < 12)
+    let treg = -1
+    let qa = -1
+    let qb = -1
+    meas tran treg when ad$&k=$&vh rise=1 td=$&tck
+    if treg < tck | treg > tck + 21e-9
+      let nfail = nfail + 1
+      echo regeneration not measured: clock $&c slice $&k
+    else
+      meas tran qa integ i(vma$&k) from=$&tck to=$&treg
+      meas tran qb integ i(vmb$&k) from=$&tck to=$&treg
+      if qa <= 0 | qb <= 0
+        let nfail = nfail + 1
+      else
+        let sh = 100 * qb / (qa + qb)
+        if qa < qb
+          let sh = 100 * qa / (qa + qb)
+        end
+        echo pair charges: clock $&c slice $&k a $&qa b $&qb C, smaller $&sh %
+        if sh < share
+          let share = sh
+          let sshare = k
+        end
+      end
+    end
+  end
+  let i = i + 1
+end
+* s8_cm_shift_mv, s1_cm_shift_mv: the mean of the two DEM states' trip points with y2's common
+* mode 25 mV up, less that at 0.7 V; each trip point where the line through two latch values
+* crosses zero
+let trips = vector(8)
+let ylev = vector(16)
+let ylev[0] = 350 + ek[8] * 1e3 + 1
+let ylev[1] = 350 + ek[8] * 1e3 - 1
+let ylev[2] = ylev[0]
+let ylev[3] = ylev[1]
+let ylev[4] = 350 + ek[8] * 1e3 - 26
+let ylev[5] = 350 + ek[8] * 1e3 - 14
+let ylev[6] = ylev[4]
+let ylev[7] = ylev[5]
+let ylev[8] = -350 + ek[1] * 1e3 - 1
+let ylev[9] = -350 + ek[1] * 1e3 + 1
+let ylev[10] = ylev[8]
+let ylev[11] = ylev[9]
+let ylev[12] = -350 + ek[1] * 1e3 + 14
+let ylev[13] = -350 + ek[1] * 1e3 + 26
+let ylev[14] = ylev[12]
+let ylev[15] = ylev[13]
+let i = 0
+while i < 8
+  let fa = fv[2 * i]
+  let fb = fv[2 * i + 1]
+  let ya = ylev[2 * i]
+  let yb = ylev[2 * i + 1]
+  if (fb - fa) * (yb - ya) <= 0
+    let nfail = nfail + 1
+    echo latch values not increasing with y2: pair $&i
+    let trips[i] = 0
+  else
+    let trips[i] = ya - fa * (yb - ya) / (fb - fa)
+  end
+  let i = i + 1
+end
+echo trip points (mV) of slices 8 and 1 at r 1 and 0, then with the common mode up: $&trips
+let s8cm = (trips[2] + trips[3]) / 2 - (trips[0] + trips[1]) / 2
+let s1cm = (trips[6] + trips[7]) / 2 - (trips[4] + trips[5]) / 2
+* slice_power_uw: vdd power of the flash over clocks 1..41, a slice (the ladder is on reflp)
 let ivdd = -1
 meas tran ivdd avg i(vdd) from=62.5n to=2625n
 let pslice = -ivdd * vh * 2 / 8 * 1e6
@@ -369,8 +487,12 @@ if nfail = 0 & nerr = 0
   echo gate_drop_mv = $&gdrop
   echo gate_drop_slice = $&gslice
   echo regen_1mv_ns = $&regen
+  echo s8_cm_shift_mv = $&s8cm
+  echo s1_cm_shift_mv = $&s1cm
+  echo pair_share_min_pct = $&share
+  echo pair_share_slice = $&sshare
 else
-  echo comparator_delay: $&nfail delays not measured, $&nerr wrong decisions: no delay printed
+  echo comparator_delay: $&nfail measures failed, $&nerr wrong decisions: no other figure printed
 end
 .endc
 .end

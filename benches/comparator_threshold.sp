@@ -1,36 +1,4 @@
-* comparator_threshold: trip points of slice 8 and slice 4 in both DEM states, against the taps
-*
-* The flash (cells/flash.spice) driven as in the modulator: y2 = inp - inn from a differential
-* source around the comparators' common mode behind 1 kohm a side (0.3 pF a side for OTA2's
-* output node), reflp / refln from 0.9 V / 0.5 V behind 50 ohm, clkc from a pulse source
-* through a kit sg13g2_buf_4, r_k / rb_k through a kit sg13g2_buf_2 / sg13g2_inv_2 each, and
-* the outputs loaded as in comparator_delay (both DACs' decision switches and a wire estimate).
-* One decision per transient, timed as in the modulator: clkc is low at the operating point
-* (the held gates on their inputs, the latch reset), high from 0.3 to 3.4 ns (an evaluation,
-* which leaves the common source nodes low), low for a 34.7 ns reset (the source nodes rise by
-* leakage as they do between two decisions, which sets the gates' kick at slow_cold), and
-* rises again at about 38.1 ns; the run ends at 41 ns. Each decision gives
-*   - its sign: the latch's state at the end (op low = y2 above the trip point at r = 0);
-*   - a value for interpolation: the latch's differential (on - op, sign-corrected for r)
-*     when its common mode has fallen to 0.6 vdd, early in the regeneration, where it is
-*     nearly proportional to y2 less the trip point.
-* A regula-falsi search (Illinois variant) moves y2 with `alter` between transients, so the
-* sample's mismatch is kept: two tries at the best guess -+6 mV (widened x3, at most 3 times,
-* until their signs differ), then tries placed by the value, each keeping the bracket by its
-* sign, until a try's value is within 0.02 mV of zero along the bracket's slope, or the
-* bracket is narrower than 0.05 mV (at most 10 tries). The value is linear within 0.5 % over
-* +-6 mV (about 4 mV of latch differential per mV of y2 at typical), so a search usually takes
-* three decisions. A search that cannot bracket its trip point within +-162 mV of the guess,
-* or does not converge, prints no figure. Guesses: the measured tap pair; for the second DEM
-* state, the mirror of the first about it; with the common mode moved, the first result less
-* 25 mV. The tap pair is measured at the operating point: slice 8 compares with t8 - t1,
-* slice 4 with t4 - t5. Prints (mV):
-*   residual_mv     mean of the two DEM states' trip points of slice 8, less the measured t8 - t1
-*   offset_mv       half the difference of slice 8's trip points (r = 0 less r = 1): raw offset
-*   tap_error_mv    measured t8 - t1 less its ideal 350 mV
-*   s4_residual_mv, s4_offset_mv, s4_tap_error_mv   the same for slice 4 (t4 - t5, ideal -50 mV)
-*   cm_shift_mv     shift of slice 8's mean trip point with y2's common mode 25 mV high (R6)
-*   decisions       transients used by the six searches
+PAUDEM flash: trip points of slices 8 and 4 in both DEM states, against the taps
 
 .param cm=0.7
 
@@ -54,9 +22,9 @@ xcln inn 0 cparasitic c=300f
 * load, estimate: OTA2's CMFB sampling caps on the centre tap
 xclc tc 0 cparasitic c=100f
 
-* ---- clkc through a kit buffer: low (reset) at the operating point, a 3 ns evaluation, a reset
-*      as long as the modulator's (29.8 to 64.5 ns of a clock), then the decision at about 38 ns ----
-vck cks 0 pwl(0 0 0.2n 0 0.3n {vdd} 3.3n {vdd} 3.4n 0 38n 0 38.1n {vdd})
+* ---- clkc through a kit buffer: an evaluation at 0.3 ns, the modulator's 40.7 ns reset (29.8 ns
+*      to 8.0 ns of the next clock), the decision at about 44 ns ----
+vck cks 0 pwl(0 0 0.2n 0 0.3n {vdd} 3.3n {vdd} 3.4n 0 44n 0 44.1n {vdd})
 xbck clkc cks vdrv 0 sg13g2_buf_4
 
 * ---- DEM bits through kit cells, one DC source (set by alter) ----
@@ -126,7 +94,10 @@ let vdd0 = v(vdd)
 let t81 = (v(xflash.t8) - v(xflash.t1)) * 1e3
 let t45 = (v(xflash.t4) - v(xflash.t5)) * 1e3
 destroy all
-* -- six searches:
+* -- six searches, regula falsi (Illinois): two tries at the guess -+6 mV (widened x3, at most 3
+*    times, until their signs differ), then tries placed by the latch value, until one is within
+*    0.02 mV of zero along the bracket's slope or the bracket is under 0.05 mV (at most 10);
+*    guesses: the tap pair, the first state's mirror about it, the first result less 25 mV --
 *    0: slice 8 r 0   1: slice 8 r 1   2: slice 4 r 0   3: slice 4 r 1
 *    4: slice 8 r 0, cm + 25 mV        5: slice 8 r 1, cm + 25 mV
 while ncase < 6
@@ -167,7 +138,8 @@ while ncase < 6
   let it = 0
   let done = 0
   while done = 0
-    * one decision at y2 = yev (mV): sets fev
+    * one decision at y2 = yev (mV): fev, the latch's differential (on - op, sign-corrected for
+    * r) when its common mode falls to 0.6 vdd, nearly proportional to y2 less the trip point
     let yev = ya
     if it = 1
       let yev = yb
@@ -176,7 +148,7 @@ while ncase < 6
     let vn = vcm - yev / 2000
     alter vyp dc = $&vp
     alter vyn dc = $&vn
-    tran 2n 41n
+    tran 2n 47n
     let ndec = ndec + 1
     if sl = 8
       let dl = (v(xflash.xs8.on) - v(xflash.xs8.op)) * rsg
@@ -192,7 +164,7 @@ while ncase < 6
     let fev = dl[length(dl) - 1]
     let i = 1
     while i < length(cml)
-      if cml[i] < 0.6 * vdd0 & time[i - 1] > 38e-9
+      if cml[i] < 0.6 * vdd0 & time[i - 1] > 44e-9
         let tx = (0.6 * vdd0 - cml[i - 1]) / (cml[i] - cml[i - 1])
         let fev = dl[i - 1] + tx * (dl[i] - dl[i - 1])
         let i = length(cml)
@@ -233,7 +205,7 @@ while ncase < 6
     let vn = vcm - yc / 2000
     alter vyp dc = $&vp
     alter vyn dc = $&vn
-    tran 2n 41n
+    tran 2n 47n
     let ndec = ndec + 1
     if sl = 8
       let dl = (v(xflash.xs8.on) - v(xflash.xs8.op)) * rsg
@@ -249,7 +221,7 @@ while ncase < 6
     let fc = dl[length(dl) - 1]
     let i = 1
     while i < length(cml)
-      if cml[i] < 0.6 * vdd0 & time[i - 1] > 38e-9
+      if cml[i] < 0.6 * vdd0 & time[i - 1] > 44e-9
         let tx = (0.6 * vdd0 - cml[i - 1]) / (cml[i] - cml[i - 1])
         let fc = dl[i - 1] + tx * (dl[i] - dl[i - 1])
         let i = length(cml)
@@ -283,6 +255,10 @@ while ncase < 6
   echo search $&ncase slice $&sl r $&rv cm $&vcm: trip $&yc mV after $&it steps
   let ncase = ncase + 1
 end
+* residual_mv: mean of slice 8's two trip points less the measured t8 - t1; offset_mv: half
+* their difference (r = 0 less r = 1); tap_error_mv: t8 - t1 less 350 mV; s4_*: slice 4 against
+* t4 - t5 (ideal -50 mV); cm_shift_mv: the shift of slice 8's mean trip point with y2's common
+* mode 25 mV up
 let residual = (trip[0] + trip[1]) / 2 - t81
 let offset = (trip[0] - trip[1]) / 2
 let taperr = t81 - 350

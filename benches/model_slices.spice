@@ -13,8 +13,8 @@ xlad 0 reflp refln t1 t2 t3 t4 t5 t6 t7 t8 tc ladder
 xclc tc 0 cparasitic c=100f
 
 * ---- clkc through a kit buffer: reset at the operating point, an evaluation at 0.3 ns, the
-*      modulator's reset, the decision at about 38 ns ----
-vck cks 0 pwl(0 0 0.2n 0 0.3n {vdd} 3.3n {vdd} 3.4n 0 38n 0 38.1n {vdd})
+*      modulator's 40.7 ns reset, the decision at about 44 ns ----
+vck cks 0 pwl(0 0 0.2n 0 0.3n {vdd} 3.3n {vdd} 3.4n 0 44n 0 44.1n {vdd})
 xbck clkc cks vdrv 0 sg13g2_buf_4
 
 * ---- DEM bit, one source for all slices ----
