@@ -14,9 +14,7 @@ rrn  rns  refln 50
 
 * ---- y2 behind 1 kohm a side, moving 35 to 37 ns into the clock before ----
 * clocks 0..33: t1 - 100 mV, then t_k + 10 mV up (k = 1..8), t_k - 10 mV down (k = 8..1), at
-* r = 0 and at r = 1; 34..41: t8 + 1, t8 - 1, t5 - 1, t5 + 1 mV at r = 1, then at r = 0;
-* 42..47 at r = 0 and 48..53 at r = 1: t8 - 26 and t8 - 14 mV with the common mode 25 mV up,
-* t1 -+ 1 mV, t1 + 14 and t1 + 26 mV with the common mode up
+* r = 0 and at r = 1; 34..41: t8 + 1, t8 - 1, t5 - 1, t5 + 1 mV at r = 1, then at r = 0
 vyp yps 0 pwl(
 + 0n {cm+(-0.35+e1-0.1)/2} 35n {cm+(-0.35+e1-0.1)/2} 37n {cm+(-0.35+e1+0.01)/2} 97.5n {cm+(-0.35+e1+0.01)/2}
 + 99.5n {cm+(-0.25+e2+0.01)/2} 160n {cm+(-0.25+e2+0.01)/2} 162n {cm+(-0.15+e3+0.01)/2} 222.5n {cm+(-0.15+e3+0.01)/2}
@@ -39,13 +37,7 @@ vyp yps 0 pwl(
 + 2162n {cm+(0.35+e8-0.001)/2} 2222.5n {cm+(0.35+e8-0.001)/2} 2224.5n {cm+(0.05+e5-0.001)/2} 2285n {cm+(0.05+e5-0.001)/2}
 + 2287n {cm+(0.05+e5+0.001)/2} 2347.5n {cm+(0.05+e5+0.001)/2} 2349.5n {cm+(0.35+e8+0.001)/2} 2410n {cm+(0.35+e8+0.001)/2}
 + 2412n {cm+(0.35+e8-0.001)/2} 2472.5n {cm+(0.35+e8-0.001)/2} 2474.5n {cm+(0.05+e5-0.001)/2} 2535n {cm+(0.05+e5-0.001)/2}
-+ 2537n {cm+(0.05+e5+0.001)/2} 2597.5n {cm+(0.05+e5+0.001)/2}
-+ 2599.5n {cm+0.025+(0.35+e8-0.026)/2} 2660n {cm+0.025+(0.35+e8-0.026)/2} 2662n {cm+0.025+(0.35+e8-0.014)/2} 2722.5n {cm+0.025+(0.35+e8-0.014)/2}
-+ 2724.5n {cm+(-0.35+e1-0.001)/2} 2785n {cm+(-0.35+e1-0.001)/2} 2787n {cm+(-0.35+e1+0.001)/2} 2847.5n {cm+(-0.35+e1+0.001)/2}
-+ 2849.5n {cm+0.025+(-0.35+e1+0.014)/2} 2910n {cm+0.025+(-0.35+e1+0.014)/2} 2912n {cm+0.025+(-0.35+e1+0.026)/2} 2972.5n {cm+0.025+(-0.35+e1+0.026)/2}
-+ 2974.5n {cm+0.025+(0.35+e8-0.026)/2} 3035n {cm+0.025+(0.35+e8-0.026)/2} 3037n {cm+0.025+(0.35+e8-0.014)/2} 3097.5n {cm+0.025+(0.35+e8-0.014)/2}
-+ 3099.5n {cm+(-0.35+e1-0.001)/2} 3160n {cm+(-0.35+e1-0.001)/2} 3162n {cm+(-0.35+e1+0.001)/2} 3222.5n {cm+(-0.35+e1+0.001)/2}
-+ 3224.5n {cm+0.025+(-0.35+e1+0.014)/2} 3285n {cm+0.025+(-0.35+e1+0.014)/2} 3287n {cm+0.025+(-0.35+e1+0.026)/2} 3347.5n {cm+0.025+(-0.35+e1+0.026)/2})
++ 2537n {cm+(0.05+e5+0.001)/2} 2597.5n {cm+(0.05+e5+0.001)/2})
 vyn yns 0 pwl(
 + 0n {cm-(-0.35+e1-0.1)/2} 35n {cm-(-0.35+e1-0.1)/2} 37n {cm-(-0.35+e1+0.01)/2} 97.5n {cm-(-0.35+e1+0.01)/2}
 + 99.5n {cm-(-0.25+e2+0.01)/2} 160n {cm-(-0.25+e2+0.01)/2} 162n {cm-(-0.15+e3+0.01)/2} 222.5n {cm-(-0.15+e3+0.01)/2}
@@ -68,13 +60,7 @@ vyn yns 0 pwl(
 + 2162n {cm-(0.35+e8-0.001)/2} 2222.5n {cm-(0.35+e8-0.001)/2} 2224.5n {cm-(0.05+e5-0.001)/2} 2285n {cm-(0.05+e5-0.001)/2}
 + 2287n {cm-(0.05+e5+0.001)/2} 2347.5n {cm-(0.05+e5+0.001)/2} 2349.5n {cm-(0.35+e8+0.001)/2} 2410n {cm-(0.35+e8+0.001)/2}
 + 2412n {cm-(0.35+e8-0.001)/2} 2472.5n {cm-(0.35+e8-0.001)/2} 2474.5n {cm-(0.05+e5-0.001)/2} 2535n {cm-(0.05+e5-0.001)/2}
-+ 2537n {cm-(0.05+e5+0.001)/2} 2597.5n {cm-(0.05+e5+0.001)/2}
-+ 2599.5n {cm+0.025-(0.35+e8-0.026)/2} 2660n {cm+0.025-(0.35+e8-0.026)/2} 2662n {cm+0.025-(0.35+e8-0.014)/2} 2722.5n {cm+0.025-(0.35+e8-0.014)/2}
-+ 2724.5n {cm-(-0.35+e1-0.001)/2} 2785n {cm-(-0.35+e1-0.001)/2} 2787n {cm-(-0.35+e1+0.001)/2} 2847.5n {cm-(-0.35+e1+0.001)/2}
-+ 2849.5n {cm+0.025-(-0.35+e1+0.014)/2} 2910n {cm+0.025-(-0.35+e1+0.014)/2} 2912n {cm+0.025-(-0.35+e1+0.026)/2} 2972.5n {cm+0.025-(-0.35+e1+0.026)/2}
-+ 2974.5n {cm+0.025-(0.35+e8-0.026)/2} 3035n {cm+0.025-(0.35+e8-0.026)/2} 3037n {cm+0.025-(0.35+e8-0.014)/2} 3097.5n {cm+0.025-(0.35+e8-0.014)/2}
-+ 3099.5n {cm-(-0.35+e1-0.001)/2} 3160n {cm-(-0.35+e1-0.001)/2} 3162n {cm-(-0.35+e1+0.001)/2} 3222.5n {cm-(-0.35+e1+0.001)/2}
-+ 3224.5n {cm+0.025-(-0.35+e1+0.014)/2} 3285n {cm+0.025-(-0.35+e1+0.014)/2} 3287n {cm+0.025-(-0.35+e1+0.026)/2} 3347.5n {cm+0.025-(-0.35+e1+0.026)/2})
++ 2537n {cm-(0.05+e5+0.001)/2} 2597.5n {cm-(0.05+e5+0.001)/2})
 ryp yps inp 1k
 ryn yns inn 1k
 * load, estimate: OTA2's output node (Ci2 plate, CMFB caps, drains)
@@ -88,8 +74,8 @@ xclc tc 0 cparasitic c=100f
 vck cks 0 pulse(0 {vdd} 7.9n 100p 100p 21.7n 62.5n)
 xbck clkc cks vdrv 0 sg13g2_buf_4
 
-* ---- DEM bits, 1.5 ns before a clock ends: r = 1 for clocks 17..37 and 48..53 ----
-vr rs 0 pwl(0 0 1061n 0 1061.1n {vdd} 2373.5n {vdd} 2373.6n 0 2998.5n 0 2998.6n {vdd})
+* ---- DEM bits, 1.5 ns before a clock ends: r = 1 for clocks 17..37 ----
+vr rs 0 pwl(0 0 1061n 0 1061.1n {vdd} 2373.5n {vdd} 2373.6n 0)
 xbr1 r1 rs vdrv 0 sg13g2_buf_2
 xbr2 r2 rs vdrv 0 sg13g2_buf_2
 xbr3 r3 rs vdrv 0 sg13g2_buf_2
@@ -132,15 +118,51 @@ xta1 ma1 rg1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 xtb1 mb1 rg1 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
-* -- thresholds from the measured taps: the y2 levels follow them (the ladder's error is not the
-*    comparator's) --
+* vectors that outlive an analysis live in the const plot, declared here
 setplot const
 let vh = 0
+let vd = 0
+let v6 = 0
 let ek = vector(9)
 let e = 0
+let nerr = 0
+let nfail = 0
+let worst = 0
+let wslice = 0
+let gdrop = -1
+let gslice = 0
+let regen = 0
+let pslice = 0
+let trip = vector(8)
+let yab = vector(2)
+let fab = vector(2)
+let shab = vector(2)
+let shr = vector(4)
+let ncase = 0
+let sl = 0
+let rv = 0
+let rsg = 0
+let dcm = 0
+let guess = 0
+let pt = 0
+let ish = 0
+let ynow = 0
+let vp = 0
+let vn = 0
+let tck = 0
+let tx = 0
+let fx = 0
+let treg = 0
+let qa = 0
+let qb = 0
+let share = 100
+let sshare = 0
+* -- thresholds from the measured taps: the y2 levels follow them (the ladder's error is not the
+*    comparator's) --
 op
 let vh = 0.5 * v(vdd)
-let ek = vector(9)
+let vd = v(vdd)
+let v6 = 0.6 * v(vdd)
 let ek[1] = v(xflash.t1) - v(xflash.t8) + 0.35
 let ek[2] = v(xflash.t2) - v(xflash.t7) + 0.25
 let ek[3] = v(xflash.t3) - v(xflash.t6) + 0.15
@@ -178,12 +200,10 @@ save v(xflash.xs5.ga1) v(xflash.xs5.ga2) v(xflash.xs5.gb1) v(xflash.xs5.gb2)
 save v(xflash.xs6.ga1) v(xflash.xs6.ga2) v(xflash.xs6.gb1) v(xflash.xs6.gb2)
 save v(xflash.xs7.ga1) v(xflash.xs7.ga2) v(xflash.xs7.gb1) v(xflash.xs7.gb2)
 save v(xflash.xs8.ga1) v(xflash.xs8.ga2) v(xflash.xs8.gb1) v(xflash.xs8.gb2)
-tran 1n 3375n
+tran 1n 2625n
 let tper = 62.5e-9
 let ncyc = 34
 * -- decisions: each thermometer bit of clocks 0..33, read 27 ns into its clock --
-let nerr = 0
-let nfail = 0
 let c = 0
 while c < ncyc
   let s = floor(c / 17)
@@ -224,8 +244,6 @@ while c < ncyc
 end
 * -- delay_ns: clkc rising through vdd/2 to the later of d_k and db_k through vdd/2, at 10 mV
 *    overdrive; the worst of 8 slices, both directions, both DEM states (worst_slice) --
-let worst = 0
-let wslice = 0
 let s = 0
 while s < 2
   let k = 1
@@ -298,10 +316,8 @@ let g8ga1 = v(xflash.xs8.ga1)
 let g8ga2 = v(xflash.xs8.ga2)
 let g8gb1 = v(xflash.xs8.gb1)
 let g8gb2 = v(xflash.xs8.gb2)
-let gdrop = -1
-let gslice = 0
 let c = 0
-while c < 54
+while c < 42
   let tb = c * tper + 7.8e-9
   let te0 = c * tper + 8.0e-9
   let te1 = c * tper + 29.5e-9
@@ -329,15 +345,8 @@ let gdrop = gdrop * 1e3
 echo held gates: largest fall $&gdrop mV, slice $&gslice
 * -- regen_1mv_ns: clkc rising through vdd/2 to |op - on| reaching vdd/2, slices 8 (clocks 34,
 *    35, 38, 39) and 5 (36, 37, 40, 41) at 1 mV from their taps; the worst --
-let dl1 = v(xflash.xs1.on) - v(xflash.xs1.op)
-let dl5 = v(xflash.xs5.on) - v(xflash.xs5.op)
-let dl8 = v(xflash.xs8.on) - v(xflash.xs8.op)
-let ad1 = abs(dl1)
-let ad5 = abs(dl5)
-let ad8 = abs(dl8)
-let cl1 = (v(xflash.xs1.on) + v(xflash.xs1.op)) / 2
-let cl8 = (v(xflash.xs8.on) + v(xflash.xs8.op)) / 2
-let regen = 0
+let dl5 = abs(v(xflash.xs5.op) - v(xflash.xs5.on))
+let dl8 = abs(v(xflash.xs8.op) - v(xflash.xs8.on))
 let c = 34
 while c < 42
   let k = 8
@@ -347,7 +356,7 @@ while c < 42
   let nc = c + 1
   let td = c * tper + 1e-9
   let tr = -1
-  meas tran tr trig v(clkc) val=$&vh rise=$&nc targ ad$&k val=$&vh rise=1 td=$&td
+  meas tran tr trig v(clkc) val=$&vh rise=$&nc targ dl$&k val=$&vh rise=1 td=$&td
   if tr <= 0 | tr > 21e-9
     let nfail = nfail + 1
     echo regeneration not measured within its clock: clock $&c slice $&k
@@ -358,127 +367,121 @@ while c < 42
   end
   let c = c + 1
 end
-* -- each clock's latch value: on - op (r = 1: op - on) when the latch's common mode falls to
-*    0.6 vdd, nearly proportional to y2 less the trip point; the pairs' charge from clkc to
-*    |op - on| = vdd/2 --
-let clks = vector(16)
-let clks[0] = 34
-let clks[1] = 35
-let clks[2] = 38
-let clks[3] = 39
-let clks[4] = 42
-let clks[5] = 43
-let clks[6] = 48
-let clks[7] = 49
-let clks[8] = 44
-let clks[9] = 45
-let clks[10] = 50
-let clks[11] = 51
-let clks[12] = 46
-let clks[13] = 47
-let clks[14] = 52
-let clks[15] = 53
-let fv = vector(16)
-let share = 100
-let sshare = 0
-let v6 = 1.2 * vh
-let i = 0
-while i < 16
-  let c = clks[i]
-  let k = 8
-  if i >= 8
-    let k = 1
-  end
-  let rsg = 1
-  if c = 34 | c = 35 | c >= 48
-    let rsg = -1
-  end
-  let nc = c + 1
-  let tck = -1
-  let tx = -1
-  let fx = 0
-  meas tran tck when v(clkc)=$&vh rise=$&nc
-  meas tran tx when cl$&k=$&v6 fall=1 td=$&tck
-  if tck < c * tper | tx < tck | tx > tck + 21e-9
-    let nfail = nfail + 1
-    echo latch value not measured: clock $&c slice $&k
-  else
-    meas tran fx find dl$&k at=$&tx
-  end
-  let fv[i] = fx * rsg
-  * pair_share_min_pct: the smaller pair's share of the tail charge from clkc to regeneration,
-  * slices 8 and 1 at 1 mV from their taps (pair_share_slice)
-  if i < 4 | (i >= 8 & i < 12)
-    let treg = -1
-    let qa = -1
-    let qb = -1
-    meas tran treg when ad$&k=$&vh rise=1 td=$&tck
-    if treg < tck | treg > tck + 21e-9
-      let nfail = nfail + 1
-      echo regeneration not measured: clock $&c slice $&k
-    else
-      meas tran qa integ i(vma$&k) from=$&tck to=$&treg
-      meas tran qb integ i(vmb$&k) from=$&tck to=$&treg
-      if qa <= 0 | qb <= 0
-        let nfail = nfail + 1
-      else
-        let sh = 100 * qb / (qa + qb)
-        if qa < qb
-          let sh = 100 * qa / (qa + qb)
-        end
-        echo pair charges: clock $&c slice $&k a $&qa b $&qb C, smaller $&sh %
-        if sh < share
-          let share = sh
-          let sshare = k
-        end
-      end
-    end
-  end
-  let i = i + 1
-end
-* s8_cm_shift_mv, s1_cm_shift_mv: the mean of the two DEM states' trip points with y2's common
-* mode 25 mV up, less that at 0.7 V; each trip point where the line through two latch values
-* crosses zero
-let trips = vector(8)
-let ylev = vector(16)
-let ylev[0] = 350 + ek[8] * 1e3 + 1
-let ylev[1] = 350 + ek[8] * 1e3 - 1
-let ylev[2] = ylev[0]
-let ylev[3] = ylev[1]
-let ylev[4] = 350 + ek[8] * 1e3 - 26
-let ylev[5] = 350 + ek[8] * 1e3 - 14
-let ylev[6] = ylev[4]
-let ylev[7] = ylev[5]
-let ylev[8] = -350 + ek[1] * 1e3 - 1
-let ylev[9] = -350 + ek[1] * 1e3 + 1
-let ylev[10] = ylev[8]
-let ylev[11] = ylev[9]
-let ylev[12] = -350 + ek[1] * 1e3 + 14
-let ylev[13] = -350 + ek[1] * 1e3 + 26
-let ylev[14] = ylev[12]
-let ylev[15] = ylev[13]
-let i = 0
-while i < 8
-  let fa = fv[2 * i]
-  let fb = fv[2 * i + 1]
-  let ya = ylev[2 * i]
-  let yb = ylev[2 * i + 1]
-  if (fb - fa) * (yb - ya) <= 0
-    let nfail = nfail + 1
-    echo latch values not increasing with y2: pair $&i
-    let trips[i] = 0
-  else
-    let trips[i] = ya - fa * (yb - ya) / (fb - fa)
-  end
-  let i = i + 1
-end
-echo trip points (mV) of slices 8 and 1 at r 1 and 0, then with the common mode up: $&trips
-let s8cm = (trips[2] + trips[3]) / 2 - (trips[0] + trips[1]) / 2
-let s1cm = (trips[6] + trips[7]) / 2 - (trips[4] + trips[5]) / 2
 * slice_power_uw: vdd power of the flash over clocks 1..41, a slice (the ladder is on reflp)
 let ivdd = -1
 meas tran ivdd avg i(vdd) from=62.5n to=2625n
 let pslice = -ivdd * vh * 2 / 8 * 1e6
+destroy all
+* -- slices 8 and 1 one decision at a time, as in comparator_threshold: an evaluation at 0.3 ns,
+*    the 40.7 ns reset, the decision at 44 ns; y2 and r from DC; each trip point where the line
+*    through two decisions at the guess -+6 mV crosses zero, each decision's value the latch's
+*    on - op (r = 1: op - on) when its common mode falls to 0.6 vdd; guesses: the tap pair,
+*    with the common mode 25 mV up 20 mV towards mid-scale --
+alter @vck[pulse] = [ 0 $&vd 0.2n 0.1n 0.1n 3.0n 43.8n ]
+while ncase < 8
+  let sl = 8
+  let guess = 350 + ek[8] * 1e3
+  if ncase >= 4
+    let sl = 1
+    let guess = -350 + ek[1] * 1e3
+  end
+  let rv = 0
+  let rsg = 1
+  if ncase = 1 | ncase = 3 | ncase = 5 | ncase = 7
+    let rv = vd
+    let rsg = -1
+  end
+  let dcm = 0
+  if ncase = 2 | ncase = 3 | ncase = 6 | ncase = 7
+    let dcm = 0.025
+    let guess = trip[ncase - 2] - 20
+    if sl = 1
+      let guess = trip[ncase - 2] + 20
+    end
+  end
+  alter @vr[pwl] = [ 0 $&rv 1u $&rv ]
+  let pt = 0
+  while pt < 2
+    let yab[pt] = guess - 6 + 12 * pt
+    let vp = 0.7 + dcm + yab[pt] / 2000
+    let vn = 0.7 + dcm - yab[pt] / 2000
+    alter @vyp[pwl] = [ 0 $&vp 1u $&vp ]
+    alter @vyn[pwl] = [ 0 $&vn 1u $&vn ]
+    tran 1n 48n
+    if sl = 8
+      let dl = v(xflash.xs8.on) - v(xflash.xs8.op)
+      let cml = (v(xflash.xs8.on) + v(xflash.xs8.op)) / 2
+    else
+      let dl = v(xflash.xs1.on) - v(xflash.xs1.op)
+      let cml = (v(xflash.xs1.on) + v(xflash.xs1.op)) / 2
+    end
+    let adl = abs(dl)
+    let ynow = yab[pt]
+    let tck = -1
+    let tx = -1
+    meas tran tck when v(clkc)=$&vh rise=2
+    meas tran tx when cml=$&v6 fall=1 td=$&tck
+    if tck < 40e-9 | tx < tck
+      let nfail = nfail + 1
+      echo no decision: slice $&sl r $&rv y2 $&ynow mV
+    else
+      let fx = 10
+      meas tran fx find dl at=$&tx
+      if abs(fx) > 2
+        let nfail = nfail + 1
+      end
+      let fab[pt] = fx * rsg
+    end
+    * pair_share_min_pct: the smaller input pair's share of the tail charge from clkc to
+    * |op - on| = vdd/2, from replicas of the tails, at the trip point (pair_share_slice)
+    let shab[pt] = 0
+    if dcm = 0
+      let treg = -1
+      let qa = -1
+      let qb = -1
+      meas tran treg when adl=$&vh rise=1 td=$&tck
+      if treg > tck
+        meas tran qa integ i(vma$&sl) from=$&tck to=$&treg
+        meas tran qb integ i(vmb$&sl) from=$&tck to=$&treg
+      end
+      if treg <= tck | qa <= 0 | qb <= 0
+        let nfail = nfail + 1
+        echo no pair charges: slice $&sl r $&rv y2 $&ynow mV
+      else
+        let shab[pt] = 100 * qb / (qa + qb)
+        if qa < qb
+          let shab[pt] = 100 * qa / (qa + qb)
+        end
+      end
+    end
+    destroy all
+    let pt = pt + 1
+  end
+  if fab[1] <= fab[0]
+    let nfail = nfail + 1
+    echo latch values not rising with y2: case $&ncase
+  else
+    let trip[ncase] = yab[0] - fab[0] * (yab[1] - yab[0]) / (fab[1] - fab[0])
+    if dcm = 0
+      let ish = ncase
+      if ncase >= 4
+        let ish = ncase - 2
+      end
+      let shr[ish] = shab[0] + (trip[ncase] - yab[0]) * (shab[1] - shab[0]) / (yab[1] - yab[0])
+      if shr[ish] < share
+        let share = shr[ish]
+        let sshare = sl
+      end
+    end
+  end
+  let ncase = ncase + 1
+end
+echo trip points (mV), slice 8 at r 0 and 1, then with the common mode up, then slice 1: $&trip
+echo smaller pair share (%) at the trip point, slice 8 r 0 and 1, then slice 1: $&shr
+* s8_cm_shift_mv, s1_cm_shift_mv: the mean of the two DEM states' trip points with y2's common
+* mode 25 mV up, less that at 0.7 V
+let s8cm = (trip[2] + trip[3]) / 2 - (trip[0] + trip[1]) / 2
+let s1cm = (trip[6] + trip[7]) / 2 - (trip[4] + trip[5]) / 2
 echo decision_errors = $&nerr
 if nfail = 0 & nerr = 0
   echo delay_ns = $&worst
