@@ -93,7 +93,7 @@ L = {'activ': (1, 0), 'poly': (5, 0), 'cont': (6, 0), 'm1': (8, 0), 'psd': (14, 
      'nwell': (31, 0), 'v1': (19, 0), 'm2': (10, 0), 'v2': (29, 0), 'm3': (30, 0),
      'v3': (49, 0), 'm4': (50, 0), 'v4': (66, 0), 'm5': (67, 0), 'tv1': (125, 0),
      'tm1': (126, 0)}
-KICK = 1.41  # kick caps' side (cap_cmim)
+KICK = 2.58  # kick caps' side (cap_cmim)
 ly = pya.Layout()
 ly.dbu = 0.001
 ly.technology_name = 'sg13g2'
@@ -206,7 +206,8 @@ def kick_caps(half, x, ytrack):
     gate's track, one TopMetal1 bar over both top plates down to clkd; the right half's image
     gives cn2 and cn4."""
     cap = pcell('cmim', w=f'{KICK:g}u', l=f'{KICK:g}u')
-    xs = {'ga1': x + 1.305, 'gb1': x + 1.305 + 3.3}
+    x1 = x + 0.6 + KICK / 2
+    xs = {'ga1': x1, 'gb1': x1 + KICK + 1.89}
     y0 = min(ytrack['ga1'], ytrack['gb1']) - 0.41  # plates' lower edge
     ym = y0 + 0.6  # MIM
     ups = {}
@@ -218,7 +219,8 @@ def kick_caps(half, x, ytrack):
     ups['clkd'] = (xs['ga1'] + xs['gb1']) / 2
     yc, yk = ym + KICK / 2, ytrack['clkd']
     assert yk - 0.31 > y0 + KICK + 1.2 + 0.21
-    rect(half, 'tm1', xs['ga1'] - 0.82, yc - 0.82, xs['gb1'] + 0.82, yc + 0.82)
+    m = KICK / 2 + 0.115  # over the top plate
+    rect(half, 'tm1', xs['ga1'] - m, yc - m, xs['gb1'] + m, yc + m)
     rect(half, 'tm1', ups['clkd'] - 0.82, yc, ups['clkd'] + 0.82, yk + 0.63)
     rect(half, 'tv1', ups['clkd'] - 0.21, yk - 0.21, ups['clkd'] + 0.21, yk + 0.21)
     rect(half, 'm5', ups['clkd'] - 0.31, yk - 0.31, ups['clkd'] + 0.31, yk + 0.31)
