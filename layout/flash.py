@@ -30,7 +30,7 @@ DEV = {
     'a1': ('n', 'xp ga1 sa', 14.0, 0.5, 4), 'a2': ('n', 'xn ga2 sa', 14.0, 0.5, 4),
     'b1': ('n', 'xp gb1 sb', 14.0, 0.5, 4), 'b2': ('n', 'xn gb2 sb', 14.0, 0.5, 4),
     'n1': ('n', 'op on xp', 12.0, 0.3, 6), 'n2': ('n', 'on op xn', 12.0, 0.3, 6),
-    'p1': ('p', 'op on vdd', 2.0, 0.26, 1), 'p2': ('p', 'on op vdd', 2.0, 0.26, 1),
+    'p1': ('p', 'op on vdd', 2.0, 0.26, 2), 'p2': ('p', 'on op vdd', 2.0, 0.26, 2),
     'r1': ('p', 'op clkd vdd', 0.6, 0.13, 1), 'r2': ('p', 'on clkd vdd', 0.6, 0.13, 1),
     'r3': ('p', 'xp clkd vdd', 0.6, 0.13, 1), 'r4': ('p', 'xn clkd vdd', 0.6, 0.13, 1),
     'bn1': ('n', 'n1 op vss', 0.8, 0.13, 1), 'bp1': ('p', 'n1 op vdd', 1.2, 0.13, 1),
@@ -66,12 +66,14 @@ EXITS = {'tp': -1, 'tn': -1, 'r': 1, 'rb': 1, 'out': 1, 'outb': 1}  # down / up
 EXIT_IMAGE = {'tp': 'tn', 'r': 'rb', 'out': 'outb'}  # an exit's mirror image
 # channel tracks, bottom to top ('' a free track): a matched pair shares a track as mirror
 # images; the held gates between quiet tracks, the four inputs all above them (an input's lane
-# and its image cross the same tracks); op and on each between two quiet full tracks, r
-# between them; q / qb apart, at the head and beside the held gates
+# and its image cross the same tracks), inp and inn each between a vss shield and a free track,
+# then a tap (the same neighbours, little coupling to each other or the taps); op and on each
+# between two quiet full tracks, r between them; rb between free tracks, off clkc; q / qb
+# apart, at the head and beside the held gates
 TRACKS = ['e0', 'e1', 's1 s2', 'sa', 'sb', 'xp xn q.n', 'vss', 'ga1 ga2 qb.n', '', 'gb1 gb2',
-          'inp', 'tp', 'inn', 'tn', 'n1 n2 ck1', 'clkd', 'ops ons out outb', 'vss', '', 'op< on>',
-          '', 'r', '', 'on< op>', '', 'vdd', '', 'rb', 'clkc', 'e0b', 'e1b', 'e0m', 'e1m', 'vdd',
-          'q', '', 'qb']
+          'tp', '', 'inp', 'vss', 'inn', '', 'tn', 'n1 n2 ck1', 'clkd', 'ops ons out outb', 'vss',
+          '', 'op< on>', '', 'r', '', 'on< op>', '', 'rb', '', 'vdd', 'clkc', 'e0b', 'e1b', 'e0m',
+          'e1m', 'vdd', 'q', '', 'qb']
 SHARED = ['vss', 'vdd', 'inp', 'inn', 'clkc']  # tracks across the array
 WHOLE = ['tp', 'tn', 'r', 'rb', 'e0', 'e1', 'e0b', 'e1b', 'e0m', 'e1m']  # across the slice
 FAST = {'ga1', 'ga2', 'gb1', 'gb2', 'xp', 'xn', 'op<', 'op>', 'on<', 'on>', 'n1', 'n2', 'ops',
@@ -91,7 +93,7 @@ L = {'activ': (1, 0), 'poly': (5, 0), 'cont': (6, 0), 'm1': (8, 0), 'psd': (14, 
      'nwell': (31, 0), 'v1': (19, 0), 'm2': (10, 0), 'v2': (29, 0), 'm3': (30, 0),
      'v3': (49, 0), 'm4': (50, 0), 'v4': (66, 0), 'm5': (67, 0), 'tv1': (125, 0),
      'tm1': (126, 0)}
-KICK = 1.41  # kick caps' side (cap_cmim)
+KICK = 2.58  # kick caps' side (cap_cmim)
 ly = pya.Layout()
 ly.dbu = 0.001
 ly.technology_name = 'sg13g2'
@@ -204,7 +206,8 @@ def kick_caps(half, x, ytrack):
     gate's track, one TopMetal1 bar over both top plates down to clkd; the right half's image
     gives cn2 and cn4."""
     cap = pcell('cmim', w=f'{KICK:g}u', l=f'{KICK:g}u')
-    xs = {'ga1': x + 1.305, 'gb1': x + 1.305 + 3.3}
+    x1 = x + 0.6 + KICK / 2
+    xs = {'ga1': x1, 'gb1': x1 + KICK + 1.89}
     y0 = min(ytrack['ga1'], ytrack['gb1']) - 0.41  # plates' lower edge
     ym = y0 + 0.6  # MIM
     ups = {}
@@ -216,7 +219,8 @@ def kick_caps(half, x, ytrack):
     ups['clkd'] = (xs['ga1'] + xs['gb1']) / 2
     yc, yk = ym + KICK / 2, ytrack['clkd']
     assert yk - 0.31 > y0 + KICK + 1.2 + 0.21
-    rect(half, 'tm1', xs['ga1'] - 0.82, yc - 0.82, xs['gb1'] + 0.82, yc + 0.82)
+    m = KICK / 2 + 0.115  # over the top plate
+    rect(half, 'tm1', xs['ga1'] - m, yc - m, xs['gb1'] + m, yc + m)
     rect(half, 'tm1', ups['clkd'] - 0.82, yc, ups['clkd'] + 0.82, yk + 0.63)
     rect(half, 'tv1', ups['clkd'] - 0.21, yk - 0.21, ups['clkd'] + 0.21, yk + 0.21)
     rect(half, 'm5', ups['clkd'] - 0.31, yk - 0.31, ups['clkd'] + 0.31, yk + 0.31)
