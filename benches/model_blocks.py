@@ -99,7 +99,7 @@ def read_wrdata(path):
 # ---- comparator slices: trip points and delays, eight slices searched together ----
 
 SLICES = range(1, 9)
-EVAL_AT = 38e-9          # the decision's clkc edge in benches/model_slices.spice
+EVAL_AT = 44e-9          # the decision's clkc edge in benches/model_slices.spice
 CMS = 0.7                # comparators' input common mode (V)
 
 
@@ -138,7 +138,7 @@ def _decisions(folder, cases, tag):
     for index, (r, first, second) in enumerate(cases):
         control.append(f"alter vr dc = {r}")
         control += _y2_alters(first, second)
-        control.append("tran 2n 41n")
+        control.append("tran 2n 47n")
         control.append(f"wrdata {tag}_{index}.txt v(clkc) {saves}")
         control.append("destroy all")
     log = ngspice(folder, "model block run: comparator slices", _slice_deck("\n".join(control)),

@@ -74,14 +74,15 @@ def test_search_fails_without_a_bracket():
 
 
 def test_latch_value_sign_follows_the_dem_state():
-    t = np.linspace(0, 41e-9, 411)
-    # after 38 ns the latch common mode falls; on - op grows positive
-    cm = np.where(t < 38e-9, 1.2, 1.2 - (t - 38e-9) * 2e8)
-    diff = np.where(t < 38e-9, 0.0, (t - 38e-9) * 1e8)
+    t0 = blocks.EVAL_AT
+    t = np.linspace(0, t0 + 3e-9, 471)
+    # after the decision's clkc edge the latch common mode falls; on - op grows positive
+    cm = np.where(t < t0, 1.2, 1.2 - (t - t0) * 2e8)
+    diff = np.where(t < t0, 0.0, (t - t0) * 1e8)
     table = {"time": t, "v(xm3.xs.op)": cm - diff / 2, "v(xm3.xs.on)": cm + diff / 2}
     plus = blocks._latch_value(table, 3, 1, 1.2)
     minus = blocks._latch_value(table, 3, -1, 1.2)
-    # cm reaches 0.72 V 2.4 ns after 38 ns, when on - op is 0.24 V
+    # cm reaches 0.72 V 2.4 ns after the edge, when on - op is 0.24 V
     assert plus == pytest.approx(0.24, rel=0.02)
     assert minus == pytest.approx(-0.24, rel=0.02)
 
