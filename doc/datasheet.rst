@@ -54,7 +54,8 @@ Pins
    * - r1..r8, rb1..rb8
      - digital in
      - DEM bit of slice k and its complement; each from its own driver (an sg13g2_buf_4 in the
-       benches, about 8 fF of gates a pin), r and rb crossing together
+       benches), r and rb crossing together; each pin carries up to 42 fF of wiring in the drawn
+       array and about 8 fF of gates (``flash_wiring``)
    * - d1..d8, db1..db8
      - digital out
      - thermometer code (d_k = 1 when y2 is above slice k's threshold) and complements, for the
@@ -122,12 +123,14 @@ narrower non-overlap, slower edge or weaker driver has been simulated.
 
 The DEM bits step after p2 falls, while nothing uses d, and must reach the slices within 2.0 ns:
 the DEM generator's routed output (``dem_flow``, 5 % derate) needs 0.83 ns from p2's fall at the
-slow corner and 0.35 ns at the fast one, inside a 1.6 ns budget at its pins that leaves 0.4 ns
-for the r / rb drivers. After a DEM swap each slice's held gates take the other input through
+slow corner and 0.35 ns at the fast one, inside a 1.55 ns budget at its pins that leaves 0.45 ns
+for the r / rb drivers (an sg13g2_buf_4 into the array's 51 fF: 0.42 ns at the slow corner,
+derated). After a DEM swap each slice's held gates take the other input through
 their transmission gates, which at 1.08 V and -40 C needs several nanoseconds: clkc must not rise
 earlier than 8.0 ns into the clock (at 2.0 ns the modulator lost track at slow_cold,
 ``doc/failures.rst``). The transistor benches co-simulate the RTL with the 0.83 ns delay; the
-comparator benches decide 2 ns into their clocks, with r changing only twice in a run.
+comparator benches use the same clkc (8.0 ns rise, a 40.7 ns reset before each decision), with
+r changing only twice in a run.
 
 Loop
 ----

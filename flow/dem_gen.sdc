@@ -18,11 +18,12 @@ set_input_delay -clock clk -max [expr {$clk_period - $p2_rise + 11.0}] $d_ports
 set_input_delay -clock clk -min [expr {$p2_fall - $p2_rise}] $d_ports
 
 # r at the slices within 2.0 ns of p2's fall, counted from the clk port.
-# driver: sg13g2_buf_4 into 8 fF, slow, 0.6 ns in, derated: 0.36 ns of a 0.4 ns share.
-# rb: r through a driver path of equal delay, so the same share covers it.
+# driver: sg13g2_buf_4 into the array's r net, 42.4 fF of extracted wiring (largest, slice 2)
+# and about 8 fF of gates; slow, 0.6 ns in, derated: 0.42 ns of a 0.45 ns share.
+# rb: 40.7 fF of wiring (largest, slice 5), through a driver path of equal delay.
 # load: that buf_4 and rb's equal input, 3.6 fF each, and 3 fF of wire
 set r_at_slices 2.0
-set r_driver 0.4
+set r_driver 0.45
 set r_ports [get_ports {r[*]}]
 set_output_delay -clock clk -clock_fall -max [expr {$clk_period - ($r_at_slices - $r_driver)}] $r_ports
 set_output_delay -clock clk -clock_fall -min 0.0 $r_ports
