@@ -41,10 +41,10 @@ xnb4 tn e1 gb2 vss sg13_lv_nmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd
 xpb4 tn e1b gb2 vdd sg13_lv_pmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ as xpa1
 
 * kick caps: clkd lifts the held gates as the tails pull the sources down
-xcn1 clkd ga1 cap_cmim w=2.58u l=2.58u   $ 10 fF: lifts the held gates as the tails pull them down
-xcn2 clkd ga2 cap_cmim w=2.58u l=2.58u   $ as xcn1
-xcn3 clkd gb1 cap_cmim w=2.58u l=2.58u   $ as xcn1
-xcn4 clkd gb2 cap_cmim w=2.58u l=2.58u   $ as xcn1
+xcn1 clkd ga1 cap_cmim w=1.41u l=1.41u   $ 3 fF: faster at slow_cold; more costs raw offset; plus on clkd
+xcn2 clkd ga2 cap_cmim w=1.41u l=1.41u   $ as xcn1
+xcn3 clkd gb1 cap_cmim w=1.41u l=1.41u   $ as xcn1
+xcn4 clkd gb2 cap_cmim w=1.41u l=1.41u   $ as xcn1
 
 * tails, one a pair
 xta sa clkd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ a switch: the pair sets the current

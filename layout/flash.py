@@ -93,7 +93,7 @@ L = {'activ': (1, 0), 'poly': (5, 0), 'cont': (6, 0), 'm1': (8, 0), 'psd': (14, 
      'nwell': (31, 0), 'v1': (19, 0), 'm2': (10, 0), 'v2': (29, 0), 'm3': (30, 0),
      'v3': (49, 0), 'm4': (50, 0), 'v4': (66, 0), 'm5': (67, 0), 'tv1': (125, 0),
      'tm1': (126, 0)}
-KICK = 2.58  # kick caps' side (cap_cmim)
+KICK = 1.41  # kick caps' side (cap_cmim)
 ly = pya.Layout()
 ly.dbu = 0.001
 ly.technology_name = 'sg13g2'
