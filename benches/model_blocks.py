@@ -236,11 +236,12 @@ def slices(folder):
                 current.pop((r, k), None)
             except BlockError as error:
                 raise BlockError(f"slice {k}, r = {r}: {error}") from None
-    # delays at 10 mV overdrive from the trip point, both directions, both states
+    # delays at 10 mV overdrive from the trip point, both directions, both states; the first
+    # evaluation, straight after the operating point, presets the other state at 30 mV
     cases = []
     for r in (0, 1):
         for direction in (1, -1):
-            first = {k: trips[(r, k)] - direction * 10 for k in SLICES}
+            first = {k: trips[(r, k)] - direction * 30 for k in SLICES}
             second = {k: trips[(r, k)] + direction * 10 for k in SLICES}
             cases.append((r * vdd, first, second))
     _, tables = _decisions(folder / "delay", cases, "v")

@@ -8,7 +8,9 @@ and CI figures and profiled its modulator run. A second reading of the plan and 
 found two more cases (S1, S2 below); nothing was simulated for those readings. The table keeps each
 failing case, its severity, the fix and the test or run that covers it. A line that says "in CI"
 names the clean-clone CI run of commit ef7a911 (2026-12-21), whose figures the README and the
-datasheet give, unless it names another run.
+datasheet give, unless it names another run. A third round (R15 to R23) read the built netlists, benches,
+layout, logic and model with every row met, running short decks where a case needed a figure;
+its rows name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -178,6 +180,108 @@ datasheet give, unless it names another run.
        that (``doc/failures.rst``).
      - ``comparator_delay`` prints ``gate_drop_mv`` and ``regen_1mv_ns`` at the three corners in
        CI, and on the extracted array in ``signoff/flash.toml``.
+   * - R15
+     - The OTA benches loaded y2 with an estimate (8 x 20 fF a side) where the drawn array loads
+       it with its held gates and about 320 fF of wiring a side: integrator 2's phase margin in
+       p1 with the gates tracking fell to 57.5 / 63.4 / 52.1 deg (typical / slow_cold /
+       fast_hot) against the 60 deg row, met only on the estimate. In a 64-clock modulator run
+       y2 still moved up to 6 mV in the last 10 ns of p2, and at clkc stood up to 6.1 mV off its
+       end-of-p2 value.
+     - blocks ota_phase_margin
+     - The three OTA benches and the model bench's OTA runs load y2 with the array itself (its
+       extraction, through the configuration's layout key) in both states, gates tracking and
+       held, plus the y2 route; the y1 route's 20 fF is in ``cells/paudem.spice``. OTA2: Miller
+       cap 338 fF, second stage 140 uA (``doc/failures.rst``): 73.3 / 78.6 / 67.2 deg and 65.0 /
+       66.7 / 61.8 dB, at least 67.9 deg and 59.7 dB at the four crossings (runs of the merged
+       OTA change, ``signoff sim signoff/paudem.toml ota_loop`` and ``sweeps/crossings.toml``).
+       Not met yet: y2's settling at slow_cold, 12.9 mV of movement in the last 10 ns of p2 on a
+       213.8 mV step (9.9 % against the plan's 2 %), rising steps only, and its shift at clkc,
+       3.02 mV largest and 1.50 mV mean against 3 mV (64-clock run at slow_cold, ``--at
+       clocks=64``); the likely cause, OTA2's output PMOS short of headroom at 1.08 V, is not
+       confirmed.
+     - ``ota_loop``, ``ota_cmfb``, ``ota_startup`` at three corners in CI, with the extracted
+       array on y2; the crossings with ``make crossings``; the modulator prints
+       ``y2_settle_mv``, ``y2_settle_pct``, ``y2_clkc_shift_mv`` and ``y2_clkc_shift_mean_mv``
+       at every corner in CI.
+   * - R16
+     - The array's track order (inp, tp, inn, tn) ran inn between the two tap tracks: 430 fF of
+       wiring on y2n against 317 fF on y2p, so OTA2's outputs saw unequal loads.
+     - costs margin
+     - Tracks tp, free, inp, vss, inn, free, tn: 330 / 319 fF (3.5 %). A folded array would not
+       halve y2's wiring here (its tracks run through each slice's own channel), only the taps'
+       buses (55 to 203 fF today, an estimated 40 to 60 fF folded); not drawn.
+     - ``flash_wiring`` in ``signoff/flash.toml`` prints each net's extracted wiring; its row
+       ``y2_wiring_balance`` holds y2p against y2n within 5 %.
+   * - R17
+     - At slow_cold the outer slices decided on one input pair: the held gates of pair B fell to
+       0.36 V within 0.4 ns of clkc, so it carried a tenth of the tail current, and the threshold
+       followed y2's common mode by about -20 mV for 25 mV.
+     - threshold_residual in doubt at slow_cold
+     - First attempt: kick caps of 10 fF (were 3 fF) from clkd onto each held gate. Both pairs
+       now conduct through regeneration at slow_cold (smaller pair's share 41 % against 9 % on
+       the schematic), the common-mode shift of slice 8 falls from -19.6 to about -6 mV at
+       slow_cold (extracted, 10 and 6 samples), and regeneration is faster. Its cost: slice 8's
+       residual at slow_cold moves to about -7 mV in every sample (sigma about 1.1 mV, within
+       the 3 mV row; it was +2.2 mV, sigma 0.95 mV): a systematic error that follows the input
+       nets, not the devices (``doc/sweeps.rst``). Its cause is not traced; the PMOS halves of
+       the input gates still turning off as clkd kicks is the first suspect, and a kick from a
+       delayed clkd the next attempt. Open: two attempts remain.
+     - ``comparator_delay`` prints ``s8_cm_shift_mv``, ``s1_cm_shift_mv`` and
+       ``pair_share_min_pct`` at every corner in CI; ``make threshold-corners`` runs the
+       threshold bench's 30 samples at slow_cold and fast_hot (``doc/sweeps.rst``).
+   * - R18
+     - The agreement input, 0.2 V, is exactly code 5: integrator 1's charge balance forces the
+       mean code, so a model with integrator 2's Cs doubled still agreed to 0.000 %.
+     - the row cannot fail
+     - A 0.13 V input (mean code 4.65), and a second figure set by the loop's dynamics: the
+       distance between the model's and the transistors' code histograms over the same clocks,
+       a project row (``agreement_histogram``, at most 25 %). The model with Cs2 doubled gives
+       82 %; perturbed correct models 1.2 to 12.1 %.
+     - ``agreement`` in CI; ``tests/test_agreement.py`` (the model with Cs2 doubled fails the
+       row, DAC2 units 1 % off pass it).
+   * - R19
+     - d1..d8 read swapped from r's step (about 61.8 ns) until the next decision, but the
+       datasheet said d was valid until the next clkc: a user latching d at p1e's rise reads
+       about half the bits wrong.
+     - wrong datasheet
+     - The datasheet's pin and timing tables give d's window (clkc + 3 ns to p2's fall, about 11
+       to 61 ns) and name the code registered on p2's rise as the product's output.
+     - The datasheet's pin and timing tables.
+   * - R20
+     - The comparator benches reset for 34.7 ns and decided 2.0 ns into the clock, ``ota_startup``
+       sampled at 2.0 ns, and the flow's constraints had d valid from 5.0 ns and held to 2.0 ns
+       into the next clock, after the modulator moved clkc to 8.0 ns.
+     - the benches measured another timing
+     - clkc at 8.0 ns with a 40.7 ns reset in the comparator and model slice decks, sampling at
+       8.0 ns in ``ota_startup``, d's window 11.0 to 61.0 ns in ``flow/dem_gen.sdc``.
+     - The comparator and start-up benches at three corners in CI; ``dem_flow``.
+   * - R21
+     - r and rb carried 41 and 56 fF of extracted wiring, 23 fF of rb's coupled to clkc, against
+       the constraints' and the datasheet's 8 fF.
+     - stale constraint
+     - rb between free tracks (40.7 fF, 2.5 fF to clkc); the constraints take the drivers' share
+       from the extracted load (largest r 42.4 fF and 8 fF of gates: 0.42 ns for an sg13g2_buf_4
+       at the slow corner, derated, within a 0.45 ns share), so r must reach the pins 1.55 ns
+       after p2's fall.
+     - ``flash_wiring`` prints r's and rb's largest wiring; ``dem_flow`` in CI.
+   * - R22
+     - The latch PMOS p1 was placed m0 and its image p2 r180: currents in opposite directions, a
+       systematic mismatch.
+     - costs raw offset
+     - Each drawn as two fingers about a shared drain, in the layout and the cell.
+     - LVS in ``signoff/flash.toml``; comparator_offset (``comparator_threshold``, 30 samples at
+       typical in CI).
+   * - R23
+     - The model: a 2 pi slip in the settling passed every model test; slew was never measured;
+       the DEM drop multiplied each sample's offsets by 3 instead of scaling them to three times
+       the extracted sigma. (Its noise half, kT/C and OTA noise from ``.noise`` without double
+       counting, belongs with the noise work and is not repaired here.)
+     - untested equations
+     - Known-answer settling tests (one and three time constants, slewing then settling); slew
+       measured in the block runs (0.4 V steps at each OTA's input, 20 % to 60 % of the step)
+       and used by the model; each sample's offsets scaled to an rms of 3 x 3.19 mV, printed as
+       ``dem_test_rms_mv``. The model's OTA runs carry the extracted array on y2 (R15).
+     - ``tests/test_model.py``, ``tests/test_model_blocks.py``; the model bench's prints in CI.
    * - S1
      - The DEM bits have 2.0 ns from p2's fall to the next decision window, but the flow is only
        asked for 16 MHz: r arriving 5 ns late at the slow corner would still show tens of ns of

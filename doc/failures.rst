@@ -62,6 +62,30 @@ OTA and integrator
 - **80 fF CMFB1 sense capacitors cost 3 deg of OTA2's phase margin** (63.7 deg at fast_hot); 60 fF
   kept. A 0.27 pF Miller cap in OTA2 won it back but cut integrator 2's loop bandwidth by 12 %;
   0.25 pF kept (6 % less than before).
+- **Integrator 2 short of phase margin with the drawn flash on y2.** The OTA benches had loaded
+  y2 with 8 x 20 fF a side, an estimate from before the array existed. With the extracted array
+  itself on y2 (its held gates and 330 / 319 fF of wiring, both clkc states) and the 20 fF route,
+  integrator 2 in p1 with the gates tracking gave 57.5 / 63.4 / 52.1 deg at typical / slow_cold
+  / fast_hot (``signoff sim signoff/paudem.toml ota_loop``, schematic OTAs, extracted array)
+  against the 60 deg row. Cause: in p1 integrator 2's summing node carries only Ci2 and the OTA's
+  input, so its feedback factor is about 2.6 times that of p2, and the array's 0.6 to 0.75 pF
+  lowers the second pole. Fix: OTA2's Miller cap 338 fF (ccw 15u, was 254 fF) and its second
+  stage 140 uA (n5 14, was 120 uA): 73.3 / 78.6 / 67.2 deg, and at least 67.9 deg at the four
+  crossings. Dropped: a larger nulling resistor (rzl 20u with ccw 14u, n5 16), 52.0 deg at
+  slow_cold held, the zero lifting the lightly loaded crossover to 206 MHz; the second stage's
+  current alone (n5 20), 63.1 deg at fast_hot for about 245 uW more.
+- **With OTA2's second stage at 160 uA (n5 16) the modulator stopped in its supply ramp at
+  slow_cold** ("timestep too small" at 123.5 ns). Cause: the larger second stage; the earlier
+  cells and n5 14 with ccw 15u pass the ramp in 4-clock runs. Fix: n5 14.
+- **No operating point at slow_cold with the comparators' gates held** in the static OTA benches
+  (gmin and source stepping failed; the transient operating point left y2 at 25 mV). Cause: the
+  held gates have no DC path. Fix: ``.option rshunt=1e12`` (1 pS a node) in the static benches;
+  the tracking state's figures moved by less than 0.01 deg.
+- **``ota_cmfb`` took 5.9 minutes with two extracted arrays.** Cause: each AC analysis solves the
+  operating point again, about 20 s with gmin stepping. Fix: one copy with both OTAs' loops
+  split (2.1 minutes).
+- **``ota_startup`` stopped at 105 ns** ("timestep too small" at vdd) with KLU and reltol 1e-3 in
+  the supply ramp. Fix: the default solver.
 
 Comparator slice, ladder and flash
 ----------------------------------
@@ -87,6 +111,25 @@ Comparator slice, ladder and flash
   taps +-10 mV.
 - **A 20 ps step in the delay bench's transient** took over 15 minutes; it now uses 1 ns with the
   simulator's own step control.
+- **Comparator benches on the old clkc timing** (rising 2.0 ns into the clock, a 34.7 ns reset)
+  after the modulator moved clkc to 8.0 ns (a 40.7 ns reset). Fix: the delay, threshold and model
+  slice decks on the modulator's timing; the delay is unchanged within 0.01 ns, and the held
+  gates' largest fall at slow_cold reads 320 mV against 551 mV (extracted array).
+- **The threshold shift with y2's common mode, taken from clocks in sequence, was wrong at
+  slow_cold** (slice 1 at r = 1 read -428.9 mV against about -340 mV; slice 8's two decisions at
+  +-1 mV both read "below"). Cause: each decision at slow_cold carries part of the clock before
+  it, by more than the 2 mV between the two points. Fix: single decisions after an evaluation and
+  the 40.7 ns reset, as the threshold bench takes them.
+- **The outer slices decided on one input pair at slow_cold.** With y2 at slice 8's threshold,
+  0.4 ns after clkc pair A's held gates had fallen from 0.875 to 0.518 V and pair B's from 0.529
+  to 0.356 V, so pair B carried 4.1 uA against pair A's 40 uA at regeneration (9 % of the tail
+  current; scratch deck of one slice 8 and one slice 1 on the schematic at slow_cold), and the
+  threshold followed y2's common mode by -19.6 mV for 25 mV (extracted, 10 samples). Cause: the
+  tails pull the sources down and the drains fall, and both drag the floating gates with them;
+  the 3 fF kick caps from clkd made up a third of it. Fix (first attempt): 10 fF kick caps
+  (2.58 um a side); in the scratch deck pair B's gates stay at 0.50 V and the smaller pair's
+  share is 41 % at slow_cold, 40 % at typical and fast_hot (3 fF: 9, 13, 17 %; 6 fF: 31 %;
+  15 fF: 45 %; 20 fF: 47 %, with regeneration slowing beyond 10 fF). Its cost is in the next note.
 
 Clock generator, DEM generator and DAC
 --------------------------------------
@@ -357,6 +400,21 @@ Flash layout
   the 150 ns and 100 ns ramps passed at slow_cold and fast_hot too. Cause: a Newton failure while
   the latches and logic come up with the supply, device not identified. Fix: a 150 ns supply
   ramp (the phases still start at 250 ns).
+- **y2's wiring unequal in the array, 317 fF on y2p and 430 fF on y2n (36 %).** Cause: inn's
+  track ran between the two tap tracks (order inp, tp, inn, tn), inp's beside a held-gate track.
+  Fix: tracks tp, free, inp, vss, inn, free, tn: 330 / 319 fF (3.5 %, ``flash_wiring``).
+- **The first fix of y2's balance loaded y2 more**: inp and inn side by side between the taps
+  measured 441 / 431 fF, 167 fF of it between inp and inn, which OTA2's differential output sees
+  twice; a vss track between them gave 443 / 432 fF, still beside the taps. Fix: a free track
+  between each input and its tap (above).
+- **rb coupled 23 fF of its 55.6 fF to clkc** on the adjacent track. Fix: rb between free tracks:
+  40.7 fF in all, 2.5 fF to clkc.
+- **The latch PMOS p1 was placed m0 and its image p2 r180**, so their currents ran in opposite
+  directions. Fix: each drawn as two fingers about a shared drain (layout and cell), so each is
+  symmetric within itself.
+- **The 10 fF kick caps did not fit the 3 fF caps' placement**: their bottom plates merged
+  (16 capacitors in the layout against 32) and the top-metal bars came within 1.64 um of their
+  images (TM1.b). Fix: the caps' pitch and the top-metal bar follow the caps' side.
 
 Loop model and its bench
 ------------------------
@@ -378,3 +436,23 @@ Loop model and its bench
   dither the codes and lower the DAC units' harmonics (that sample has the lowest SFDR, 73 dB)
   by more than their noise costs. signoff fails a lone maximum met only by being negative, so
   the bench lists its two drops as printed (``as_printed``); the row's limit is unchanged.
+- **The agreement row could not fail.** Cause: its 0.2 V input is exactly code 5, so integrator
+  1's charge balance forced the mean code, and a model with integrator 2's Cs doubled (codes
+  alternating 4 and 6) agreed to 0.000 %. Fix: a 0.13 V input (mean code 4.65), and the distance
+  between the two code histograms as a second figure and a project row, which the model with
+  Cs2 doubled fails at 82 % (``tests/test_agreement.py``).
+- **A 2 pi slip in the model's settling passed every model test.** Cause: no test had a known
+  settling answer. Fix: known-answer tests of one and three time constants, and of slewing then
+  linear settling; copies of the model with the time constant at 1/fu and at 2 pi/fu fail them.
+- **The DEM drop multiplied each sample's offsets by 3** (an eight-slice rms of 3.0 to 3.8 mV
+  before scaling), where the row asks for three times the extracted sigma. Fix: each sample's
+  eight offsets scaled to an rms of 3 x 3.19 mV; the bench prints the rms it tested.
+- **The OTAs' slew rate was never measured.** Fix: a slew run in the model bench's block runs
+  (0.4 V steps at each OTA's input in its integrator), used by the model.
+- **The first slew window (10 % to 40 % of the step) read 38.9 V/us at fast_hot** where the
+  steepest slope was about 61 V/us. Cause: the window took in the OTA's slow start after the
+  step. Fix: 20 % to 60 % (59.9 V/us); each step must settle within 2 % before the next, since a
+  test showed that a ramp that never settled could pass.
+- **The model's slice runs ended before their decision** once the slice deck moved to the
+  modulator's clkc timing (decision at 44 ns against the 41 ns run). Fix: the block run's
+  decision time and length follow the deck.

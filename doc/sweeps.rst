@@ -207,3 +207,30 @@ The same parameters with every DAC unit set to the mean of the sample's units (a
 run, eight seed pairs): SNDR 68.95 dB, SFDR 87.43 dB, against 66.95 and 72.95 dB with the units
 as measured. The DAC units' mismatch, which the thermometer DAC passes to the output as
 distortion (no unit shuffling), sets the SFDR here and costs this sample 2 dB of SNDR.
+
+Threshold at slow_cold and fast_hot (design review R17)
+-------------------------------------------------------
+
+``make threshold-corners`` runs the threshold bench's 30 samples at slow_cold and fast_hot on the
+extracted array (about 8 minutes a sample; CI takes its 30 samples at typical). Not yet run whole:
+the runs below are 10 samples at each corner with the same seeds (``signoff sim
+signoff/paudem.toml comparator_threshold --corner slow_cold,fast_hot --samples 10 -j 3``), on the
+array as it now stands (latch PMOS as two fingers, the new track order, the modulator's clkc
+timing) with the 3 fF kick caps, and at slow_cold with 10 fF kick caps, the first attempt at
+keeping both input pairs on through regeneration (``doc/failures.rst``; its tenth sample and its
+fast_hot run were stopped when the attempt was dropped). Mean and sample sigma in mV:
+
+==========================  =========  ==============  ==============  ===============
+run                         samples    residual_mv     offset_mv       cm_shift_mv
+==========================  =========  ==============  ==============  ===============
+slow_cold, 3 fF             10         2.24, 0.99      0.19, 3.06      -19.65, 0.34
+fast_hot, 3 fF              10         1.03, 0.44      2.01, 3.22      -13.62, 0.25
+slow_cold, 10 fF            9          -7.06, 1.05     2.44, 5.45      -6.54, 0.99
+==========================  =========  ==============  ==============  ===============
+
+With 3 fF the residual's sigma is within the 3 mV row at both corners (the design review's five
+samples on the array before its latch PMOS and track changes had given 2.3 mV at slow_cold). The
+10 fF caps cut the threshold's following of y2's common mode to a third, but moved the residual
+by about -9 mV in every sample and widened the raw offset's spread; the 3 fF caps stand. A
+schematic run of the same change (5 samples at slow_cold) had shown no such shift (+2.85 mV mean
+against +3.8 mV), so the shift comes with the drawn array's wiring; its cause is not traced.
