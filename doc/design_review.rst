@@ -217,18 +217,18 @@ its rows name their own runs.
        0.36 V within 0.4 ns of clkc, so it carried a tenth of the tail current, and the threshold
        followed y2's common mode by about -20 mV for 25 mV.
      - threshold_residual in doubt at slow_cold
-     - First attempt: kick caps of 10 fF (were 3 fF) from clkd onto each held gate. Both pairs
-       now conduct through regeneration at slow_cold (smaller pair's share 41 % against 9 % on
-       the schematic), the common-mode shift of slice 8 falls from -19.6 to about -6 mV at
-       slow_cold (extracted, 10 and 6 samples), and regeneration is faster. Its cost: slice 8's
-       residual at slow_cold moves to about -7 mV in every sample (sigma about 1.1 mV, within
-       the 3 mV row; it was +2.2 mV, sigma 0.95 mV): a systematic error that follows the input
-       nets, not the devices (``doc/sweeps.rst``). Its cause is not traced; the PMOS halves of
-       the input gates still turning off as clkd kicks is the first suspect, and a kick from a
-       delayed clkd the next attempt. Open: two attempts remain.
+     - Not met; one attempt recorded. Kick caps of 10 fF (were 3 fF) kept both pairs on through
+       regeneration (smaller pair's share 41 % against 9 % at slow_cold, schematic) and cut
+       slice 8's common-mode shift from -19.6 to -6.5 mV (extracted, slow_cold), but moved its
+       residual to about -7 mV in every sample and widened the raw offset's spread (3.1 to
+       5.5 mV), so the 3 fF caps stand (``doc/failures.rst``). With them the residual's sigma is
+       0.99 mV at slow_cold and 0.44 mV at fast_hot (10 samples each, extracted,
+       ``doc/sweeps.rst``), within the 3 mV row; the review's 2.3 mV at slow_cold came from the
+       array before its latch PMOS and track changes. Next attempt: the kick from a delayed clkd.
      - ``comparator_delay`` prints ``s8_cm_shift_mv``, ``s1_cm_shift_mv`` and
        ``pair_share_min_pct`` at every corner in CI; ``make threshold-corners`` runs the
-       threshold bench's 30 samples at slow_cold and fast_hot (``doc/sweeps.rst``).
+       threshold bench's 30 samples at slow_cold and fast_hot (``doc/sweeps.rst``; 10 samples
+       run so far).
    * - R18
      - The agreement input, 0.2 V, is exactly code 5: integrator 1's charge balance forces the
        mean code, so a model with integrator 2's Cs doubled still agreed to 0.000 %.

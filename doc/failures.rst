@@ -126,10 +126,18 @@ Comparator slice, ladder and flash
   current; scratch deck of one slice 8 and one slice 1 on the schematic at slow_cold), and the
   threshold followed y2's common mode by -19.6 mV for 25 mV (extracted, 10 samples). Cause: the
   tails pull the sources down and the drains fall, and both drag the floating gates with them;
-  the 3 fF kick caps from clkd made up a third of it. Fix (first attempt): 10 fF kick caps
-  (2.58 um a side); in the scratch deck pair B's gates stay at 0.50 V and the smaller pair's
-  share is 41 % at slow_cold, 40 % at typical and fast_hot (3 fF: 9, 13, 17 %; 6 fF: 31 %;
-  15 fF: 45 %; 20 fF: 47 %, with regeneration slowing beyond 10 fF). Its cost is in the next note.
+  the 3 fF kick caps from clkd made up a third of it. First attempt: 10 fF kick caps (2.58 um a
+  side); in the scratch deck pair B's gates stay at 0.50 V and the smaller pair's share is 41 %
+  at slow_cold, 40 % at typical and fast_hot (3 fF: 9, 13, 17 %; 6 fF: 31 %; 15 fF: 45 %; 20 fF:
+  47 %, with regeneration slowing beyond 10 fF). On the schematic the common-mode shift fell
+  from -13.6 / -11.8 / -11.0 mV to +5 / -1.8 / -4.8 mV (slow_cold / typical / fast_hot) and the
+  delay from 1.36 to 1.30 ns at slow_cold. Not kept: on the extracted array at slow_cold slice 8's
+  residual moved to -7.1 mV in every sample (+2.2 mV with 3 fF) and the raw offset's sample
+  sigma grew from 3.1 to 5.5 mV (``doc/sweeps.rst``). Cause not traced; first suspect: the
+  input gates' PMOS halves still turning off as clkd kicks, so part of the kick leaves through
+  them into y2 and the taps, by an amount that follows each net's impedance. Next attempt: the
+  kick from a delayed clkd. The 3 fF caps stand; the outer slices still decide mostly on one
+  pair at slow_cold.
 
 Clock generator, DEM generator and DAC
 --------------------------------------
@@ -412,9 +420,10 @@ Flash layout
 - **The latch PMOS p1 was placed m0 and its image p2 r180**, so their currents ran in opposite
   directions. Fix: each drawn as two fingers about a shared drain (layout and cell), so each is
   symmetric within itself.
-- **The 10 fF kick caps did not fit the 3 fF caps' placement**: their bottom plates merged
-  (16 capacitors in the layout against 32) and the top-metal bars came within 1.64 um of their
-  images (TM1.b). Fix: the caps' pitch and the top-metal bar follow the caps' side.
+- **The 10 fF kick caps of the attempt above did not fit the 3 fF caps' placement**: their
+  bottom plates merged (16 capacitors in the layout against 32) and the top-metal bars came
+  within 1.64 um of their images (TM1.b). Fix: the caps' pitch and the top-metal bar follow the
+  caps' side (kept, with the 3 fF caps drawn as before).
 
 Loop model and its bench
 ------------------------
