@@ -113,9 +113,10 @@ typical in the CI run named above (extracted flash array, DEM bits stepping).
 
 ## Commands
 
-The main job, the modulator at typical (prints its power, on-die REFP - REFN, the tracking error
-and the codes seen, in about 45 minutes; the per-clock table is left in the run folder as
-`modulator.txt`):
+The main job, the modulator at typical (builds the DEM generator's co-simulation and the flash
+array's layout first, says which clock it has reached every 32 clocks, and prints its power,
+on-die REFP - REFN, the tracking error, the codes seen and y2's settling, in about 45 minutes; the
+per-clock table is left in `build/main/spec/modulator/typical/modulator.txt`):
 
     make main
 
@@ -129,9 +130,11 @@ comparator_threshold, ota_loop, ota_cmfb, ota_startup, modulator, model, agreeme
 typical, slow_cold, fast_hot; any other name stops with an error that lists the right ones).
 `make logic` runs the DEM generator's bench and reset test, `make flow` its flow. `make pilot`
 times a 32-clock modulator run at slow_cold; `make sweeps` and `make crossings` run the design
-review's sweeps outside CI, the model's sweeps and plots among them (`doc/sweeps.rst` has their
+review's sweeps outside CI, the model's sweeps and plots among them, and `make threshold-corners
+JOBS=N` the threshold bench's 30 samples at slow_cold and fast_hot (`doc/sweeps.rst` has their
 results); `make model-sweeps model-plots MODEL_PARAMS=FILE` runs the model's alone on a
-parameter file that the model bench wrote.
+parameter file that the model bench wrote. Every target that runs a bench builds what the bench
+needs (the co-simulation's logic, the array's layout).
 
 ## Run time (design review R8, R9)
 
@@ -171,8 +174,9 @@ failed is on the pending list, which CI prints.
 - `model/`: the real-number loop model (`paudem_model.sv`), its driver and spectrum code
   (`model.py`) and sweeps (`sweeps.py`).
 - `benches/`: the ngspice decks, the bench part `dem_cosim.spice` (the DEM generator in Icarus
-  through d_cosim, driving the slices through kit cells), `tracking.py` (the modulator's
-  tracking measurement), the model bench (`model.py`, its block runs in `model_blocks.py` with
+  through d_cosim, driving the slices through kit cells, inside the wrapper `dem_cosim_top.sv`
+  that reports progress), `tracking.py` (the modulator's tracking and y2 measurements),
+  `wiring.py` (the drawn array's extracted wiring, for `signoff/flash.toml`), the model bench (`model.py`, its block runs in `model_blocks.py` with
   their circuit parts `model_slices.spice` and `model_dac.spice`), the agreement bench
   (`agreement.py`) and the DEM generator's bench (`dem_logic.sh` and its test benches).
 - `signoff/`: `paudem.toml` (cells, benches, settings), `paudem.limits.toml` and
