@@ -43,10 +43,12 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations are judged even when the first fails
+# both configurations are judged even when the first fails; the array's own, short, runs beside
+# the top's long runs
 signoff: rtl gds
-	status=0; signoff run $(CONFIG) || status=$$?; \
-	  signoff run signoff/flash.toml || status=$$?; exit $$status
+	signoff run signoff/flash.toml > build/signoff-flash.log 2>&1 & flash=$$!; \
+	  status=0; signoff run $(CONFIG) || status=$$?; \
+	  wait $$flash || status=$$?; cat build/signoff-flash.log; exit $$status
 
 # The DEM generator as Icarus compiles it for ngspice's d_cosim (simulation="ivlng"), inside the
 # bench's wrapper that reports progress.
