@@ -236,6 +236,14 @@ Modulator bench
 - **A plain 1-bit Icarus module gave constant outputs through d_cosim** in a scratch test while
   looking for the cause above. Cause: the module had no timescale (1 s units). Fix: none needed
   in the project: ``rtl/dem_gen.sv`` has ``timescale 1ns / 1ps``.
+- **The modulator stopped in its supply ramp at slow_cold again** ("timestep too small" at
+  121.8 ns, vdd near 0.88 V), in a clean-clone CI run of commit 48b4a96 and in a 4-clock run of
+  the same deck, after the co-simulation's 8 fF load estimate on r and rb left (the drawn array
+  carries their real load). The same 4-clock run passed with the estimate back, and with a
+  100 ns ramp, at all three corners; OTA2 at n5 16, or at ccw 13u, or with twice-wide Cs2
+  switches had stopped there too. Cause: as before, a Newton failure while the latches and logic
+  come up with the supply, device not identified. Fix: a 100 ns supply ramp (the phases still
+  start at 250 ns).
 
 Flash layout
 ------------
