@@ -197,8 +197,9 @@ its rows name their own runs.
        Not met yet: y2's settling at slow_cold, 12.9 mV of movement in the last 10 ns of p2 on a
        213.8 mV step (9.9 % against the plan's 2 %), rising steps only, and its shift at clkc,
        3.02 mV largest and 1.50 mV mean against 3 mV (64-clock run at slow_cold, ``--at
-       clocks=64``); the likely cause, OTA2's output PMOS short of headroom at 1.08 V, is not
-       confirmed.
+       clocks=64``). Not OTA2's headroom: a linear mode of integrator 2 in p2 with a time
+       constant of about 6.5 ns, barely moved by OTA2's bandwidth (``doc/failures.rst``); both
+       stay in ``signoff/pending``.
      - ``ota_loop``, ``ota_cmfb``, ``ota_startup`` at three corners in CI, with the extracted
        array on y2; the crossings with ``make crossings``; the modulator prints
        ``y2_settle_mv``, ``y2_settle_pct``, ``y2_clkc_shift_mv`` and ``y2_clkc_shift_mean_mv``

@@ -86,6 +86,21 @@ OTA and integrator
   split (2.1 minutes).
 - **``ota_startup`` stopped at 105 ns** ("timestep too small" at vdd) with KLU and reltol 1e-3 in
   the supply ramp. Fix: the default solver.
+- **y2's slow rising steps at slow_cold were put down to OTA2's output PMOS losing headroom**
+  (y2 moved 12.9 mV in the last 10 ns of p2 on a 213.8 mV step, 9.9 % against the 2 % target;
+  64-clock modulator run at slow_cold). Cause: not headroom. In a cut of the same deck the
+  output PMOS stays at least 69 mV above Vdsat on the worst rising step and nothing slews; OTA2's
+  input error decays linearly with a time constant of about 6.5 to 7.5 ns, on rising steps that
+  end at y2p = 0.70 V as well, after a fast kick of y2 of about -30 to -50 mV at p2's start.
+  OTA2 with 25 % more loop bandwidth in p2 left the time constant as it was (10.9 mV); Cs2's
+  switches to vicm twice as wide cut the tail's size by 35 % but not its speed; the array behind
+  an ideal buffer changed nothing. Fix: open; the mode belongs to integrator 2's network in p2,
+  not to OTA2.
+- **OTA2 with a 294 fF Miller cap and a 22 um nulling resistor** (to speed integrator 2 up):
+  47.6 deg in p1 with the gates held at slow_cold and y2 still 11.8 % off at the end of p2,
+  though y2's shift at clkc fell to 1.40 mV (from 3.02 mV). Cause: the lower zero leaves no
+  margin at slow_cold's resistor corner. Dropped. OTA2 with a 255 fF Miller cap: 55 deg at
+  fast_hot and a stop in the supply ramp at slow_cold (123.5 ns). Dropped.
 
 Comparator slice, ladder and flash
 ----------------------------------
