@@ -314,11 +314,13 @@ refp - refn; input-referred noise as seeded white noise. The number of levels, t
 ratio, the input level and frequency, DEM on or held and the offsets' scale are its parameters.
 
 The model bench (``benches/model.py``) fills the model's parameters from block runs at its
-corner and mismatch sample, in about four minutes:
+corner and mismatch sample, in about nine minutes:
 
-- each OTA in its integrator (the circuit of ``ota_loop``), nulled for the sample's offset: DC
-  gain and loop unity-gain frequency in the integrating phase, output swing (where the
-  incremental gain has halved), input-referred noise density (``.noise``);
+- each OTA in its integrator (the circuit of ``ota_loop``, the extracted flash array on y2),
+  nulled for the sample's offset: DC gain and loop unity-gain frequency in the integrating
+  phase, output swing (where the incremental gain has halved), input-referred noise density
+  (``.noise``), and slew rate (0.4 V steps at the OTA's input, the slope from 20 % to 60 % of the
+  output's step); the model slews, then settles linearly;
 - the eight comparator slices on the schematic (``cells/comp_slice.spice``, one deck, each on its
   own y2, one ladder): trip points in both DEM states by a search, the tap pairs, the delay at
   10 mV overdrive;
@@ -332,6 +334,24 @@ as white noise of the same in-band power. The comparator slices are schematic he
 extracted array: the extracted array's offsets read low (each finger its own device, and the
 kit draws a length spread for each), and the schematic's are larger, so offsets three times the
 schematic's are the harder case.
+
+The DEM rows scale each sample's eight measured offsets to an rms of 9.57 mV, three times the
+raw offset's sigma on the extracted array (3.19 mV, 30 samples at typical, clean-clone CI run of
+commit ef7a911), and print the rms tested.
+
+The agreement bench (``benches/agreement.py``) runs the transistor modulator at typical with
+nominal devices and a 0.13 V differential DC input (mean code 4.65, between two code levels),
+and the model fed from nominal block runs only, over the same 256 clocks. Two figures:
+
+- ``mean_code_error_pct``, the mean codes' difference in % of full scale (at most 0.5 %):
+  integrator 1's charge balance sets the mean code, so this checks Cs1 against DAC1 and the
+  reference span;
+- ``histogram_distance_pct``, the total variation distance between the two code histograms
+  (at most 25 %, a row of the project's own): the spread of the idle pattern, set by integrator
+  2's gain, DAC2, the quantizer's step and the settling, so this checks the loop's dynamics. A
+  model with integrator 2's Cs doubled gives 82 %, correct models with their parameters
+  perturbed 1.2 to 12.1 % (``tests/test_agreement.py``). It is blind to changes that keep the
+  pattern's spread: Cs2 halved gives about 5 %, Ci2 doubled 17.6 %.
 
 SNDR and SFDR use a coherent tone at 30.76 kHz (bin 63 of 2^15 samples after 512 start-up
 samples), a Hann window and the 250 kHz band; each SNDR is taken from the in-band noise power

@@ -148,7 +148,8 @@ Comparator slice, ladder and flash
   from -13.6 / -11.8 / -11.0 mV to +5 / -1.8 / -4.8 mV (slow_cold / typical / fast_hot) and the
   delay from 1.36 to 1.30 ns at slow_cold. Not kept: on the extracted array at slow_cold slice 8's
   residual moved to -7.1 mV in every sample (+2.2 mV with 3 fF) and the raw offset's sample
-  sigma grew from 3.1 to 5.5 mV (``doc/sweeps.rst``). Cause not traced; first suspect: the
+  sigma grew from 3.1 to 5.5 mV (``doc/sweeps.rst``), and the delay bench at slow_cold made
+  a wrong decision. Cause not traced; first suspect: the
   input gates' PMOS halves still turning off as clkd kicks, so part of the kick leaves through
   them into y2 and the taps, by an amount that follows each net's impedance. Next attempt: the
   kick from a delayed clkd. The 3 fF caps stand; the outer slices still decide mostly on one
