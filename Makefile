@@ -44,10 +44,11 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # both configurations are judged even when the first fails; the array's own, short, runs beside
-# the top's long runs
+# the top's long runs; one job more than the cores, so that each of the top's three planted
+# faults reruns its bench on a third of them (the model's fault alone reruns nine model runs)
 signoff: rtl gds
 	signoff run signoff/flash.toml > build/signoff-flash.log 2>&1 & flash=$$!; \
-	  status=0; signoff run $(CONFIG) || status=$$?; \
+	  status=0; signoff run $(CONFIG) -j $$(( $$(nproc) + 1 )) || status=$$?; \
 	  wait $$flash || status=$$?; cat build/signoff-flash.log; exit $$status
 
 # The DEM generator as Icarus compiles it for ngspice's d_cosim (simulation="ivlng"), inside the

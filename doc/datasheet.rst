@@ -14,7 +14,9 @@ flash array (eight slices and the ladder), which is drawn and simulated from its
 (capacitance only) in the comparator, modulator and agreement benches. The DEM generator is
 taken through the kit's stock OpenROAD flow. SNDR, SFDR and the DEM rows come from the
 real-number model with parameters from block runs at the same corner and mismatch sample. Every
-row of the specification is met in the CI run below; the SNDR stretch goal (70 dB) is not.
+row of the specification is met in the CI run below; the SNDR stretch goal (70 dB) is not, and
+neither are three targets of the project's own (integrator 2's settling, y2's shift at clkc, both
+input pairs on at slow_cold), listed in ``signoff/pending`` with their figures.
 
 Pins
 ----
@@ -157,12 +159,13 @@ recharge the held gates through about 6 kohm after clkc falls, within the reset.
 Results
 -------
 
-From one run: the clean-clone CI run of commit ef7a911 on 2026-12-21 (``bash .ci/run``: the
+From one run: the clean-clone CI run of commit eb0d4ee on 2026-12-22 (``bash .ci/run``: the
 project's tests, ``signoff run signoff/paudem.toml``, ``signoff run signoff/flash.toml``). Source:
 *extracted*, the flash array from its layout (capacitance only) with the rest schematic;
-*schematic*, every block from its cell with junction areas; *model*, the loop model with block
-parameters from the schematic at that corner and mismatch sample (three samples a corner, the
-worst given); *RTL* and *routed*, the DEM generator. Noise in the model rows is an estimate.
+*schematic*, every block from its cell with junction areas (the OTA benches with the extracted
+array on y2); *model*, the loop model with block parameters from that corner and mismatch sample
+(three samples a corner, the worst given); *RTL* and *routed*, the DEM generator. Noise in the
+model rows is an estimate.
 
 .. list-table::
    :header-rows: 1
@@ -176,9 +179,9 @@ worst given); *RTL* and *routed*, the DEM generator. Noise in the model rows is 
      - source
    * - tracking error of the 8-sample code mean, 256 clocks, -6 dBFS at 125 kHz (% FS)
      - <= 10 (typical)
-     - 5.68
-     - 4.74
-     - 5.64
+     - 5.04
+     - 5.13
+     - 4.80
      - extracted, DEM bits stepping
    * - codes 1 to 7 seen
      - 7
@@ -188,67 +191,97 @@ worst given); *RTL* and *routed*, the DEM generator. Noise in the model rows is 
      - extracted
    * - power, supply, references and phase loads (mW)
      - <= 5 (typical)
-     - 1.05
-     - 0.87
-     - 1.23
+     - 1.10
+     - 0.91
+     - 1.29
      - extracted
-   * - mean code, transistors against model, 0.2 V DC (% FS)
+   * - y2's movement in the last 10 ns of p2, against its step (%)
+     - 2 (project target, unmet)
+     - 3.80
+     - 10.79
+     - 2.55
+     - extracted; ``signoff/pending``
+   * - y2's shift at clkc from its end-of-p2 value, largest / mean (mV)
+     - 3 (project target, unmet)
+     - 3.68 / 1.33
+     - 2.46 / 0.88
+     - 5.43 / 1.76
+     - extracted; ``signoff/pending``
+   * - mean code, transistors against model, 0.13 V DC (% FS)
      - <= 0.5
      - 0.098
      -
      -
      - extracted against model, nominal devices
+   * - code histograms, transistors against model, 0.13 V DC (%)
+     - <= 25 (project)
+     - 3.52
+     -
+     -
+     - extracted against model, nominal devices
    * - SNDR, 250 kHz band, -6 dBFS (dB)
      - >= 64
-     - 68.2
-     - 68.8
-     - 66.9
+     - 68.1
+     - 68.7
+     - 67.0
      - model
    * - SNDR, stretch (dB)
      - >= 70
-     - 68.2
-     - 68.8
-     - 66.9
+     - 68.1
+     - 68.7
+     - 67.0
      - model; missed at 5 of 9 samples
    * - SFDR, stretch (dB)
      - >= 72
-     - 73.3
+     - 73.1
      - 73.4
      - 72.9
      - model
-   * - SNDR loss, offsets three times the measured, DEM running (dB)
+   * - SNDR loss, offsets scaled to 9.57 mV rms, DEM running (dB)
      - <= 1
-     - 0.09
-     - 0.09
-     - 0.17
-     - model (largest of three; nine from -0.41 to 0.17)
+     - 0.13
+     - 0.07
+     - 0.07
+     - model (largest of three; nine from -0.40 to 0.13)
    * - the same, DEM bit held (dB)
      - reported
-     - 0.43
-     - 0.45
-     - 0.28
+     - 0.38
+     - 0.31
+     - 0.16
      - model (largest of three)
    * - comparator delay, 10 mV overdrive, worst slice, both DEM states (ns)
      - <= 3
-     - 1.53
-     - 2.47
-     - 1.22
+     - 1.48
+     - 2.45
+     - 1.16
+     - extracted
+   * - threshold shift for 25 mV of y2 common mode, slice 8 / slice 1 (mV)
+     - reported
+     - -15.1 / 15.2
+     - -19.6 / 19.6
+     - -13.5 / 13.4
+     - extracted
+   * - smaller input pair's share of the tail charge at regeneration, outer slices (%)
+     - reported
+     - 20.2
+     - 15.5
+     - 23.8
      - extracted
    * - residual threshold error, sigma of 30 samples (mV)
      - <= 3
-     - 1.07
+     - 0.56
      -
      -
      - extracted
    * - raw comparator offset, sigma of 30 samples (mV)
      - reported
-     - 3.19
+     - 2.90
      -
      -
-     - extracted (4.96 on the schematic, see Flash quantizer)
+     - extracted
    * - ladder tap error, sigma of 30 samples (mV)
      - reported
-     - 0.13
+     - 0.14
      -
      -
      - extracted
@@ -257,25 +290,25 @@ worst given); *RTL* and *routed*, the DEM generator. Noise in the model rows is 
      - 65.0
      - 66.7
      - 61.8
-     - schematic
-   * - integrator loop phase margin, worst (deg)
+     - schematic, extracted array on y2
+   * - integrator loop phase margin, worst of both phases and both flash states (deg)
      - >= 60
-     - 69.1
-     - 68.3
-     - 65.2
-     - schematic
+     - 74.1
+     - 79.4
+     - 67.9
+     - schematic, extracted array on y2
    * - CMFB phase margin, worst (deg)
      - >= 45
      - 108.2
-     - 101.5
+     - 100.9
      - 111.0
-     - schematic
+     - schematic, extracted array on y2
    * - start-up, supply ramp end to output CM within 10 mV (us)
      - <= 2
      - 0.52
-     - 0.89
+     - 0.87
      - 0.68
-     - schematic
+     - schematic, extracted array on y2
    * - DEM generator bench failures, unknown outputs after reset
      - 0, 0
      - 0, 0
@@ -284,20 +317,26 @@ worst given); *RTL* and *routed*, the DEM generator. Noise in the model rows is 
      - RTL (Icarus)
    * - DEM generator flow: violations, setup and hold slack (ns)
      - 0, >= 0, >= 0
-     - 0, 0.77, 0.12
+     - 0, 0.72, 0.12
      -
      -
      - routed, slow and fast corners, 5 % derate
    * - flash array delay (ns); area (um^2)
      - <= 3
-     - 1.54
-     - 2.47
-     - 1.22
-     - extracted; 34472 um^2, DRC clean, LVS matched
+     - 1.48
+     - 2.46
+     - 1.16
+     - extracted; 35653 um^2, DRC clean, LVS matched
+   * - y2p / y2n wiring in the array (fF), their difference (%)
+     - <= 5 (project)
+     - 330.0 / 318.7, 3.53
+     -
+     -
+     - extracted (``flash_wiring``)
 
 The planted faults were caught in the same run: a Miller capacitor on the wrong node
 (ota_phase_margin), the LFSR's feedback tap one bit off (logic_bench), DAC unit 5 with a fixed
-125 fF instead of the cell's unit (sndr: 40.97 to 41.14 dB at the nine corners and samples), and a missing via
+125 fF instead of the cell's unit (sndr: 41.01 to 41.21 dB at the nine corners and samples), and a missing via
 to a ladder tap (LVS, ``signoff/flash.toml``).
 
 Loop model
@@ -424,7 +463,7 @@ the first integrator clips (``doc/sweeps.rst``). Generated by ``doc/plot_model.p
 Codes against input on transistors at typical (-6 dBFS, 125 kHz), with the flash array extracted,
 the rest schematic and the DEM bits stepping: the code level, the input two clocks earlier and
 the 8-sample mean of the codes over the 256 measured clocks, from the modulator run at typical of
-the clean-clone CI run of commit ef7a911 on 2026-12-21 (tracking error 5.68 % of full scale).
+the clean-clone CI run of commit eb0d4ee on 2026-12-22 (tracking error 5.04 % of full scale).
 Generated by ``doc/plot_modulator.py``.
 
 Flash layout
@@ -443,20 +482,21 @@ pairs (their Metal5 bottom plates on the held gates' tracks, one TopMetal1 bar t
 cn4 their images; the ladder's 16 units and two end dummies in one row under the slices, and the
 tap buses between. Below, one slice magnified four times. Generated by ``doc/plot_layout.py``.
 
-From ``signoff run signoff/flash.toml`` on 2026-12-21, on branch commit c7d33c1, whose layout
-and cells main carries (the clean-clone CI run of commit c1a8809 gave the same area and delays)
-(extracted, capacitance only; the slice
-with the latch NMOS at 12 um x 0.3 um and the latch PMOS at 2 um x 0.26 um): area 34472 um^2
-(flash.area_um2), 5452 fF of wiring (flash.wiring_fF); DRC clean (the kit's KLayout deck), LVS
-matched (the dummy slices dropped as shorted devices), and the planted layout fault caught by
-LVS. Wiring of slice 4 in that run's extracted netlist (the sum of the extracted capacitors on
-each net, fF): held gates ga1 17.38, ga2 17.34, gb1 17.76, gb2 17.81; xp 18.61, xn 18.61; op
-26.92, on 26.82; q 27.72, qb 22.90; clkd 35.20; ck1 17.19.
+From the clean-clone CI run of commit eb0d4ee (``signoff run signoff/flash.toml``, extracted,
+capacitance only; the latch NMOS at 12 um x 0.3 um, the latch PMOS at 2 um x 0.26 um in two
+fingers about a shared drain): area 35653 um^2; DRC clean (the kit's KLayout deck), LVS matched
+(the dummy slices dropped as shorted devices), and the planted layout fault caught by LVS. The
+tracks of a slice's channel run tp, free, inp, vss, inn, free, tn, so y2p and y2n carry 330.0 and
+318.7 fF of wiring (3.5 %); r carries up to 42.4 fF (slice 2) and rb up to 40.7 fF (slice 5),
+2.5 fF of it to clkc (``flash_wiring``). Wiring of slice 4 in the extracted netlist of the CI run
+of commit c1a8809 (the sum of the extracted capacitors on each net, fF): held gates ga1 17.38,
+ga2 17.34, gb1 17.76, gb2 17.81; xp 18.61, xn 18.61; op 26.92, on 26.82; q 27.72, qb 22.90;
+clkd 35.20; ck1 17.19.
 
 The row array_delay (``comparator_delay`` on the extracted array, the DACs that load d and db
-from their schematic) is met at all three corners in that run, and again in the clean-clone CI
-run of commit ef7a911 (1.54 / 2.47 / 1.22 ns, the same area): all 272 decisions at 10 mV
-overdrive are right at each corner. Delay (clkc to the later of d and db, worst slice, both DEM
-states) 2.47 ns at slow_cold, 1.54 ns at typical and 1.22 ns at fast_hot; the held gates fell by
-up to 550, 397 and 468 mV; regeneration at 1 mV took 2.35, 1.63 and 1.30 ns; the flash drew 9.4,
-11.9 and 15.9 uW a slice (from the bench's supply current).
+from their schematic, clkc rising 8.0 ns into the clock after a 40.7 ns reset) is met at all
+three corners in that run: all decisions at 10 mV overdrive are right at each corner. Delay
+(clkc to the later of d and db, worst slice, both DEM states) 2.46 ns at slow_cold, 1.48 ns at
+typical and 1.16 ns at fast_hot; the held gates fell by up to 320, 394 and 464 mV; regeneration
+at 1 mV took 2.28, 1.61 and 1.33 ns; the flash drew 9.5, 12.1 and 16.1 uW a slice (from the
+bench's supply current).
