@@ -191,13 +191,12 @@ its rows name their own runs.
      - The three OTA benches and the model bench's OTA runs load y2 with the array itself (its
        extraction, through the configuration's layout key) in both states, gates tracking and
        held, plus the y2 route; the y1 route's 20 fF is in ``cells/paudem.spice``. OTA2: Miller
-       cap 338 fF, second stage 140 uA (``doc/failures.rst``): 73.3 / 78.6 / 67.2 deg and 65.0 /
-       66.7 / 61.8 dB, at least 67.9 deg and 59.7 dB at the four crossings (runs of the merged
-       OTA change, ``signoff sim signoff/paudem.toml ota_loop`` and ``sweeps/crossings.toml``).
-       Not met yet: y2's settling at slow_cold, 12.9 mV of movement in the last 10 ns of p2 on a
-       213.8 mV step (9.9 % against the plan's 2 %), rising steps only, and its shift at clkc,
-       3.02 mV largest and 1.50 mV mean against 3 mV (64-clock run at slow_cold, ``--at
-       clocks=64``). Not OTA2's headroom: a linear mode of integrator 2 in p2 with a time
+       cap 338 fF, second stage 140 uA (``doc/failures.rst``): 74.1 / 79.4 / 67.9 deg and 65.0 /
+       66.7 / 61.8 dB (clean-clone CI run of commit eb0d4ee), at least 67.9 deg and 59.7 dB at
+       the four crossings (``sweeps/crossings.toml`` on the OTA change before it merged).
+       Not met yet: y2's settling, its movement in the last 10 ns of p2 3.80 / 10.79 / 2.55 % of
+       its step against the plan's 2 % (rising steps), and its shift at clkc, 3.68 / 2.46 /
+       5.43 mV largest against 3 mV (typical / slow_cold / fast_hot, the same CI run). Not OTA2's headroom: a linear mode of integrator 2 in p2 with a time
        constant of about 6.5 ns, barely moved by OTA2's bandwidth (``doc/failures.rst``); both
        stay in ``signoff/pending``.
      - ``ota_loop``, ``ota_cmfb``, ``ota_startup`` at three corners in CI, with the extracted
