@@ -288,17 +288,8 @@ def _ota_loop_parts():
     return body, circuit
 
 
-def otas(folder):
-    """Each integrator's OTA gain and loop unity-gain frequency in its integrating phase (p2),
-    from benches/ota_loop.sp; its output swing and input-referred noise density from the same
-    circuit with the phases static at p2. A sample's input offset would drive the open loop's
-    outputs to a rail through the chokes that set the summing nodes' DC levels, so each OTA is
-    first nulled: a DC sweep of its input source (differential output against input; the swing
-    is the output where the incremental gain has fallen to half its largest), the input that
-    zeroes the output, and then .noise there and ota_loop's analyses with that input held."""
-    folder = Path(folder)
-    body, circuit = _ota_loop_parts()
-    control = f"""
+# the operating point, then the phases held in p2 (the OTA loops' integrating phase)
+_P2_HELD = """
 .control
 set noaskquit
 set wr_singlescale
@@ -311,7 +302,20 @@ alter vph1 dc = 0
 alter vph1b dc = $vddv
 alter vph2 dc = $vddv
 alter vph2b dc = 0
-{_null_and_noise(1)}
+"""
+
+
+def otas(folder):
+    """Each integrator's OTA gain and loop unity-gain frequency in its integrating phase (p2),
+    from benches/ota_loop.sp; its output swing and input-referred noise density from the same
+    circuit with the phases static at p2. A sample's input offset would drive the open loop's
+    outputs to a rail through the chokes that set the summing nodes' DC levels, so each OTA is
+    first nulled: a DC sweep of its input source (differential output against input; the swing
+    is the output where the incremental gain has fallen to half its largest), the input that
+    zeroes the output, and then .noise there and ota_loop's analyses with that input held."""
+    folder = Path(folder)
+    body, circuit = _ota_loop_parts()
+    control = _P2_HELD + f"""{_null_and_noise(1)}
 {_null_and_noise(2)}
 .endc
 """
@@ -468,20 +472,7 @@ def slews(folder, nulls):
             new = (f"vt{k}{side} g{k}{side} s{k}{side} dc 0 ac 0 pulse({base:.9g} {high:.9g} "
                    f"{start:.4g} 0.1n 0.1n {back - start - 0.1e-9:.4g} 1)\n")
             circuit = circuit.replace(old, new)
-    control = f"""
-.control
-set noaskquit
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
-op
-let vv = v(vdds)
-set vddv = "$&vv"
-alter vph1 dc = 0
-alter vph1b dc = $vddv
-alter vph2 dc = $vddv
-alter vph2b dc = 0
-destroy all
+    control = _P2_HELD + f"""destroy all
 tran 0.02n {SLEW_STOP:.4g} 0 0.05n
 wrdata slew.txt v(y1p) v(y1n) v(y2p) v(y2n)
 .endc
