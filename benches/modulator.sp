@@ -20,7 +20,7 @@ PAUDEM modulator: whole top on transistors, DEM generator co-simulated, -6 dBFS 
 .param vdc=0
 
 * ---- supplies and references: ramp from 0 together, no forced operating point ----
-* 100 ns: with 150 ns the slow_cold run stopped in the ramp (doc/failures.rst)
+* 100 ns ramp: clears the latches' start-up at every corner
 .param tramp=100n
 vdd vdd_src 0 pwl(0 0 {tramp} {vdd})
 rvdd vdd_src vdd 0.1
