@@ -393,6 +393,7 @@ def dacs(folder, clocks=12):
                "alter @vp1b[pulse] = [ $vddv $vddv 0 1n 1n 1u 2u ]",
                "alter @vp2[pulse] = [ $vddv $vddv 0 1n 1n 1u 2u ]",
                "alter @vp2b[pulse] = [ 0 0 0 1n 1n 1u 2u ]",
+               "alter @vp2e[pulse] = [ $vddv $vddv 0 1n 1n 1u 2u ]",
                "alter vrefp ac = 1"]
     for unit in range(0, 9):
         for k in SLICES:
@@ -423,7 +424,8 @@ def dacs(folder, clocks=12):
     control += ["alter @vp1[pulse] = [ 0 $vddv 0.1n 0.2n 0.2n 29.5n 62.5n ]",
                 "alter @vp1b[pulse] = [ $vddv 0 0.1n 0.2n 0.2n 29.5n 62.5n ]",
                 "alter @vp2[pulse] = [ 0 $vddv 31.1n 0.2n 0.2n 29.5n 62.5n ]",
-                "alter @vp2b[pulse] = [ $vddv 0 31.1n 0.2n 0.2n 29.5n 62.5n ]"]
+                "alter @vp2b[pulse] = [ $vddv 0 31.1n 0.2n 0.2n 29.5n 62.5n ]",
+                "alter @vp2e[pulse] = [ 0 $vddv 31.1n 0.2n 0.2n 29.2n 62.5n ]"]
     for k in SLICES:
         points = []
         for n, m in enumerate(codes):

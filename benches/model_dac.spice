@@ -24,6 +24,7 @@ vp1 p1 0 pulse(0 {vdd} 0.1n 0.2n 0.2n 29.5n 62.5n)
 vp1b p1b 0 pulse({vdd} 0 0.1n 0.2n 0.2n 29.5n 62.5n)
 vp2 p2 0 pulse(0 {vdd} 31.1n 0.2n 0.2n 29.5n 62.5n)
 vp2b p2b 0 pulse({vdd} 0 31.1n 0.2n 0.2n 29.5n 62.5n)
+vp2e p2e 0 pulse(0 {vdd} 31.1n 0.2n 0.2n 29.2n 62.5n)
 
 * ---- decisions: d_k and its complement (set by alter) ----
 .subckt model_bit vdd d db
@@ -55,9 +56,11 @@ vs1p s1p 0 0.25
 vs1n s1n 0 0.25
 vo1p o1p 0 0.6 ac 0
 vo1n o1n 0 0.6 ac 0
-xi1 vdd 0 vicm vcmi p1 p1b p1e p1eb p2 p2b vicm vicm o1p o1n i1p i1n s1p s1n integrator_core ci=4p
+xi1 vdd 0 vicm vcmi p1 p1b p1e p1eb p2 p2b p2e vicm vicm o1p o1n i1p i1n s1p s1n integrator_core
++ ci=4p
 vs2p s2p 0 0.25
 vs2n s2n 0 0.25
 vo2p o2p 0 0.7 ac 0
 vo2n o2n 0 0.7 ac 0
-xi2 vdd 0 vicm vcmi p1 p1b p1e p1eb p2 p2b vicm vicm o2p o2n i2p i2n s2p s2n integrator_core ci=0.5p
+xi2 vdd 0 vicm vcmi p1 p1b p1e p1eb p2 p2b p2e vicm vicm o2p o2n i2p i2n s2p s2n integrator_core
++ ci=0.5p

@@ -50,8 +50,8 @@ rinn inn_src inn 100
 
 * ---- phases: one clock period, 0.2 ns edges behind a driver's 200 ohm ----
 * they start once the supply is up; 50 % points from each clock's start:
-* p1e 0.0 / 29.5, p1 0.3 / 29.8, clkc 8.0 / 29.8, p2 31.3 / 61.0 ns; clkc rises late enough for
-* the held gates to settle after a DEM swap (r steps after p2 falls)
+* p1e 0.0 / 29.5, p1 0.3 / 29.8, clkc 8.0 / 29.8, p2 31.3 / 61.0, p2e 31.3 / 60.7 ns; clkc rises
+* late enough for the held gates to settle after a DEM swap (r steps after p2 falls)
 .param t0={4 * tclk}
 .param tclkc=8.0n
 .param tedge=0.2n
@@ -59,6 +59,7 @@ vp1e p1e_src 0 pulse(0 {vdd} {t0 - tedge/2} {tedge} {tedge} {29.5n - tedge} {tcl
 vp1 p1_src 0 pulse(0 {vdd} {t0 + 0.3n - tedge/2} {tedge} {tedge} {29.5n - tedge} {tclk})
 vclkc clkc_src 0 pulse(0 {vdd} {t0 + tclkc - tedge/2} {tedge} {tedge} {29.8n - tclkc - tedge} {tclk})
 vp2 p2_src 0 pulse(0 {vdd} {t0 + 31.3n - tedge/2} {tedge} {tedge} {29.7n - tedge} {tclk})
+vp2e p2e_src 0 pulse(0 {vdd} {t0 + 31.3n - tedge/2} {tedge} {tedge} {29.4n - tedge} {tclk})
 * complements: the supply less the phase
 ep1eb p1eb_src 0 vdd_src p1e_src 1
 ep1b p1b_src 0 vdd_src p1_src 1
@@ -70,6 +71,7 @@ rp1b p1b_src p1b 200
 rclkc clkc_src clkc 200
 rp2 p2_src p2 200
 rp2b p2b_src p2b 200
+rp2e p2e_src p2e 200
 
 * ---- DEM generator: reset as an event once the supply is up (high, low, high: the asynchronous
 *      reset acts on rst_n's fall), released before the first p2 ----
@@ -80,7 +82,7 @@ xdem vdd 0 p2 rst_n d1 d2 d3 d4 d5 d6 d7 d8 r1 r2 r3 r4 r5 r6 r7 r8 rb1 rb2 rb3 
 
 * ---- the IP ----
 xdut vdd 0 inp inn refp refn reflp refln vcm vcmi ibias1 ibias2
-+ p1e p1eb p1 p1b p2 p2b clkc
++ p1e p1eb p1 p1b p2 p2b p2e clkc
 + r1 r2 r3 r4 r5 r6 r7 r8 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8
 + d1 d2 d3 d4 d5 d6 d7 d8 db1 db2 db3 db4 db5 db6 db7 db8
 + y1p y1n y2p y2n paudem
@@ -93,8 +95,8 @@ xdut vdd 0 inp inn refp refn reflp refln vcm vcmi ibias1 ibias2
 .save v(refp) v(refn) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(y1p) v(y1n) v(y2p) v(y2n)
 .save i(vdd) i(vrefp) i(vrefn) i(vreflp) i(vrefln) i(vvcm) i(vvcmi)
 .save v(vdd_src) v(refp_src) v(refn_src) v(reflp_src) v(refln_src) v(vcm_src) v(vcmi_src)
-.save v(p1e_src) v(p1eb_src) v(p1_src) v(p1b_src) v(clkc_src) v(p2_src) v(p2b_src)
-.save i(vp1e) i(ep1eb) i(vp1) i(ep1b) i(vclkc) i(vp2) i(ep2b)
+.save v(p1e_src) v(p1eb_src) v(p1_src) v(p1b_src) v(clkc_src) v(p2_src) v(p2b_src) v(p2e_src)
+.save i(vp1e) i(ep1eb) i(vp1) i(ep1b) i(vclkc) i(vp2) i(ep2b) i(vp2e)
 
 .control
 * the default truncation-error tolerance; XSPICE devices would lower it to 1
@@ -108,7 +110,7 @@ let pvdd = -v(vdd_src) * i(vdd)
 let pref = -v(refp_src) * i(vrefp) - v(refn_src) * i(vrefn) - v(reflp_src) * i(vreflp) - v(refln_src) * i(vrefln)
 let pcm = -v(vcm_src) * i(vvcm) - v(vcmi_src) * i(vvcmi)
 let pph1 = -v(p1e_src) * i(vp1e) - v(p1eb_src) * i(ep1eb) - v(p1_src) * i(vp1) - v(p1b_src) * i(ep1b)
-let pph2 = -v(clkc_src) * i(vclkc) - v(p2_src) * i(vp2) - v(p2b_src) * i(ep2b)
+let pph2 = -v(clkc_src) * i(vclkc) - v(p2_src) * i(vp2) - v(p2b_src) * i(ep2b) - v(p2e_src) * i(vp2e)
 let ptot = pvdd + pref + pcm + pph1 + pph2
 meas tran p_avg avg ptot from=$&tmeas to=$&tstop
 let power_mw = p_avg * 1000

@@ -41,6 +41,7 @@ xbp1e p1e a1r vdd 0 sg13g2_buf_4
 xbp1eb p1eb a1br vdd 0 sg13g2_buf_4
 xbp2 p2 a2r vdd 0 sg13g2_buf_4
 xbp2b p2b a2br vdd 0 sg13g2_buf_4
+xbp2e p2e a2r vdd 0 sg13g2_buf_4
 * clkc low: gates tracking; high: held
 vck ack 0 0
 rck ack ackr 1k
@@ -54,7 +55,8 @@ xbr r arr vdd 0 sg13g2_buf_4
 xbrb rb arbr vdd 0 sg13g2_buf_4
 
 * ---- integrator 1 with OTA1 ----
-xc1 vdd 0 vcm vcmi p1 p1b p1e p1eb p2 p2b in1p in1n y1p y1n d1p d1n s1p s1n integrator_core ci=4p
+xc1 vdd 0 vcm vcmi p1 p1b p1e p1eb p2 p2b p2e in1p in1n y1p y1n d1p d1n s1p s1n integrator_core
++ ci=4p
 xo1 vdd 0 ibias1 vcm p1 p1b p2 p2b s1p s1n y1p y1n c11 g11 c12 g12 ota_core n5=12 ccw=20u rzl=11u
 + rxl=13.3u
 * summing nodes at vcmi through chokes
@@ -86,7 +88,8 @@ xcw1p y1p 0 cparasitic c=20f
 xcw1n y1n 0 cparasitic c=20f
 
 * ---- integrator 2 with OTA2 (its CMFB target is tc = 0.7 V) ----
-xc2 vdd 0 vcm vcmi p1 p1b p1e p1eb p2 p2b y1p y1n y2p y2n d2p d2n s2p s2n integrator_core ci=0.5p
+xc2 vdd 0 vcm vcmi p1 p1b p1e p1eb p2 p2b p2e y1p y1n y2p y2n d2p d2n s2p s2n integrator_core
++ ci=0.5p
 xo2 vdd 0 ibias2 tc p1 p1b p2 p2b s2p s2n y2p y2n c21 g21 c22 g22 ota_core n5=14 ccw=15u rzl=16u
 + rxl=0.5u
 l2p s2p vcmi 1e15

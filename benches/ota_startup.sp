@@ -25,13 +25,15 @@ rinp vcm in1p 1k
 rinn vcm in1n 1k
 
 * ---- phases: pulse sources behind 1 kohm into kit buffers ----
-* 50 % points: p1e 0.05 / 29.55, p1 0.35 / 29.85, clkc 8.0 / 29.8, p2 31.35 / 61.05 ns
+* 50 % points: p1e 0.05 / 29.55, p1 0.35 / 29.85, clkc 8.0 / 29.8, p2 31.35 / 61.05,
+* p2e 31.35 / 60.75 ns
 vp1e a1e 0 pulse(0 {vdd} 0 0.1n 0.1n 29.4n 62.5n)
 vp1eb a1eb 0 pulse({vdd} 0 0 0.1n 0.1n 29.4n 62.5n)
 vp1 a1 0 pulse(0 {vdd} 0.3n 0.1n 0.1n 29.4n 62.5n)
 vp1b a1b 0 pulse({vdd} 0 0.3n 0.1n 0.1n 29.4n 62.5n)
 vp2 a2 0 pulse(0 {vdd} 31.3n 0.1n 0.1n 29.6n 62.5n)
 vp2b a2b 0 pulse({vdd} 0 31.3n 0.1n 0.1n 29.6n 62.5n)
+vp2e a2e 0 pulse(0 {vdd} 31.3n 0.1n 0.1n 29.3n 62.5n)
 vck ack 0 pulse(0 {vdd} 7.95n 0.1n 0.1n 21.7n 62.5n)
 rp1e a1e a1er 1k
 rp1eb a1eb a1ebr 1k
@@ -39,6 +41,7 @@ rp1 a1 a1r 1k
 rp1b a1b a1br 1k
 rp2 a2 a2r 1k
 rp2b a2b a2br 1k
+rp2e a2e a2er 1k
 rck ack ackr 1k
 xbp1e p1e a1er vdd 0 sg13g2_buf_4
 xbp1eb p1eb a1ebr vdd 0 sg13g2_buf_4
@@ -46,6 +49,7 @@ xbp1 p1 a1r vdd 0 sg13g2_buf_4
 xbp1b p1b a1br vdd 0 sg13g2_buf_4
 xbp2 p2 a2r vdd 0 sg13g2_buf_4
 xbp2b p2b a2br vdd 0 sg13g2_buf_4
+xbp2e p2e a2er vdd 0 sg13g2_buf_4
 xbck clkc ackr vdd 0 sg13g2_buf_4
 * dem bit static: r low, rb high
 rr 0 arr 1k
@@ -54,7 +58,7 @@ xbr r arr vdd 0 sg13g2_buf_4
 xbrb rb arbr vdd 0 sg13g2_buf_4
 
 * ---- integrator 1 (OTA1) ----
-xi1 vdd 0 ibias1 vcm vcm vcmi p1 p1b p1e p1eb p2 p2b in1p in1n y1p y1n d1p d1n integrator
+xi1 vdd 0 ibias1 vcm vcm vcmi p1 p1b p1e p1eb p2 p2b p2e in1p in1n y1p y1n d1p d1n integrator
 + ci=4p n5=12 ccw=20u rzl=11u rxl=13.3u
 * DAC1 top plates: 8 x 125 fF a side, bottoms at vcm through the reset switch
 xd1p1 d1p b1p cap_cmim w=9.13u l=9.13u
@@ -82,7 +86,7 @@ xcw1p y1p 0 cparasitic c=20f
 xcw1n y1n 0 cparasitic c=20f
 
 * ---- integrator 2 (OTA2, output CM target tc) ----
-xi2 vdd 0 ibias2 vcm tc vcmi p1 p1b p1e p1eb p2 p2b y1p y1n y2p y2n d2p d2n integrator
+xi2 vdd 0 ibias2 vcm tc vcmi p1 p1b p1e p1eb p2 p2b p2e y1p y1n y2p y2n d2p d2n integrator
 + ci=0.5p n5=14 ccw=15u rzl=16u rxl=0.5u
 * DAC2 top plates: 8 x 62.5 fF a side
 xd2p1 d2p b2p cap_cmim w=6.455u l=6.455u

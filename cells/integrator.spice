@@ -1,4 +1,4 @@
-.subckt integrator_core vdd vss vicm vcmi p1 p1b p1e p1eb p2 p2b inp inn outp outn dacp dacn sp sn
+.subckt integrator_core vdd vss vicm vcmi p1 p1b p1e p1eb p2 p2b p2e inp inn outp outn dacp dacn sp sn
 + ci=4p
 * p side
 * sampling capacitor, 8 x 125 fF
@@ -27,8 +27,8 @@ xs2pn dacp p1e vcmi vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.04p ad=0.76p ps=6.92
 * p2: bottom plate to vicm, as xs1p*
 xs3pn vicm p2 bp vss sg13_lv_nmos w=8u l=0.3u ng=4 as=2.08p ad=1.52p ps=12.44u pd=11.04u
 xs3pp vicm p2b bp vdd sg13_lv_pmos w=16u l=0.3u ng=8 as=4.16p ad=3.04p ps=23.48u pd=22.08u
-* p2: top plate to the summing node
-xs4pn dacp p2 sn vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.08p ad=1.52p ps=12.44u pd=11.04u   $ well under the ota's 1/gm
+* p2e: top plate to the summing node, opens before p2
+xs4pn dacp p2e sn vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.08p ad=1.52p ps=12.44u pd=11.04u   $ well under the ota's 1/gm
 * n side, mirror
 xcs1n dacn bn cap_cmim w=9.13u l=9.13u
 xcs2n dacn bn cap_cmim w=9.13u l=9.13u
@@ -51,7 +51,7 @@ xs1np inn p1b bn vdd sg13_lv_pmos w=16u l=0.3u ng=8 as=4.16p ad=3.04p ps=23.48u 
 xs2nn dacn p1e vcmi vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.04p ad=0.76p ps=6.92u pd=5.52u
 xs3nn vicm p2 bn vss sg13_lv_nmos w=8u l=0.3u ng=4 as=2.08p ad=1.52p ps=12.44u pd=11.04u
 xs3np vicm p2b bn vdd sg13_lv_pmos w=16u l=0.3u ng=8 as=4.16p ad=3.04p ps=23.48u pd=22.08u
-xs4nn dacn p2 sp vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.08p ad=1.52p ps=12.44u pd=11.04u
+xs4nn dacn p2e sp vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.08p ad=1.52p ps=12.44u pd=11.04u
 * wire loads, estimate; removed when drawn
 xcwbp bp vss cparasitic c=5f
 xcwbn bn vss cparasitic c=5f
@@ -61,10 +61,10 @@ xcwsp sp vss cparasitic c=3f
 xcwsn sn vss cparasitic c=3f
 .ends integrator_core
 
-.subckt integrator vdd vss ibias vicm vocm vcmi p1 p1b p1e p1eb p2 p2b inp inn outp outn dacp dacn
+.subckt integrator vdd vss ibias vicm vocm vcmi p1 p1b p1e p1eb p2 p2b p2e inp inn outp outn dacp dacn
 + ci=4p n5=12 ccw=20u rzl=11u rxl=13.3u
 * p1eb unused: nmos-only top-plate switches
-xcore vdd vss vicm vcmi p1 p1b p1e p1eb p2 p2b inp inn outp outn dacp dacn sp sn integrator_core
+xcore vdd vss vicm vcmi p1 p1b p1e p1eb p2 p2b p2e inp inn outp outn dacp dacn sp sn integrator_core
 + ci={ci}
 * ota: sp non-inverting, sn inverting
 xota vdd vss ibias vocm p1 p1b p2 p2b sp sn outp outn ota n5={n5} ccw={ccw} rzl={rzl}

@@ -1,14 +1,14 @@
 .subckt paudem vdd vss inp inn refp refn reflp refln vcm vcmi ibias1 ibias2
-+ p1e p1eb p1 p1b p2 p2b clkc
++ p1e p1eb p1 p1b p2 p2b p2e clkc
 + r1 r2 r3 r4 r5 r6 r7 r8 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8
 + d1 d2 d3 d4 d5 d6 d7 d8 db1 db2 db3 db4 db5 db6 db7 db8
 + y1p y1n y2p y2n
 
 * integrator 1: ci 4 pF for g1 = 1/4, y1 within 0.45 V
-xint1 vdd vss ibias1 vcm vcm vcmi p1 p1b p1e p1eb p2 p2b inp inn y1p y1n dac1p dac1n integrator
+xint1 vdd vss ibias1 vcm vcm vcmi p1 p1b p1e p1eb p2 p2b p2e inp inn y1p y1n dac1p dac1n integrator
 + ci=4p n5=12 ccw=20u rzl=11u rxl=13.3u
 * integrator 2: ci 0.5 pF for g2 = 2; output common mode on the centre tap
-xint2 vdd vss ibias2 vcm tc vcmi p1 p1b p1e p1eb p2 p2b y1p y1n y2p y2n dac2p dac2n integrator
+xint2 vdd vss ibias2 vcm tc vcmi p1 p1b p1e p1eb p2 p2b p2e y1p y1n y2p y2n dac2p dac2n integrator
 + ci=0.5p n5=14 ccw=15u rzl=16u rxl=0.5u   $ cc 338 fF, n5 14: 63 deg in p1 on the flash
 
 * DAC1: 8 x 125 fF a side = Cs1, full scale refp - refn = 0.8 V

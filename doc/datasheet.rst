@@ -50,9 +50,10 @@ Pins
    * - ibias1, ibias2
      - bias
      - 10 uA each, drawn out of the pin, for OTA1 and OTA2
-   * - p1e, p1eb, p1, p1b, p2, p2b, clkc
+   * - p1e, p1eb, p1, p1b, p2, p2b, p2e, clkc
      - clock in
-     - the phases and complements (timing below), rail to rail
+     - the phases and complements (timing below), rail to rail; p2e (the summing-node switches,
+       NMOS only) has no complement
    * - r1..r8, rb1..rb8
      - digital in
      - DEM bit of slice k and its complement; each from its own driver (an sg13g2_buf_4 in the
@@ -86,7 +87,7 @@ Operating conditions
    * - temperature
      - -40 to 85 C
    * - clock
-     - 16 MHz, phases p1e, p1, clkc, p2 with complements (timing below)
+     - 16 MHz, phases p1e, p1, clkc, p2, p2e with complements (timing below)
    * - input common mode
      - 0.6 V (VCM)
    * - DAC references
@@ -110,8 +111,10 @@ clkc rises                 8.0          comparators decide on y2; d valid within
                                         p2 falls
 p1e falls, p1 falls        29.5, 29.8   bottom-plate sampling: the early phase opens first;
                                         clkc falls with p1: comparators reset, SR holds
-p2 rises                   31.3         integration; DAC units to REFP or REFN by d; the
+p2 rises, p2e rises        31.3, 31.3   integration; DAC units to REFP or REFN by d; the
                                         DEM generator registers code
+p2e falls                  60.7         the summing-node switches open first: the DAC and
+                                        bottom-plate switches' charge stays off Ci
 p2 falls                   61.0         the DEM generator steps r; d no longer valid (from
                                         about 61.8 ns d reads swapped until the next clkc)
 =========================  ===========  =====================================================
