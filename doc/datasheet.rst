@@ -123,7 +123,8 @@ The phases and their complements come from the user's clock circuit, not from th
 above are 50 % points. The figures on this sheet were simulated with every phase and complement
 driven from behind 200 ohm (an inv_8-class driver) with 0.2 ns edges, into the IP's own switch
 load: 1.5 ns of non-overlap between p1 falling and p2 rising and between p2 falling and p1e
-rising, p1e leading p1 by 0.3 ns on both edges, each complement switching with its phase. No
+rising, p1e leading p1 by 0.3 ns on both edges, p2e rising with p2 and falling 0.3 ns before
+it, each complement switching with its phase. No
 narrower non-overlap, slower edge or weaker driver has been simulated.
 
 The DEM bits step after p2 falls, while nothing uses d, and must reach the slices within 2.0 ns:

@@ -88,19 +88,57 @@ OTA and integrator
   the supply ramp. Fix: the default solver.
 - **y2's slow rising steps at slow_cold were put down to OTA2's output PMOS losing headroom**
   (y2 moved 12.9 mV in the last 10 ns of p2 on a 213.8 mV step, 9.9 % against the 2 % target;
-  64-clock modulator run at slow_cold). Cause: not headroom. In a cut of the same deck the
-  output PMOS stays at least 69 mV above Vdsat on the worst rising step and nothing slews; OTA2's
-  input error decays linearly with a time constant of about 6.5 to 7.5 ns, on rising steps that
-  end at y2p = 0.70 V as well, after a fast kick of y2 of about -30 to -50 mV at p2's start.
-  OTA2 with 25 % more loop bandwidth in p2 left the time constant as it was (10.9 mV); Cs2's
-  switches to vicm twice as wide cut the tail's size by 35 % but not its speed; the array behind
-  an ideal buffer changed nothing. Fix: open; the mode belongs to integrator 2's network in p2,
-  not to OTA2.
+  64-clock modulator run at slow_cold). Not headroom: in a cut of the same deck the output PMOS
+  stays at least 69 mV above Vdsat on the worst rising step and nothing slews. OTA2 with 25 % more
+  loop bandwidth in p2 left the tail as it was (10.9 mV); Cs2's switches to vicm twice as wide cut
+  its size by 35 % but not its speed; the array behind an ideal buffer changed nothing. Cause,
+  from a cut deck of integrator 2 and its load at slow_cold (plain ngspice, pole-zero and step
+  runs): integrator 2's own closed-loop pole in p2, slowed by the left-half-plane zero of OTA2's
+  nulling resistor, at about beta wu / (1 + beta wu / wz), near 22 MHz (a 7.2 ns time constant,
+  6.24 % in the cut deck), with beta about 0.17 in p2: Ci2 0.5 pF against Cs2 1 pF, DAC2 0.5 pF
+  and about 1 pF of summing-node parasitic. The common modes, tc, vcm and the references have
+  settled by 8 ns into p2. In the cut deck a 216 fF Miller cap (ccw 12u) gives 4.8 ns and
+  2.28 %, a 24 um nulling resistor 7.9 ns and 6.75 %, a 10 um one 6.6 ns and 5.76 %, and ccw
+  12u with rzl 12u 4.4 ns and 2.04 %; each speeds p1 as well, where beta is about 2.6 times
+  larger and the phase margin is already the least (67.9 deg at fast_hot). Fix: open.
 - **OTA2 with a 294 fF Miller cap and a 22 um nulling resistor** (to speed integrator 2 up):
   47.6 deg in p1 with the gates held at slow_cold and y2 still 11.8 % off at the end of p2,
   though y2's shift at clkc fell to 1.40 mV (from 3.02 mV). Cause: the lower zero leaves no
   margin at slow_cold's resistor corner. Dropped. OTA2 with a 255 fF Miller cap: 55 deg at
   fast_hot and a stop in the supply ramp at slow_cold (123.5 ns). Dropped.
+- **OTA2 with a 216 fF Miller cap and a 12 um nulling resistor, with a p1-only summing-node
+  load** (to speed integrator 2 in p2 and keep p1's margin: 1.2 pF from each summing node to vcmi
+  through an NMOS on p1, floating in p2, which lowers p1's feedback factor to about 0.21 against
+  0.17 in p2). Integrator 2's margin in p1 67.1 / 71.5 / 78.7 deg at fast_hot / typical /
+  slow_cold (``ota_loop``, schematic OTAs, extracted array; 46.3 deg at fast_hot without the
+  load), and y2's settling 3.54 % at slow_cold (13.02 % before) and 1.40 % at typical
+  (64-clock modulator runs, y2's figures by ``benches/tracking.py``). But y2's shift at clkc rose
+  from 1.85 to 8.49 mV at slow_cold and to 9.29 mV at typical. Cause: with the smaller Miller cap
+  OTA2 answers the flash's DEM swap about 3.3 ns into p1 with a larger, slower swing (y2 dips
+  31 mV and overshoots into clkc), whatever the p1 load (0.6, 0.9 and 1.2 pF gave 8.5 to 8.7 mV);
+  a 0.9 pF load with a 13.5 um Miller cap gave 7.20 % and 5.58 mV. Without the load, and with
+  0.6 pF and 13.5 um, the modulator stopped in the slow_cold supply ramp (83.1 ns). Dropped:
+  settling and the shift at clkc trade through OTA2's Miller cap while the DEM swap kicks y2.
+- **Part of OTA2's Miller cap switched in for p1 only** (122 fF joined to the nulling node by an
+  NMOS on p1, held at the first stage's reference in p2): 57.7 deg at slow_cold with the gates
+  held (crossover 172 MHz), against the 60 deg row. Cause: the switch at the first stage's
+  output level (0.51 V at slow_cold, vgs 0.57 V) has about 15 kohm on, which adds to the
+  nulling resistor. Dropped.
+- **A later clkc did not cut y2's shift at clkc.** 64-clock modulator runs at fast_hot with clkc
+  rising 8, 11 and 14 ns into the clock (``signoff sim signoff/paudem.toml modulator --corner
+  fast_hot --at clocks=64 --at tclkc=...``, schematic OTAs, extracted array; y2's figures read
+  by ``benches/tracking.py`` from each run's table, since the rows are void on 64 clocks): largest
+  shift 5.14 / 5.81 / 5.28 mV, mean 1.89 / 2.35 / 1.98 mV. Cause: y2 is still from about 4 ns
+  into p1; its shift from the end of p2 is a step of about -1.75 mV per code above 4 of the code
+  applied in that p2 (least-squares slope -1.66 mV per code), so it is set at p2's fall, not by
+  a recovery that a later decision would wait out: DAC2's p2 switches opened together with
+  integrator 2's summing-node switches, whose channel still carried their code-dependent charge
+  onto Ci2. Fix: clkc stays at 8.0 ns, and an early phase p2e drives
+  the summing-node switches alone (NMOS, rising with p2 and falling 0.3 ns before it). In 64-clock
+  runs at each corner (the same command) the largest shift fell from 5.14 / 3.33 / 1.85 mV to 1.77 / 0.84 / 2.34 mV at fast_hot /
+  typical / slow_cold and the slope from -1.89 to +0.06 mV per code at fast_hot. What is left
+  follows y2's own step (0.6 to 0.9 % of it): integrator 2's settling carried past p2, the larger
+  part at slow_cold.
 
 Comparator slice, ladder and flash
 ----------------------------------
