@@ -217,14 +217,20 @@ its rows name their own runs.
        0.36 V within 0.4 ns of clkc, so it carried a tenth of the tail current, and the threshold
        followed y2's common mode by about -20 mV for 25 mV.
      - threshold_residual in doubt at slow_cold
-     - Not met; one attempt recorded. Kick caps of 10 fF (were 3 fF) kept both pairs on through
-       regeneration (smaller pair's share 41 % against 9 % at slow_cold, schematic) and cut
-       slice 8's common-mode shift from -19.6 to -6.5 mV (extracted, slow_cold), but moved its
-       residual to about -7 mV in every sample and widened the raw offset's spread (3.1 to
-       5.5 mV), so the 3 fF caps stand (``doc/failures.rst``). With them the residual's sigma is
-       0.99 mV at slow_cold and 0.44 mV at fast_hot (10 samples each, extracted,
-       ``doc/sweeps.rst``), within the 3 mV row; the review's 2.3 mV at slow_cold came from the
-       array before its latch PMOS and track changes. Next attempt: the kick from a delayed clkd.
+     - Not met after three recorded attempts (``doc/failures.rst``, ``doc/sweeps.rst``); the
+       3 fF kick caps from clkd stand. First, 10 fF kick caps: the smaller pair's share 41 %
+       against 9 % at slow_cold (schematic) and slice 8's common-mode shift -6.5 mV against
+       -19.6 mV (extracted), but its residual moved to about -7 mV in every sample and the raw
+       offset's spread widened (3.1 to 5.5 mV). Second, the kick from a delayed clkd: share 40 %,
+       but the threshold still follows y2's common mode (-19.4 mV at slow_cold, schematic),
+       since the pairs decide before the late kick lands. Third, clkd as and(e0b, e1b), so the
+       tails and the kick wait for the crossovers, with 10 fF: share 38 % and shift +3.5 mV on
+       the extracted array at slow_cold, but the raw offset's sigma 7.29 mV, the delay 3.18 ns
+       (2.84 ns with stronger enables) and a stop in the modulator's supply ramp at slow_cold.
+       The drawn enables' 60 to 70 fF of wiring keep the crossovers' PMOS halves on for about
+       0.5 ns of each evaluation, which explains the first attempt's extracted shift. With the
+       3 fF caps the residual's sigma is 0.99 mV at slow_cold and 0.44 mV at fast_hot (10
+       samples each, extracted), within the 3 mV row.
      - ``comparator_delay`` prints ``s8_cm_shift_mv``, ``s1_cm_shift_mv`` and
        ``pair_share_min_pct`` at every corner in CI; ``make threshold-corners`` runs the
        threshold bench's 30 samples at slow_cold and fast_hot (``doc/sweeps.rst``; 10 samples

@@ -192,6 +192,35 @@ Comparator slice, ladder and flash
   them into y2 and the taps, by an amount that follows each net's impedance. Next attempt: the
   kick from a delayed clkd. The 3 fF caps stand; the outer slices still decide mostly on one
   pair at slow_cold.
+- **Second attempt: the kick caps from a delayed clkd** (clkk, two inverters after clkd, 0.6 / 1
+  and 1.6 / 3 um; a scratch deck of slice 8 and slice 1 on the schematic with the ladder, y2 at
+  slice 8's threshold behind 1 kohm and 300 fF a side, one decision after the 40.7 ns reset). At
+  slow_cold clkk rose 297 ps after clkc, 110 ps after the crossovers' enables. With 10 fF the
+  smaller pair's current at regeneration rose from 8.7 to 40.2 % (16.7 to 38.9 % at fast_hot),
+  but the threshold still followed y2's common mode by -19.4 / -14.5 mV for 25 mV at slow_cold
+  / fast_hot (-12.7 / -11.1 mV with 3 fF from clkd), and the smaller pair's share of the tail
+  charge reached only 29.5 %. Cause: the pairs set the decision in the first few hundred
+  picoseconds after the tails start, before the delayed kick lands. Dropped.
+- **The crossovers' PMOS halves conduct for about 0.5 ns of each evaluation in the drawn array.**
+  The enables e0b and e0 carry 69 and 59 fF of extracted wiring; with those loads in the scratch
+  deck at slow_cold, e0b rises 725 ps after clkc and clkd 210 ps after it. This explains the
+  first attempt's shift on the extracted array: part of the 10 fF kick leaves through the PMOS
+  halves into y2 and the taps (y2's kick 9.7 mV against 5.3 mV with 3 fF). Open.
+- **Third attempt: clkd = and(e0b, e1b)**, a NAND in place of the clkc inverter (NMOS 3.2 um each
+  in series, PMOS 2 um; the enables' NOR NMOS 2 um and their inverters' PMOS 2.4 um), with 10 fF
+  kick caps, so that the tails and the kick wait until the crossovers are off. Schematic at
+  slow_cold: share 41.0 %, common-mode shift +2.8 mV for 25 mV (-14.0 before), delay 1.41 ns
+  (1.36 before), residual 0.98 mV mean, sigma 0.46 mV, raw offset sigma 4.65 mV (5 samples,
+  ``comparator_threshold --schematic``). Drawn (DRC and LVS clean, 36577 um2 against 35653) and
+  extracted at slow_cold: share 38 %, shift +3.5 mV (sigma 1.4), residual 3.12 mV mean, sigma
+  0.14 mV, but the raw offset's sigma 7.29 mV against 3.06 mV and the delay 3.18 ns against the
+  3 ns row (slice 1, r = 1, falling). With the enables' inverters' PMOS at 6 um and the NOR NMOS
+  at 4 um the extracted delay is 2.84 ns. Both versions stop the extracted 4-clock modulator at
+  slow_cold in the supply ramp ("timestep too small" at 82.3 and 82.7 ns); the NAND with 3 fF
+  and the inverter with 10 fF pass the ramp, and the NAND with 3 fF moves slice 8's residual to
+  +6.2 / +6.6 mV (2 samples). Dropped; open: the ramp stop, the raw offset's spread, and the
+  enables' wiring, which runs across the whole slice (shorter enables would let the NAND wait
+  less). The 3 fF kick caps from clkd stand.
 
 Clock generator, DEM generator and DAC
 --------------------------------------
@@ -399,6 +428,7 @@ Flash layout
   from the extracted runs (69, 1.5 times the slowest of the CI run of commit c1a8809).
 - **Comparator resize for raw offset and the held gates' kick** (schematic, slice 8, typical,
   scratch runs of `comparator_threshold` with one device shifted by 10 mV, 2026-12-21):
+
   - Wider input TGs (2.5 um, with 9.4 um inputs) left slice 8 7.5 mV off in both DEM states, and
     slices 1 and 8 decided wrong at 10 mV at slow_cold. Cause: the TGs' turn-off charge splits
     differently on the gate fed from y2 and the gate fed from a tap. Fix: TGs kept at 1.5 um.
@@ -440,6 +470,7 @@ Flash layout
   at typical and fast_hot (0.96 and 0.81 ns against 0.75 and 0.59; regeneration at 1 mV 1.06 and
   1.03 ns against 0.75 and 0.66; extracted 1.54 and 1.22 ns against 1.35 and 0.94). The margin
   is thin: sample 28 alone gives 13.3 mV, where the weights predict 0.6 mV. Tried on the way:
+
   - Latch NMOS at 12 um x 0.4 um: 9.9 mV for 10 mV, and its length spread back with the other
     sign (+1.01 mV for 2 nm); no better than 0.3 um, with more gate on op / on.
   - Latch NMOS at 12 um x 0.6 um: the search found no trip point at slice 8 (ten tries without

@@ -234,3 +234,52 @@ samples on the array before its latch PMOS and track changes had given 2.3 mV at
 by about -9 mV in every sample and widened the raw offset's spread; the 3 fF caps stand. A
 schematic run of the same change (5 samples at slow_cold) had shown no such shift (+2.85 mV mean
 against +3.8 mV), so the shift comes with the drawn array's wiring; its cause is not traced.
+
+Both input pairs through regeneration at slow_cold (design review R17)
+----------------------------------------------------------------------
+
+Three attempts (``doc/failures.rst``), measured first in a scratch deck of slice 8 and slice 1
+on the schematic with the ladder (y2 at slice 8's threshold behind 1 kohm and 300 fF a side, the
+modulator's clkc timing, one decision after the 40.7 ns reset; the trip interpolated between
+decisions at +-6 mV, both DEM states, which agree within 0.1 mV). Share: the smaller pair's
+current when the latch's outputs are vdd/2 apart; the common-mode shift is the trip's move for
+25 mV of y2 common mode; the delay at 10 mV overdrive:
+
+=====================================  =========  =========  ==================  ========  ==========
+cell                                   corner     share %    gates A, B at       delay     cm shift
+                                                             clkc + 0.4 ns (V)   (ns)      (mV)
+=====================================  =========  =========  ==================  ========  ==========
+as built, 3 fF kick caps from clkd     slow_cold  8.7        0.520, 0.356        1.226     -12.7
+as built                               fast_hot   16.7       0.394, 0.220        0.750     -11.1
+first attempt, 10 fF from clkd         slow_cold  40.9       0.618, 0.504        1.193     +5.15
+first attempt                          fast_hot   39.5       0.490, 0.367        0.669     -4.91
+second, 10 fF from a delayed clkd      slow_cold  40.2       0.650, 0.508        1.159     -19.4
+second                                 fast_hot   38.9       0.504, 0.368        0.669     -14.5
+third, clkd = and(e0b, e1b), 10 fF     slow_cold  40.2       0.609, 0.484 (*)    1.334     +3.0
+third                                  fast_hot   39.0       0.504, 0.370        0.729     -6.35
+=====================================  =========  =========  ==================  ========  ==========
+
+(*) 0.4 ns after clkd, which then waits for the crossovers. The second attempt with 6 and 15 fF:
+29 and 44.6 % with -20.2 and -19.1 mV at slow_cold; the third with 3, 6, 8 and 15 fF: 8.1, 29,
+36.4 and 44.6 % with -14.2, -6.6, -1.9 and +15.4 mV at slow_cold.
+
+The project's benches on the third attempt at slow_cold (``signoff sim signoff/paudem.toml
+BENCH --corner slow_cold``, with ``--schematic`` for the schematic slice; 5 samples with
+``--samples 5 -j 1``):
+
+=======================================  ============  ===========  ============  ==============
+run                                      delay_ns      share %      residual mV   raw offset mV
+                                                                    (mean, sig.)  (sigma)
+=======================================  ============  ===========  ============  ==============
+as built, schematic                      1.358         18.3         --            --
+third, schematic                         1.407         41.0         0.98, 0.46    4.65
+third, extracted                         3.18 (miss)   38 to 39     3.12, 0.14    7.29
+third, stronger enables, extracted       2.837         37.9         --            --
+as built, extracted (10 samples above)   --            15.5         2.24, 0.99    3.06
+=======================================  ============  ===========  ============  ==============
+
+The share here is the delay bench's (the tail charge's, ``pair_share_min_pct``). The third
+attempt's extracted common-mode shift is +3.5 mV (sigma 1.4) against -19.65 mV as built. Both
+extracted versions of the third attempt stop the 4-clock modulator at slow_cold in the supply
+ramp, so none was kept.
+
