@@ -194,15 +194,21 @@ its rows name their own runs.
        cap 338 fF, second stage 140 uA (``doc/failures.rst``): 74.1 / 79.4 / 67.9 deg and 65.0 /
        66.7 / 61.8 dB (clean-clone CI run of commit eb0d4ee), at least 67.9 deg and 59.7 dB at
        the four crossings (``sweeps/crossings.toml`` on the OTA change before it merged).
-       Not met yet: y2's settling, its movement in the last 10 ns of p2 3.80 / 10.79 / 2.55 % of
-       its step against the plan's 2 % (rising steps), and its shift at clkc, 3.68 / 2.46 /
-       5.43 mV largest against 3 mV (typical / slow_cold / fast_hot, the same CI run). Not OTA2's headroom: a linear mode of integrator 2 in p2 with a time
-       constant of about 6.5 ns, barely moved by OTA2's bandwidth (``doc/failures.rst``); both
-       stay in ``signoff/pending``.
+       y2's shift at clkc was a step of about -1.75 mV per code above 4, set at p2's fall by
+       DAC2's switches through integrator 2's still-closed summing-node switches; an early
+       phase p2e for those switches (falling 0.3 ns before p2) removed it: 1.05 / 2.42 /
+       2.58 mV largest at typical / slow_cold / fast_hot against 3.68 / 2.46 / 5.43 mV before
+       (288-clock modulator runs, schematic OTAs, extracted array), now the project's row
+       ``y2_clkc_shift`` (at most 3 mV at every corner). Not met: y2's settling, 3.50 / 11.60 /
+       2.39 % of its step in the last 10 ns of p2 against the plan's 2 %, after four recorded
+       attempts (``doc/failures.rst``): integrator 2's closed-loop pole in p2, slowed by the
+       nulling resistor's zero; a faster OTA2 loses p1's margin, and with a p1-only load that
+       keeps it, y2's answer to the DEM swap reaches clkc (8.5 mV). It stays in
+       ``signoff/pending``.
      - ``ota_loop``, ``ota_cmfb``, ``ota_startup`` at three corners in CI, with the extracted
        array on y2; the crossings with ``make crossings``; the modulator prints
        ``y2_settle_mv``, ``y2_settle_pct``, ``y2_clkc_shift_mv`` and ``y2_clkc_shift_mean_mv``
-       at every corner in CI.
+       at every corner in CI, and the row ``y2_clkc_shift`` holds the largest shift.
    * - R16
      - The array's track order (inp, tp, inn, tn) ran inn between the two tap tracks: 430 fF of
        wiring on y2n against 317 fF on y2p, so OTA2's outputs saw unequal loads.
