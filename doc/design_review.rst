@@ -192,13 +192,14 @@ its rows name their own runs.
        extraction, through the configuration's layout key) in both states, gates tracking and
        held, plus the y2 route; the y1 route's 20 fF is in ``cells/paudem.spice``. OTA2: Miller
        cap 338 fF, second stage 140 uA (``doc/failures.rst``): 74.1 / 79.4 / 67.9 deg and 65.0 /
-       66.7 / 61.8 dB (clean-clone CI run of commit eb0d4ee), at least 67.9 deg and 59.7 dB at
+       66.7 / 61.8 dB (clean-clone CI runs of commits eb0d4ee and c295985), at least 67.9 deg and 59.7 dB at
        the four crossings (``sweeps/crossings.toml`` on the OTA change before it merged).
        y2's shift at clkc was a step of about -1.75 mV per code above 4, set at p2's fall by
        DAC2's switches through integrator 2's still-closed summing-node switches; an early
        phase p2e for those switches (falling 0.3 ns before p2) removed it: 1.05 / 2.42 /
        2.58 mV largest at typical / slow_cold / fast_hot against 3.68 / 2.46 / 5.43 mV before
-       (288-clock modulator runs, schematic OTAs, extracted array), now the project's row
+       (288-clock modulator runs of the clean-clone CI run of commit c295985, schematic OTAs,
+       extracted array), now the project's row
        ``y2_clkc_shift`` (at most 3 mV at every corner). Not met: y2's settling, 3.50 / 11.60 /
        2.39 % of its step in the last 10 ns of p2 against the plan's 2 %, after four recorded
        attempts (``doc/failures.rst``): integrator 2's closed-loop pole in p2, slowed by the

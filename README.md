@@ -43,9 +43,9 @@ states with the levels; the benches drive them from pulse sources behind 200 ohm
 ## Results
 
 The figures come from one run unless named otherwise: `bash .ci/run` on a clean clone of commit
-eb0d4ee on 2026-12-22 (8 cores, no other job on the machine), which runs the project's tests,
+c295985 on 2026-12-22 (8 cores, no other job on the machine), which runs the project's tests,
 then `signoff run signoff/flash.toml` beside `signoff run signoff/paudem.toml`; reports in
-`build/signoff/paudem/report.json` and `build/signoff/flash/report.json`. That run passed (exit 0, 6936 s): SIGNOFF PASS for `signoff/paudem.toml` (spec 18 of 18, faults 3 of 3) and for `signoff/flash.toml` (DRC, LVS, extraction, spec 3 of 3, fault 1 of 1); `signoff/pending` lists three targets of the project's own that are not met. The flash
+`build/signoff/paudem/report.json` and `build/signoff/flash/report.json`. That run passed (exit 0, 5595 s): SIGNOFF PASS for `signoff/paudem.toml` (spec 19 of 19, faults 3 of 3) and for `signoff/flash.toml` (DRC, LVS, extraction, spec 3 of 3, fault 1 of 1); `signoff/pending` lists two targets of the project's own that are not met. The flash
 array (eight slices, their DEM gates and the ladder) is simulated from its extraction
 (capacitance only) in every comparator, OTA, modulator and agreement run and in the model
 bench's OTA runs; the OTAs, integrators and DACs are schematic with junction areas; the model's
@@ -54,11 +54,11 @@ comparator slices from their cell, not the extracted array: see the datasheet).
 
 | row (figure) | limit | typical | slow_cold | fast_hot | source, status |
 |---|---|---|---|---|---|
-| modulator_tracking (modulator.track_error_pct) | <= 10 % FS | 5.04 % | 5.13 % | 4.80 % | extracted array, DEM bits stepping, met (the row holds typical; all three printed) |
+| modulator_tracking (modulator.track_error_pct) | <= 10 % FS | 4.00 % | 5.93 % | 5.31 % | extracted array, DEM bits stepping, met (the row holds typical; all three printed) |
 | modulator_codes (modulator.codes_seen) | >= 7 | 7 | 7 | 7 | extracted array, met |
-| power (modulator.power_mw) | <= 5 mW | 1.10 mW | 0.91 mW | 1.29 mW | extracted array, met (the row holds typical) |
-| model_agreement (agreement.mean_code_error_pct) | <= 0.5 % FS | 0.098 % | | | transistors (extracted array) against the model from nominal block runs, 0.13 V DC: mean codes 4.6484 and 4.6523, met |
-| agreement_histogram (agreement.histogram_distance_pct, project row) | <= 25 % | 3.52 % | | | the same run: codes 3 / 4 / 5 / 6 seen 9 / 102 / 115 / 30 times on transistors, 7 / 100 / 124 / 25 in the model, met |
+| power (modulator.power_mw) | <= 5 mW | 1.10 mW | 0.91 mW | 1.30 mW | extracted array, met (the row holds typical) |
+| model_agreement (agreement.mean_code_error_pct) | <= 0.5 % FS | 0.000 % | | | transistors (extracted array) against the model from nominal block runs, 0.13 V DC: mean codes 4.6523 and 4.6523, met |
+| agreement_histogram (agreement.histogram_distance_pct, project row) | <= 25 % | 8.20 % | | | the same run: codes 3 / 4 / 5 / 6 seen 13 / 100 / 106 / 37 times on transistors, 6 / 100 / 127 / 23 in the model, met |
 | comparator_delay (comparator_delay.delay_ns) | <= 3 ns | 1.48 | 2.45 | 1.16 | extracted array, met, no wrong decision |
 | threshold_residual (sigma of 30 samples) | <= 3 mV | 0.56 mV | | | extracted array, met (mean 1.38 mV) |
 | comparator_offset (raw, sigma of 30 samples; reported) | | 2.90 mV | | | extracted array (each finger drawn as its own device: see below) |
@@ -67,11 +67,11 @@ comparator slices from their cell, not the extracted array: see the datasheet).
 | ota_phase_margin (ota_loop.pm_deg) | >= 60 deg | 74.1 | 79.4 | 67.9 | schematic, extracted array on y2 in both its states, met |
 | cmfb_phase_margin (ota_cmfb.cm_pm_deg) | >= 45 deg | 108.2 | 100.9 | 111.0 | schematic, extracted array on y2, met |
 | ota_startup (ota_startup.settle_us) | <= 2 us | 0.52 | 0.87 | 0.68 | schematic, extracted array on y2, met |
-| sndr (model.sndr_db, worst of 3 samples) | >= 64 dB | 68.1 | 68.7 | 67.0 | model, met; worst fast_hot sample 1 (66.99 dB) |
-| sndr_stretch (stretch) | >= 70 dB | 68.1 | 68.7 | 67.0 | model, missed at 5 of 9 samples (printed, gates nothing) |
-| sfdr_stretch (model.sfdr_db, stretch) | >= 72 dB | 73.1 | 73.4 | 72.9 | model, met |
-| dem_offset_drop (model.dem_drop_db, worst of 3) | <= 1 dB | 0.13 | 0.07 | 0.07 | model, each sample's offsets scaled to 9.57 mV rms, met (9 values from -0.40 to 0.13) |
-| held_bit_drop (model.held_drop_db; reported) | | 0.38 | 0.31 | 0.16 | model, the largest of 3 samples |
+| sndr (model.sndr_db, worst of 3 samples) | >= 64 dB | 68.2 | 68.7 | 67.0 | model, met; worst fast_hot sample 1 (66.99 dB) |
+| sndr_stretch (stretch) | >= 70 dB | 68.2 | 68.7 | 67.0 | model, missed at 5 of 9 samples (printed, gates nothing) |
+| sfdr_stretch (model.sfdr_db, stretch) | >= 72 dB | 73.1 | 73.3 | 72.9 | model, met |
+| dem_offset_drop (model.dem_drop_db, worst of 3) | <= 1 dB | 0.05 | 0.07 | 0.13 | model, each sample's offsets scaled to 9.57 mV rms, met (9 values from -0.49 to 0.13) |
+| held_bit_drop (model.held_drop_db; reported) | | 0.41 | 0.22 | 0.27 | model, the largest of 3 samples |
 | logic_bench (dem_logic.failures) | 0 | 0 | | | RTL in Icarus, met |
 | logic_reset (dem_logic.unknown_outputs) | 0 | 0 | | | RTL in Icarus, met |
 | flow_violations (dem_flow.violations) | 0 | 0 | | | routed, stock ORFS flow, met |
@@ -79,19 +79,19 @@ comparator slices from their cell, not the extracted array: see the datasheet).
 | flow_hold_slack (dem_flow.hold_slack_ns) | >= 0 ns | 0.12 | | | slow and fast corners, 5 % derate, met |
 | array_delay (the delay bench, `signoff/flash.toml`) | <= 3 ns | 1.48 | 2.46 | 1.16 | extracted array, met, no wrong decision; DRC clean, LVS matched, planted layout fault caught by LVS |
 | y2_wiring_balance (flash_wiring.y2_imbalance_pct, project row) | <= 5 % | 3.53 % | | | extracted: y2p 330.0 fF, y2n 318.7 fF, met |
+| y2_clkc_shift (modulator.y2_clkc_shift_mv, project row) | <= 3 mV | 1.05 | 2.42 | 2.58 | extracted array, largest over 255 clocks (mean 0.44 / 1.00 / 1.06 mV), met |
 
-Also printed by that run, with no row yet: y2's movement in the last 10 ns of p2, 7.30 / 17.0 /
-5.55 mV, 3.80 / 10.79 / 2.55 % of its step (typical / slow_cold / fast_hot; the target is 2 %),
-and y2's shift at clkc from its end-of-p2 value, 3.68 / 2.46 / 5.43 mV largest and 1.33 / 0.88 /
-1.76 mV mean (the target is under 3 mV): both stay in `signoff/pending`. The threshold of slice 8
+Also printed by that run, with no row yet: y2's movement in the last 10 ns of p2, 6.52 / 14.58 /
+6.42 mV, 3.50 / 11.60 / 2.39 % of its step (typical / slow_cold / fast_hot; the target is 2 %,
+in `signoff/pending` after four recorded attempts). The threshold of slice 8
 moves -15.1 / -19.6 / -13.5 mV for +25 mV of y2 common mode (slice 1 by the same with the other
 sign) and the smaller input pair of an outer slice carries 20.2 / 15.5 / 23.8 % of the tail
 charge up to regeneration (extracted); the held gates fall by up to 394 / 320 / 464 mV in
 evaluation and regenerate at 1 mV in 1.61 / 2.28 / 1.34 ns; slice power 12.1 / 9.5 / 16.1 uW;
 smallest OTA saturation margin 110 / 121 / 78 mV; the modulator's on-die REFP - REFN 0.799 V at
 each corner, every DEM bit stepping (`dem_bits_stepping = 8`). The model bench's block runs gave
-input-referred in-band noise of 68.7 / 59.2 / 90.8 uV (largest of three samples), OTA2 loop
-unity-gain frequencies of 25 to 31 MHz in its integrating phase, and the OTAs' slew rates; the
+input-referred in-band noise of 68.8 / 59.3 / 91.1 uV (largest of three samples), OTA2 loop
+unity-gain frequencies of 25.3 to 31.4 MHz in its integrating phase, and the OTAs' slew rates; the
 DEM test's offsets are scaled to 9.57 mV rms, three times the raw offset's sigma of the CI run of
 commit ef7a911 (3.19 mV; this run measured 2.90 mV, so the test is about 10 % harder than the
 row asks). The offset and residual on the extracted array are not the schematic's: Magic
@@ -145,16 +145,14 @@ needs (the co-simulation's logic, the array's layout).
 ## Run time (design review R8, R9)
 
 In the CI run named under Results (8 cores, nothing else on the machine) the whole of CI took
-6936 s (116 minutes, within CI's 120-minute limit by little): `signoff/paudem.toml`'s spec check
-4812 s and its three planted faults 2094 s, with `signoff/flash.toml` (1189 s of spec) beside
-it. The three 288-clock modulator runs took about 49 minutes each and the agreement bench 52.5
-(its block runs, then the same deck at a DC input), the 30-sample threshold run about 8 minutes a
-sample, the model bench 7 to 8 minutes a run (its OTA runs, each solving the operating point of
-the extracted array on y2, about 5 of them), the delay bench about 15 minutes a corner. The
-model's planted fault reruns nine model runs on two cores each in that run (signoff gives each of
-the three faults a third of the cores), 35 minutes in all; `make signoff` now runs the top's
-configuration with one job more than the cores, so that each fault gets three (not yet timed in
-a whole run). The extracted array costs about 1.7 times the schematic flash's time a step: Magic
+5595 s (93 minutes; CI's limit is 120): `signoff/paudem.toml`'s spec check 4352 s and its three
+planted faults 1195 s, with `signoff/flash.toml` (1342 s of spec) beside it. `make signoff` runs
+the top's configuration with one job more than the cores, so each of the three faults reruns its
+bench on three; the model's fault (nine model runs) took 20 minutes where it took 35 on two
+cores a fault (clean-clone CI run of commit eb0d4ee, 6936 s in all). In the run named above the
+three 288-clock modulator runs took 52 to 54 minutes each and the agreement bench 55 (its block
+runs, then the same deck at a DC input), all four started together; the delay bench 21 to 22
+minutes a corner beside them; the 30 threshold samples ended within the first hour. The extracted array costs about 1.7 times the schematic flash's time a step: Magic
 extracts each finger as a device and the two dummy slices are simulated too, 1120 MOS in the
 array.
 
