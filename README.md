@@ -37,8 +37,9 @@ logic) are in `tests/faults/`.
 
 Loop: y1 += g1 (u - v), y2 += g2 (y1 - f v), v = (m - 4) x 0.2 V for m ones among d1..d8, with
 g1 = 1/4, g2 = 2, f = 1/2 and a quantizer gain of 2: STF = z^-2, NTF = (1 - z^-1)^2. Clock
-phases p1e, p1, clkc, p2 and p2e (with complements, but for p2e) are the user's, as the datasheet (`doc/datasheet.rst`)
-states with the levels; the benches drive them from pulse sources behind 200 ohm.
+phases p1e, p1, clkc, p2 and p2e (each with its complement, except p2e) are the user's, as the
+datasheet (`doc/datasheet.rst`) states with the levels; the benches drive them from pulse sources
+behind 200 ohm.
 
 ## Results
 
