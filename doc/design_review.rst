@@ -174,8 +174,10 @@ its rows name their own runs.
        schematic), and regeneration at 1 mV takes 1.06 / 1.46 / 1.03 ns on the schematic and
        1.63 / 2.35 / 1.30 ns extracted. In CI (extracted array): falls of up to 397 / 551 /
        467 mV, regeneration at 1 mV in 1.63 / 2.35 / 1.30 ns. Still not met: the gates fall by
-       up to 0.55 V. comparator_delay on the extracted array holds at the four crossings
-       (``doc/sweeps.rst``, slow_cold_bcs 2.74 ns), which the latch before R10 failed. The same
+       up to 0.55 V. comparator_delay on the extracted array held at the four crossings
+       (``doc/sweeps.rst``, slow_cold_bcs 2.74 ns, commit 2113d44), which the latch before R10
+       failed; on the array as it now stands it printed no figure at slow_cold_bcs (one measure
+       failed, no wrong decision; commit 96c71f6), not traced. The same
        held gates must also settle after each DEM swap: clkc rises 8.0 ns into the clock for
        that (``doc/failures.rst``).
      - ``comparator_delay`` prints ``gate_drop_mv`` and ``regen_1mv_ns`` at the three corners in

@@ -133,6 +133,17 @@ fast_hot_wcs   1.17      8            0                16.05           459      
 
 The row (3 ns) holds at all four crossings, slow_cold_bcs with the least margin (2.74 ns).
 
+``make crossings`` again on a clean clone of commit 96c71f6 (2026-12-22: the array as it now
+stands, with its latch PMOS as two fingers and the new track order, and p2e in the OTA benches),
+extracted array: comparator_delay 2.33 / 1.57 / 1.15 ns at slow_hot / fast_hot_low /
+fast_hot_wcs, and at slow_cold_bcs no figure: the bench made no wrong decision, but one of its
+measures failed, so it printed nothing else (trip points of slice 8 344.8 / 343.7 mV and of
+slice 1 -339.7 / -344.5 mV, smaller pair's share 13.5 to 16.4 %). The cause is not traced; the
+delay row is not shown at that crossing for this array. OTA rows in the same run: dc_gain_db
+59.7 / 60.9 / 65.8 / 62.5 and pm_deg 76.4 / 68.8 / 73.1 / 75.7 at slow_hot / fast_hot_low /
+slow_cold_bcs / fast_hot_wcs, cm_pm_deg 103.6 / 109.5 / 101.8 / 110.3, ota_startup 0.87 us at
+slow_hot and 0.61 us at fast_hot_low (the other two had not ended when this was written).
+
 The same run with the latch before that resize (NMOS 12 um x 0.18 um, PMOS 2 um x 0.13 um;
 ``--out build/sweeps/cross_dl``, commit fa14c15) held 2.25 / 1.28 / 0.92 ns at slow_hot,
 fast_hot_low and fast_hot_wcs and failed at slow_cold_bcs: slice 8 at r = 0, with y2 10 mV from

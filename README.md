@@ -108,8 +108,9 @@ The raw offset aimed for in design review R10 (5 mV) was met on the schematic be
 was drawn into the top: 4.96 mV at slice 8, with threshold_residual 0.47 mV (`signoff sim
 signoff/paudem.toml comparator_threshold --corner typical --samples 30`, branch commit c7d33c1
 with the flash schematic, 2026-12-21). The crossings (slow and hot, fast and hot at 1.08 V, passives
-against transistors) are in `doc/sweeps.rst`: the OTA rows and comparator_delay on the extracted
-array hold at all four. The model's sweeps (SNDR against level, the DEM drop against raw offset,
+against transistors) are in `doc/sweeps.rst`: the OTA rows hold at all four; comparator_delay on
+the extracted array as it now stands holds at three and printed no figure at slow_cold_bcs (one
+measure failed, no wrong decision; not traced). The model's sweeps (SNDR against level, the DEM drop against raw offset,
 overload recovery) are there too.
 
 ![codes against input, typical](doc/modulator_typical.png)
