@@ -271,19 +271,19 @@ model rows is an estimate.
      - 15.5
      - 23.8
      - extracted
-   * - residual threshold error, sigma of 30 samples (mV)
+   * - residual threshold error of slice 8, sigma of 30 samples (mV)
      - <= 3
      - 0.56
      -
      -
      - extracted
-   * - raw comparator offset, sigma of 30 samples (mV)
+   * - raw comparator offset of slice 8, sigma of 30 samples (mV)
      - reported
      - 2.90
      -
      -
      - extracted
-   * - ladder tap error, sigma of 30 samples (mV)
+   * - ladder tap error of slice 8's tap pair, sigma of 30 samples (mV)
      - reported
      - 0.14
      -
@@ -379,8 +379,8 @@ kit draws a length spread for each), and the schematic's are larger, so offsets 
 schematic's are the harder case.
 
 The DEM rows scale each sample's eight measured offsets to an rms of 9.57 mV, three times the
-raw offset's sigma on the extracted array (3.19 mV, 30 samples at typical, clean-clone CI run of
-commit ef7a911), and print the rms tested.
+sigma of slice 8's raw offset on the extracted array (3.19 mV, 30 samples at typical, clean-clone
+CI run of commit ef7a911), and print the rms tested.
 
 The agreement bench (``benches/agreement.py``) runs the transistor modulator at typical with
 nominal devices and a 0.13 V differential DC input (mean code 4.65, between two code levels),

@@ -297,6 +297,12 @@ its rows name their own runs.
        and used by the model; each sample's offsets scaled to an rms of 3 x 3.19 mV, printed as
        ``dem_test_rms_mv``. The model's OTA runs carry the extracted array on y2 (R15).
      - ``tests/test_model.py``, ``tests/test_model_blocks.py``; the model bench's prints in CI.
+   * - R24
+     - The residual, raw offset and tap error rows named no slice and read as the array's; they
+       are slice 8's.
+     - misleads a user
+     - The datasheet and README name slice 8.
+     - ``comparator_threshold``, 30 samples at typical in CI.
    * - S1
      - The DEM bits have 2.0 ns from p2's fall to the next decision window, but the flow is only
        asked for 16 MHz: r arriving 5 ns late at the slow corner would still show tens of ns of
