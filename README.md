@@ -61,7 +61,7 @@ comparator slices from their cell, not the extracted array: see the datasheet).
 | model_agreement (agreement.mean_code_error_pct) | <= 0.5 % FS | 0.000 % | | | transistors (extracted array) against the model from nominal block runs, 0.13 V DC: mean codes 4.6523 and 4.6523, met |
 | agreement_histogram (agreement.histogram_distance_pct, project row) | <= 25 % | 8.20 % | | | the same run: codes 3 / 4 / 5 / 6 seen 13 / 100 / 106 / 37 times on transistors, 6 / 100 / 127 / 23 in the model, met |
 | comparator_delay (comparator_delay.delay_ns) | <= 3 ns | 1.48 | 2.45 | 1.16 | extracted array, met, no wrong decision |
-| threshold_residual (slice 8, sigma of 30 samples) | <= 3 mV | 0.56 mV | | | extracted array, met (slice 8's mean 1.38 mV; slice 4's is printed and feeds no row, the other slices' thresholds are not searched) |
+| threshold_residual (slice 8, sigma of 30 samples) | <= 3 mV | 0.56 mV | | | extracted array, met (mean 1.38 mV; slice 4's is printed and feeds no row, the other slices' thresholds are not searched) |
 | comparator_offset (raw, slice 8, sigma of 30 samples; reported) | | 2.90 mV | | | extracted array (each finger drawn as its own device: see below) |
 | ladder_tap_error (slice 8's tap pair, sigma of 30 samples; reported) | | 0.14 mV | | | extracted array |
 | ota_dc_gain (ota_loop.dc_gain_db) | >= 55 dB | 65.0 | 66.7 | 61.8 | schematic, extracted array on y2 in both its states, met |
@@ -94,8 +94,8 @@ each corner, every DEM bit stepping (`dem_bits_stepping = 8`). The model bench's
 input-referred in-band noise of 68.8 / 59.3 / 91.1 uV (largest of three samples), OTA2 loop
 unity-gain frequencies of 25.3 to 31.4 MHz in its integrating phase, and the OTAs' slew rates; the
 DEM test's offsets are scaled to 9.57 mV rms, three times the sigma of slice 8's raw offset in the
-CI run of commit ef7a911 (3.19 mV; this run measured 2.90 mV, so the test is about 10 % harder than the
-row asks). The offset and residual on the extracted array are not the schematic's: Magic
+CI run of commit ef7a911 (3.19 mV; this run measured 2.90 mV, so the test is about 10 % harder
+than the row asks). The offset and residual on the extracted array are not the schematic's: Magic
 extracts each finger of the input devices (four of 3.5 um) and of the latch NMOS (six of 2 um) as
 its own device, and the kit draws its length spread (2 nm) for each device whatever its size, so
 the extracted array's modelled offset is smaller than that of the same devices drawn whole.
